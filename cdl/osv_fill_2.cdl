@@ -1,0 +1,2 @@
+.subckt osv_fill_2 VCC VEE VBIAS
+.ends osv_fill_2

@@ -1,0 +1,73 @@
+"""Drawing helpers shared by the device and cell generators. Coordinates are integer nm (the GDS unit is 1 nm)."""
+
+import klayout.db as db
+
+from .layers import number
+
+DBU = 0.001
+
+
+def nm(microns):
+    return round(microns * 1000)
+
+
+def snap(value, grid=5):
+    """Round a length in nm to the kit's 5 nm grid."""
+    return grid * round(value / grid)
+
+
+def snap_up(value, grid=5):
+    return -grid * (-value // grid)
+
+
+class Canvas:
+    """A cell of a layout, with shapes addressed by the kit's layer names."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*number(name))
+
+    def box(self, name, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty {name} box ({left}, {bottom}, {right}, {top})")
+        self.cell.shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
+
+    def polygon(self, name, points):
+        self.cell.shapes(self.layer(name)).insert(db.Polygon([db.Point(x, y) for x, y in points]))
+
+    def region(self, name, region):
+        self.cell.shapes(self.layer(name)).insert(region)
+
+    def text(self, name, string, x, y):
+        self.cell.shapes(self.layer(name)).insert(db.Text(string, x, y))
+
+    def place(self, child, x, y, mirror_x=False):
+        """Place a child cell with its origin at (x, y); mirror_x flips it about the x axis first."""
+        turn = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, db.Vector(x, y))
+        self.cell.insert(db.CellInstArray(child.cell_index(), turn))
+
+    def shapes_of(self, name):
+        return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
+
+
+def cut_row(start, end, size, pitch, grid=5):
+    """Lower edges of as many cuts of this size as fit in [start, end] at exactly this pitch, the group centred on the grid."""
+    count = (end - start - size) // pitch + 1
+    if count < 1:
+        return []
+    spare = end - start - (count - 1) * pitch - size
+    first = start + grid * (spare // 2 // grid)
+    return [first + n * pitch for n in range(count)]
+
+
+def cut_array(canvas, layer, box, size, pitch):
+    """Fill a box with cuts at the minimum pitch in both directions, centred. Returns how many were drawn."""
+    columns = cut_row(box.left, box.right, size, pitch)
+    rows = cut_row(box.bottom, box.top, size, pitch)
+    for x in columns:
+        for y in rows:
+            canvas.box(layer, x, y, x + size, y + size)
+    return len(columns) * len(rows)
