@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cells, lef
+from . import cells, lef, template
 
 ROOT = Path(__file__).resolve().parent.parent
 FILLS = (1, 2, 4)
@@ -27,6 +27,9 @@ def main(argv=None):
     layout = db.Layout()
     layout.dbu = 0.001
     for cell in drawn(layout):
+        if near := template.inner_metal_near_rails(cell.cell, layout, cell.stacks):
+            raise SystemExit(f"{cell.name}: inner metal in the rails' keep-out, where a flipped row's rail stacks stand: "
+                             + ", ".join(f"{metal} {box}" for metal, box in near[:4]))
         single = db.Layout()
         single.dbu = layout.dbu
         copy = single.create_cell(cell.name)

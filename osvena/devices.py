@@ -4,7 +4,7 @@ import dataclasses
 
 import klayout.db as db
 
-from .geometry import Canvas, cut_row, snap_up
+from .geometry import Canvas, cut_row, snap, snap_up
 from .template import cut_pitch, cut_size, enclosure, rules
 
 
@@ -47,38 +47,40 @@ def vias(canvas, cut, left, bottom, right, top):
     return len(columns) * len(rows)
 
 
-def via_pad(canvas, cut, lower, upper, x, y, count=1, vertical=True):
-    """count vias in a line centred at (x, y) with both metals enclosing them, the line's ends as endcaps."""
+def via_pad(canvas, cut, lower, upper, x, y, count=1, vertical=True, along=None):
+    """count vias in a line centred at (x, y), with both metals enclosing them.
+
+    Each metal's pad runs along the line (vertical or not) unless along names its own direction; its ends take the
+    endcap enclosure, and a pad under the least metal area is stretched along its direction."""
     size, pitch = cut_size(cut), cut_pitch(cut)
+    x, y = snap(x), snap(y)
     length = size + (count - 1) * pitch
-    side = max(enclosure(lower, cut), enclosure(upper, cut))
-    cap = max(enclosure(lower, cut, True), enclosure(upper, cut, True))
     half_long, half_short = length // 2, size // 2
     if vertical:
-        cut_box = db.Box(x - half_short, y - half_long, x - half_short + size, y - half_long + length)
-        metal = cut_box.enlarged(side, cap)
+        cuts = db.Box(x - half_short, y - half_long, x - half_short + size, y - half_long + length)
     else:
-        cut_box = db.Box(x - half_long, y - half_short, x - half_long + length, y - half_short + size)
-        metal = cut_box.enlarged(cap, side)
+        cuts = db.Box(x - half_long, y - half_short, x - half_long + length, y - half_short + size)
     for n in range(count):
-        offset = n * pitch
-        shift = db.Vector(0, offset) if vertical else db.Vector(offset, 0)
-        one = db.Box(cut_box.left, cut_box.bottom, cut_box.left + size, cut_box.bottom + size).moved(shift)
+        shift = db.Vector(0, n * pitch) if vertical else db.Vector(n * pitch, 0)
+        one = db.Box(cuts.left, cuts.bottom, cuts.left + size, cuts.bottom + size).moved(shift)
         canvas.box(cut, one.left, one.bottom, one.right, one.top)
+    pads = {}
     for name in (lower, upper):
+        upright = (along or {}).get(name, vertical)
+        side, cap = enclosure(name, cut), enclosure(name, cut, True)
+        pad = cuts.enlarged(side, cap) if upright else cuts.enlarged(cap, side)
         width, least = (rule("M1.a"), rule("M1.d")) if name == "Metal1" else (rule("Mn.a"), rule("Mn.d"))
-        grown = metal
-        if grown.width() < width:
-            grown = grown.enlarged((width - grown.width() + 1) // 2, 0)
-        if grown.height() < width:
-            grown = grown.enlarged(0, (width - grown.height() + 1) // 2)
-        if grown.area() < least:
-            # stretch along the line to the least metal area, on the grid
-            short = grown.width() if vertical else grown.height()
-            extra = snap_up(max(0, (least + short - 1) // short - (grown.height() if vertical else grown.width())) // 2)
-            grown = grown.enlarged(0, extra) if vertical else grown.enlarged(extra, 0)
-        canvas.box(name, grown.left, grown.bottom, grown.right, grown.top)
-    return metal
+        if pad.width() < width:
+            pad = pad.enlarged(snap_up((width - pad.width() + 1) // 2), 0)
+        if pad.height() < width:
+            pad = pad.enlarged(0, snap_up((width - pad.height() + 1) // 2))
+        if pad.area() < least:
+            short = pad.width() if upright else pad.height()
+            extra = snap_up(max(0, (least + short - 1) // short - (pad.height() if upright else pad.width())) // 2)
+            pad = pad.enlarged(0, extra) if upright else pad.enlarged(extra, 0)
+        canvas.box(name, pad.left, pad.bottom, pad.right, pad.top)
+        pads[name] = pad
+    return pads[upper] if upper != "Metal1" else pads[lower]
 
 
 # RESISTORS
@@ -174,23 +176,32 @@ def ring(canvas, left, bottom, right, top, bottom_contacts=True):
                 canvas.box("Cont", x, y, x + size, y + size)
 
 
-def resistor_string(layout, canvas, width, length, segments, left, bottom, name):
-    """rppd segments side by side along x from left, bodies from bottom, joined in series by Metal1 at alternate ends.
+def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, leftward=False, start_top=False):
+    """Resistor segments side by side from left (or leftward from it), bodies from bottom, joined in series by Metal1
+    at alternate ends.
 
-    Returns the first segment's lower head and the last segment's free head, as Metal1 boxes."""
-    pitch = width + rule("Gat.b") + 2 * rule("M1.c1")
-    unit = resistor(layout, "rppd", width, length, f"{name}_segment")
+    Returns the first segment's lower head (upper with start_top), the last segment's free head (Metal1 boxes) and the
+    string's poly extent."""
+    pitch = width + max(rule("Gat.b"), rule("M1.e"))
+    unit = resistor(layout, kind, width, length, f"{name}_segment")
     heads = []
     for n in range(segments):
-        x = left + n * pitch
+        x = left - width - n * pitch if leftward else left + n * pitch
         canvas.place(unit.cell, x, bottom)
         heads.append([box.moved(db.Vector(x, bottom)) for box in (unit.ports["1"][0], unit.ports["2"][0])])
+    first = 1 if start_top else 0
     for n in range(segments - 1):
-        end = 1 if n % 2 == 0 else 0
+        end = 1 - first if n % 2 == 0 else first
         a, b = heads[n][end], heads[n + 1][end]
-        canvas.box("Metal1", a.left, a.bottom, b.right, a.top)
-    last = heads[-1][1 if segments % 2 else 0]
-    return heads[0][0], last, left + (segments - 1) * pitch + width
+        canvas.box("Metal1", min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
+    span = sorted([left, left + (-1 if leftward else 1) * ((segments - 1) * pitch + width)])
+    head = resistor_head(kind)
+    extent = db.Box(span[0], bottom - head, span[1], bottom + length + head)
+    if kind == "rsil":
+        # one EXTBlock over the whole string, since the gaps between the segments' own are under EXTB.b
+        canvas.box("EXTBlock", extent.left - rule("Rsil.e"), extent.bottom - rule("Rsil.e"),
+                   extent.right + rule("Rsil.e"), extent.top + rule("Rsil.e"))
+    return heads[0][first], heads[-1][1 - first if segments % 2 else first], extent
 
 
 def tail(layout, size, name, on_tie=True):
@@ -229,7 +240,7 @@ def tail(layout, size, name, on_tie=True):
     drain_left = RING + rule("pSD.c1") + rule("EXTB.c") + salicide
     active_left = RING + rule("pSD.c1") + rule("pSD.d")
     if size.drain_width:
-        pitch = size.drain_width + rule("Gat.b") + 2 * rule("M1.c1")
+        pitch = size.drain_width + max(rule("Gat.b"), rule("M1.e"))
         drain_right = drain_left + (size.drain_segments - 1) * pitch + size.drain_width
         active_left = max(active_left, drain_right + max(rule("Sal.c") + rule("Sal.d"), rule("Rppd.b") + rule("pSD.d")))
     active_right = active_left + 2 * end + fingers * length + (fingers - 1) * column
@@ -283,8 +294,8 @@ def tail(layout, size, name, on_tie=True):
     # R_D BETWEEN THE DRAIN STRAP AND PORT E
     if size.drain_width:
         bottom = resistor_floor
-        first, last, _ = resistor_string(layout, canvas, size.drain_width, size.drain_length, size.drain_segments,
-                                         drain_left, bottom, f"{name}_rd")
+        first, last, _ = resistor_string(layout, canvas, "rppd", size.drain_width, size.drain_length,
+                                         size.drain_segments, drain_left, bottom, f"{name}_rd")
         # the drains reach the string's free upper head from the right, E leaves its lower head at the left
         landing = via_pad(canvas, "Via1", "Metal1", "Metal2", last.right - half - rule("Mn.c1"), last.center().y)
         strap_left = min(strap_left, landing.left)

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from . import rules as rule_table
 from .geometry import cut_row, snap_up
+from .layers import number
 
 SITE = "osv_cml"
 SITE_WIDTH = 480       # the Metal2 track pitch of the technology LEF
@@ -84,13 +85,20 @@ def track_x(index):
 
 # DRAWING
 
+def stack_rows(cut, bottom, top):
+    """Lower edges of the vias of a rail stack level across a rail band."""
+    cap = max(enclosure(upper, cut, True) for upper in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+              if (upper, cut) in ENCLOSURES)
+    return cut_row(bottom + cap, top - cap, cut_size(cut), cut_pitch(cut)), cap
+
+
 def rail_stack(canvas, x, bottom, top):
     """A column of vias from Metal1 to Metal5 centred on x, across a rail band."""
     for lower, cut, upper in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
                               ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")):
-        size, cap = cut_size(cut), max(enclosure(upper, cut, True), enclosure(lower, cut, True))
+        size = cut_size(cut)
         side = max(enclosure(upper, cut), enclosure(lower, cut))
-        rows = cut_row(bottom + cap, top - cap, size, cut_pitch(cut))
+        rows, cap = stack_rows(cut, bottom, top)
         left = x - size // 2
         for y in rows:
             canvas.box(cut, left, y, left + size, y + size)
@@ -98,6 +106,30 @@ def rail_stack(canvas, x, bottom, top):
             if metal not in ("Metal1", "Metal5"):
                 width = max(size + 2 * side, rules().nm("Mn.a"))
                 canvas.box(metal, x - width // 2, rows[0] - cap, x - width // 2 + width, rows[-1] + size + cap)
+
+
+def rail_keepout():
+    """How far a cell's inner Metal2 to Metal4 must stay from its top and bottom edges, because a flipped neighbour
+    row's rail stacks may stand anywhere along the shared rail."""
+    low, high = vee_band()
+    reach = 0
+    for cut in ("Via1", "Via2", "Via3", "Via4"):
+        rows, cap = stack_rows(cut, low, high)
+        reach = max(reach, rows[-1] + cut_size(cut) + cap)
+    return reach + rules().nm("Mn.b")
+
+
+def inner_metal_near_rails(cell, layout, stacks):
+    """Pieces of Metal2 to Metal4 within the rail keep-out that belong to no rail stack of this cell."""
+    keep = rail_keepout()
+    bands = db.Region([db.Box(-10**6, -10**6, 10**6, keep), db.Box(-10**6, ROW_HEIGHT - keep, 10**6, 10**6)])
+    width = max(cut_size(cut) + 2 * rules().nm("Mn.c") for cut in ("Via1", "Via2", "Via3", "Via4"))
+    columns = db.Region([db.Box(x - width, -10**6, x + width, 10**6) for x in stacks])
+    found = []
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        shapes = db.Region(cell.begin_shapes_rec(layout.layer(*number(metal)))).merged()
+        found += [(metal, piece.bbox()) for piece in ((shapes & bands) - columns).each()]
+    return found
 
 
 def tie_inset():
@@ -142,3 +174,4 @@ def substrate_tie(canvas, width):
 
 def boundary(width):
     return db.Box(0, 0, width, ROW_HEIGHT)
+

@@ -1,0 +1,142 @@
+osv_buf_1 swing, headroom, delay, supply and fmax
+.option noinit
+.csparam vhigh={vdd}
+.csparam vlow={vdd-0.3}
+
+* SUPPLIES
+vcc vcc 0 {vdd}
+vccdut vccdut 0 {vdd} $ DUT alone
+
+* BIAS
+xbias vcc 0 vbias osv_bias_1
+
+* STIMULUS
+* Bits of 200 ps alternate from 0, each 20 ps edge centred on a multiple of 200 ps.
+vin in 0 pulse({vdd-0.3} {vdd} 190p 20p 20p 180p 400p)
+vin_n in_n 0 pulse({vdd} {vdd-0.3} 190p 20p 20p 180p 400p)
+xdriver in in_n a a_n vcc 0 vbias osv_buf_1
+
+* DUT AND LOADS
+xdut a a_n y y_n vccdut 0 vbias osv_buf_1
+xload1 y y_n load1 load1_n vcc 0 vbias osv_buf_1
+xload2 y_n y load2 load2_n vcc 0 vbias osv_buf_1
+cy y 0 10f
+cy_n y_n 0 10f
+
+.control
+tran 1p 2.2n 0 0.5p
+
+let vce_qa = v(y_n) - v(xdut.e)
+let vce_qb = v(y) - v(xdut.e)
+let vds_tail = v(xdut.d) - v(xdut.s)
+let input_diff = v(a) - v(a_n)
+let output_diff = v(y) - v(y_n)
+
+* EXTREMES OVER THE RUN
+meas tran qa_peak max vce_qa
+meas tran qb_peak max vce_qb
+meas tran tail_peak max vds_tail
+meas tran qa_dip min vce_qa
+meas tran qb_dip min vce_qb
+
+* SETTLED SAMPLES
+* Each of the 11 bits is sampled 10 ps before the source starts its next edge, which the DUT has not yet seen.
+let qa_settled = 1e3
+let qb_settled = 1e3
+let bit = 0
+while bit < 11
+  let sample_time = 200p * (bit + 1) - 10p
+  meas tran qa_sample find vce_qa at=$&sample_time
+  meas tran qb_sample find vce_qb at=$&sample_time
+  if qa_sample < qa_settled
+    let qa_settled = qa_sample
+  end
+  if qb_sample < qb_settled
+    let qb_settled = qb_sample
+  end
+  let bit = bit + 1
+end
+
+* SWING
+meas tran y_high find v(y) at=1.99n
+meas tran y_low find v(y) at=2.19n
+meas tran y_n_high find v(y_n) at=2.19n
+meas tran y_n_low find v(y_n) at=1.99n
+
+* DELAY
+meas tran rise_delay trig input_diff val=0 rise=1 td=1.75n targ output_diff val=0 rise=1 td=1.75n
+meas tran fall_delay trig input_diff val=0 fall=1 td=1.95n targ output_diff val=0 fall=1 td=1.95n
+
+* SUPPLY
+meas tran dut_current avg i(vccdut) from=0.4n to=2.0n
+
+* FIGURES
+let swing_y = (y_high - y_low) * 1e3
+let swing_y_n = (y_n_high - y_n_low) * 1e3
+let supply = -dut_current * 1e3
+let rise_ps = rise_delay * 1e12
+let fall_ps = fall_delay * 1e12
+echo swing_mv = $&swing_y
+echo swing_mv = $&swing_y_n
+echo vce_max_v = $&qa_peak
+echo vce_max_v = $&qb_peak
+echo vce_min_v = $&qa_settled
+echo vce_min_v = $&qb_settled
+echo vce_min_transient_v = $&qa_dip
+echo vce_min_transient_v = $&qb_dip
+echo vds_max_v = $&tail_peak
+echo supply_ma = $&supply
+echo delay_ps = $&rise_ps
+echo delay_ps = $&fall_ps
+
+* FMAX
+* The first run checks that 10 GHz passes, and eight halvings of 10 to 200 GHz follow. The source's
+* edges shrink to a fifth of the period, because 20 ps edges leave no square wave above 25 GHz.
+* Vectors made before a tran are lost with its plot, so the search state is kept in variables.
+set frequency = 10
+set low = 10
+set high = 200
+set checking = 1
+set floor_met = 0
+repeat 9
+  let period = 1e-9 / $frequency
+  let edge = period / 5
+  let width = period / 2 - edge
+  let start = 200p - edge / 2
+  let stop = 200p + 12 * period
+  let window = stop - 2 * period
+  let limit = period / 100
+  set stop = $&stop
+  set window = $&window
+  alter @vin[pulse] = [ $&vlow $&vhigh $&start $&edge $&edge $&width $&period ]
+  alter @vin_n[pulse] = [ $&vhigh $&vlow $&start $&edge $&edge $&width $&period ]
+  tran $&limit $stop 0 $&limit
+
+  meas tran y_top max v(y) from=$window to=$stop
+  meas tran y_bottom min v(y) from=$window to=$stop
+  meas tran y_n_top max v(y_n) from=$window to=$stop
+  meas tran y_n_bottom min v(y_n) from=$window to=$stop
+  let met = (y_top - y_bottom ge 0.25) and (y_n_top - y_n_bottom ge 0.25)
+  if $checking eq 1
+    if met
+      set floor_met = 1
+    end
+    set checking = 0
+  else
+    if met
+      set low = $frequency
+    else
+      set high = $frequency
+    end
+  end
+  let next = ($low + $high) / 2
+  set frequency = $&next
+end
+
+if $floor_met eq 1
+  echo fmax_ghz = $low
+else
+  echo fmax search: an output swings under 250 mV at 10 GHz
+end
+.endc
+.end
