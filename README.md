@@ -1,0 +1,48 @@
+# Osvena
+
+Osvena is a library of SiGe HBT current-mode logic (CML) cells for the IHP SG13G2 process. It serves a detector read-out team that builds a radiation-tolerant serial link. Python with klayout.db draws every cell from one table of the kit's rule values, with no PCells and no hand-drawn shapes. The cells are row cells on a site of our own (osv_cml, 0.48 by 15.12 um), so a block of them can be placed and routed like standard cells.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| osv_buf_1 | differential buffer, one switching pair on a unit tail | drawn, extracted, swing and headroom benches |
+| osv_bias_1 | bias reference, drives VBIAS for a row segment | drawn, extracted |
+| osv_fill_1, osv_fill_2, osv_fill_4 | fillers carrying the rails and VBIAS (the wider two with a substrate tie) | drawn |
+
+Every cell and view that is not built yet is listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | draws every cell into build/gds and writes its LEF into build/lef |
+| `make test` | builds, runs the tests (pytest) and the sign-off, and prints the pending list |
+| `make views` | copies the rebuilt LEF into lef/, the committed views |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/osvena.toml` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+
+## Tools
+
+The project needs these tools on the PATH, as the CI machine has them:
+
+- `signoff`, the sign-off command, which runs the kit's KLayout DRC deck, Magic and netgen for LVS and extraction, ngspice for the benches, OpenSTA and Yosys for the Liberty checks
+- KLayout 0.30 and its Python module (klayout.db) for the generator
+- ngspice 45, Magic, netgen, Icarus Verilog and Yosys
+- the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`
+- Python 3.11 with pytest
+
+`.ci/run` installs pytest and calls `make test`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| rules | the kit's rule values (sg13g2_rules.csv) and the npn13G2 device table |
+| osvena | the generator: layers, rules, template, devices, cells, LEF writer, build |
+| cdl | schematics, written apart from the layout |
+| lef, verilog | committed views |
+| benches | sign-off benches |
+| signoff | sign-off configuration, the locked limits, the pending list |
+| tests | pytest, with cases, fixtures and planted faults |
+| doc | template, design review, budget |
