@@ -6,11 +6,11 @@ import klayout.db as db
 
 from . import parameters as parameter_table
 from . import template
-from .devices import TailSize, resistor_head, resistor_string, rule, tail, via_pad
+from .devices import TailSize, head_contacts, resistor, resistor_head, resistor_string, rule, tail, via_pad
 from .geometry import Canvas, cut_row, snap, snap_up
 from .lef import Pin
 from .npn import npn13g2
-from .template import ROW_HEIGHT, cut_pitch, cut_size
+from .template import ROW_HEIGHT, cut_pitch, cut_size, cuts_for, enclosure
 
 TIE_SIDE = 200, 700        # the npn13G2 tie ring's Activ band, from its pSD edge
 TIE_OVERLAP = 900          # abutted npn13G2 share one tie side
@@ -96,27 +96,10 @@ def hbt_row(layout, canvas, nx, count, left, bottom):
     return ports, db.Box(left, bottom, right, top)
 
 
-def tail_size(table, cell, replica=False):
+def tail_size(table, replica=False):
     unit = "replica_tail" if replica else "unit_tail"
-    fingers = table("replica_tail", "fingers") if replica else table("unit_tail", "fingers")
-    drain = {}
-    if cell:
-        drain = dict(drain_width=table.nm(cell, "rd_width"), drain_length=table.nm(cell, "rd_length"),
-                     drain_segments=table(cell, "rd_segments"))
-    return TailSize(fingers, table.nm("unit_tail", "finger_width"), table.nm("unit_tail", "length"),
-                    table.nm(unit, "re_width"), table.nm(unit, "re_length"), **drain)
-
-
-def load_string(layout, canvas, table, cell, left, bottom, name, leftward):
-    """A load of rsil segments, the nearest to the transistors first: the output at its lower head, VCC at the far
-    segment's upper head."""
-    segments = table(cell, "load_segments")
-    if segments % 2 == 0:
-        raise ValueError("a load needs an odd number of segments, so that its output and VCC ends lie at opposite sides")
-    output, far, _ = resistor_string(layout, canvas, "rsil", table.nm(cell, "load_width"), table.nm(cell, "load_length"),
-                                     segments, left, bottom, name, leftward)
-    canvas.box("Metal1", far.left, far.bottom, far.right, template.vcc_band()[0] + rule("M1.a"))
-    return output
+    return TailSize(table(unit, "fingers"), table.nm("unit_tail", "finger_width"), table.nm("unit_tail", "length"),
+                    round(table(unit, "current") * 1000))
 
 
 # CELLS
@@ -135,81 +118,130 @@ def rail_pins(vbias="INPUT"):
             Pin("VBIAS", vbias, "SIGNAL", ("Metal3",))]
 
 
+def via_array(canvas, x, y, lower, upper, current, columns=None):
+    """Enough vias for this current (uA) from one metal up to another, in an array centred at (x, y), with both metals
+    enclosing it. Returns the array's outer metal box."""
+    names = [metal for metal, _, _ in STACK] + ["Metal5"]
+    box = None
+    for low, cut, high in STACK[names.index(lower):names.index(upper)]:
+        count = cuts_for(current, cut)
+        across = columns or min(count, 4)
+        rows = -(-count // across)
+        size, pitch = cut_size(cut), cut_pitch(cut)
+        if across > 3 and rows > 3:
+            raise ValueError(f"a {across} by {rows} array of {cut} needs the wider array spacing")
+        left = snap(x - ((across - 1) * pitch + size) // 2)
+        bottom = snap(y - ((rows - 1) * pitch + size) // 2)
+        for column in range(across):
+            for row in range(rows):
+                canvas.box(cut, left + column * pitch, bottom + row * pitch, left + column * pitch + size,
+                           bottom + row * pitch + size)
+        cuts = db.Box(left, bottom, left + (across - 1) * pitch + size, bottom + (rows - 1) * pitch + size)
+        for metal in (low, high):
+            cap = enclosure(metal, cut, True)
+            pad = cuts.enlarged(cap, cap)
+            canvas.box(metal, pad.left, pad.bottom, pad.right, pad.top)
+            box = pad if box is None else box + pad
+    return box
+
+
 def buf(layout):
-    """osv_buf_1: one switching pair on a unit tail with R_D, rsil loads on both sides, outputs crossed once on Metal3."""
+    """osv_buf_1: one switching pair on a unit tail, R_D outside the tail's ring, rppd loads beside the pair.
+    The inputs cross once on Metal3 and Metal4, so that each true pin lies left of its complement."""
     table = parameters()
     name = "osv_buf_1"
     canvas = Canvas(layout, name)
     nx = table(name, "nx")
-    m1, m2 = width_of("Metal1"), width_of("Metal2")
+    current = round(table("unit_tail", "current") * 1000)
+    m2 = width_of("Metal2")
+    wide2, wide3 = template.width_for(current, "Metal2"), template.width_for(current, "Metal3")
+    salicide = max(rule("Rppd.d"), rule("Sal.c"), rule("Rppd.b"))
 
-    # floorplan
-    width = 38 * template.SITE_WIDTH
-    hbt_left, hbt_bottom = 2790, 7200
-    load_bottom = 7455
-    tail_device = tail(layout, tail_size(table, name), f"{name}_tail")
-    tail_left = (width - tail_device.box.width()) // 2 // 5 * 5
-    tail_bottom = template.tie_band()[0]
-
-    stacks = [template.track_x(n) for n in (2, 19, 36)]
-    template.rails(canvas, width, stacks=stacks)
+    # TAIL ON THE SUBSTRATE TIE, R_D BESIDE IT
+    tail_device = tail(layout, tail_size(table), f"{name}_tail")
+    tail_left, tail_bottom = 300, template.tie_band()[0]
     canvas.place(tail_device.cell, tail_left, tail_bottom)
-    tail_ports = {key: [box.moved(db.Vector(tail_left, tail_bottom)) for box in boxes] for key, boxes in tail_device.ports.items()}
-    (left_hbt, right_hbt), row = hbt_row(layout, canvas, nx, 2, hbt_left, hbt_bottom)
+    tail_ports = moved(tail_device.ports, tail_left, tail_bottom)
+    ring_top = tail_bottom + tail_device.box.height()
 
-    # HBT ties down to the tail's ring
-    ring_top = tail_ports["D"][0].top
+    rd_width, rd_length = table.nm(name, "rd_width"), table.nm(name, "rd_length")
+    if head_contacts(rd_width) < template.cuts_for(current, "Cont"):
+        raise ValueError(f"{name}: R_D of {rd_width} nm holds too few contacts across its head for {current} uA")
+    rd_left = tail_left + tail_device.box.width() + rule("pSD.c1") + rule("EXTB.c") + salicide + 300
+    rd_bottom = snap_up(template.tie_band()[1] + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d") + resistor_head("rppd"))
+    rd_drain, rd_emitter, rd_extent = resistor_string(layout, canvas, "rppd", rd_width, rd_length, table(name, "rd_segments"),
+                                                      rd_left, rd_bottom, f"{name}_rd", start_top=True)
+
+    # HBT PAIR AND LOADS
+    load_width, load_length = table.nm(name, "load_width"), table.nm(name, "load_length")
+    load_rows = -(-template.cuts_for(current, "Cont") // head_contacts(load_width))
+    load_head = resistor_head("rppd", load_rows)
+    hbt_left = template.side_margin() + salicide + load_width + salicide + rule("EXTB.c")
+    hbt_bottom = snap_up(ring_top + rule("pSD.c1") + rule("pSD.b"))
+    (q_l, q_r), row = hbt_row(layout, canvas, nx, 2, hbt_left, hbt_bottom)
+    load_top = template.ROW_HEIGHT - rule("pSD.b") - rule("Rppd.b") - load_head
+    load_bottom = load_top - load_length
+    load = resistor(layout, "rppd", load_width, load_length, f"{name}_load", load_rows)
+    loads = {}
+    for key, x in (("Y", hbt_left - rule("EXTB.c") - salicide - load_width), ("Y_N", row.right + rule("EXTB.c") + salicide)):
+        canvas.place(load.cell, x, load_bottom)
+        low, high = (boxes[0].moved(db.Vector(x, load_bottom)) for boxes in load.ports.values())
+        canvas.box("Metal1", high.left, high.bottom, high.right, template.vcc_band()[0] + rule("M1.a"))
+        loads[key] = low
+    width = snap_up(max(loads["Y_N"].right, rd_extent.right) + salicide + template.side_margin(), template.SITE_WIDTH)
+    stacks = [template.track_x(n) for n in (2, width // template.SITE_WIDTH // 2, width // template.SITE_WIDTH - 2)]
+    template.rails(canvas, width, stacks=stacks)
+
+    # HBT TIES DOWN TO THE TAIL'S RING
     for x in (row.left + TIE_SIDE[0], row.center().x - TIE_OVERLAP // 2 + TIE_SIDE[0], row.right - TIE_SIDE[1]):
         canvas.box("Metal1", x, ring_top - 100, x + TIE_SIDE[1] - TIE_SIDE[0], row.bottom + TIE_SIDE[1])
 
-    # loads: Y on the left of Q_A, Y_N on the right of Q_B
-    space = rule("EXTB.c") + rule("Rsil.e")
-    left_out = load_string(layout, canvas, table, name, row.left - space, load_bottom, f"{name}_load_y", True)
-    right_out = load_string(layout, canvas, table, name, row.right + space, load_bottom, f"{name}_load_yn", False)
-
-    # emitters to R_D, R_D to the drains inside the tail
-    e_left, e_right = left_hbt["E"][0], right_hbt["E"][0]
-    canvas.box("Metal2", e_left.left, e_left.bottom, e_right.right, e_left.top)
-    riser = tail_ports["E"][0]
-    jog = ring_top + rule("Mn.e") + m2 // 2 + 20
-    column = e_left.left + m2 // 2
-    path(canvas, "Metal2", [(riser.center().x, riser.top), (riser.center().x, jog), (column, jog), (column, e_left.bottom)], m2)
-
-    # bases to the input pins
+    # COLLECTORS TO THE LOADS ON WIDE METAL2
     pins = {}
-    for key, device, track in (("A", left_hbt, 14), ("A_N", right_hbt, 24)):
-        base = device["B"][0]
-        x = template.track_x(track)
-        if not base.left < x < base.right:
-            raise ValueError(f"the {key} track at {x} nm misses its base {base}")
-        stack(canvas, x, base.center().y, "Metal1", "Metal2", vertical=False)
-        wire(canvas, "Metal2", (x, row.bottom + TIE_SIDE[1]), (x, base.center().y), m2)
-        pins[key] = (x, (row.bottom + TIE_SIDE[1] + base.center().y) // 2)
+    above = q_l["E"][0].top + rule("Mn.e") + wide2 // 2
+    for key, device in (("Y", q_l), ("Y_N", q_r)):
+        collector, head = device["C"][0], loads[key]
+        pad = db.Box(collector.left, collector.bottom, collector.right, snap_up(above + wide2 // 2))
+        canvas.box("Metal1", pad.left, pad.bottom, pad.right, pad.top)
+        landing = via_array(canvas, pad.center().x, pad.center().y, "Metal1", "Metal2", current)
+        drop = via_array(canvas, head.center().x, head.center().y, "Metal1", "Metal2", current, columns=6)
+        path(canvas, "Metal2", [(drop.center().x, drop.center().y), (drop.center().x, above), (landing.center().x, above)], wide2)
+        x = template.track_x(round(drop.center().x / template.TRACK))
+        pins[key] = (x, above)
 
-    # collector of Q_B (A_N) to the left load, Y: Metal2 over Q_A
-    collector = right_hbt["C"][0]
-    x_y = template.track_x(4)
-    high = collector.top + rule("Mn.b") + m2
-    stack(canvas, collector.left + 200, collector.center().y, "Metal1", "Metal2", vertical=False)
-    path(canvas, "Metal2", [(collector.left + 200, collector.center().y), (collector.left + 200, high), (x_y, high),
-                            (x_y, left_out.center().y)], m2)
-    stack(canvas, x_y, left_out.center().y, "Metal1", "Metal2")
-    pins["Y"] = (x_y, (left_out.center().y + high) // 2)
+    # EMITTERS ON METAL3 TO R_D'S FREE HEAD; ITS FIRST HEAD TO THE DRAIN STRAP
+    e_left, e_right = q_l["E"][0], q_r["E"][0]
+    canvas.box("Metal2", e_left.left, e_left.bottom, e_right.right, e_left.top)
+    start = via_array(canvas, e_right.right - 600, e_right.center().y, "Metal2", "Metal3", current, columns=2)
+    end = via_array(canvas, rd_emitter.center().x, rd_emitter.center().y, "Metal1", "Metal3", current)
+    path(canvas, "Metal3", [(start.center().x, start.center().y), (end.center().x, start.center().y),
+                            (end.center().x, end.center().y)], wide3)
 
-    # collector of Q_A (A) to the right load, Y_N: Metal3 over Q_B
-    collector = left_hbt["C"][0]
-    x_yn = template.track_x(33)
-    start = collector.right - 200
-    stack(canvas, start, collector.center().y, "Metal1", "Metal3", vertical=False)
-    wire(canvas, "Metal3", (start, collector.center().y), (x_yn, collector.center().y), m2)
-    stack(canvas, x_yn, collector.center().y, "Metal2", "Metal3")
-    wire(canvas, "Metal2", (x_yn, collector.center().y), (x_yn, right_out.center().y), m2)
-    stack(canvas, x_yn, right_out.center().y, "Metal1", "Metal2")
-    pins["Y_N"] = (x_yn, (right_out.center().y + collector.center().y) // 2)
+    strap = tail_ports["D"][0]
+    landing = via_array(canvas, rd_drain.center().x, rd_drain.center().y, "Metal1", "Metal2", current)
+    canvas.box("Metal2", strap.left, strap.bottom, landing.right, strap.top)
+    canvas.box("Metal2", landing.left, landing.bottom, landing.right, strap.top)
 
-    # VBIAS down to the tail's gate strap
+    # INPUTS, CROSSED: A UNDER Q_L DRIVES Q_R'S BASE, A_N UNDER Q_R DRIVES Q_L'S BASE
+    base_l, base_r = q_l["B"][0], q_r["B"][0]
+    pin_low = row.bottom + TIE_SIDE[1] + m2
+    x_a, x_an = template.track_x(base_l.center().x // template.TRACK), template.track_x(base_r.center().x // template.TRACK)
+    x_to_r, x_to_l = x_an + 2 * template.TRACK, x_a - 2 * template.TRACK
+    m3, m4 = width_of("Metal3"), width_of("Metal4")
+    wire(canvas, "Metal2", (x_a, pin_low), (x_a, pin_low + 800), m2)
+    stack(canvas, x_a, pin_low + 100, "Metal2", "Metal3")
+    path(canvas, "Metal3", [(x_a, pin_low + 100), (x_to_r, pin_low + 100), (x_to_r, base_r.center().y)], m3)
+    stack(canvas, x_to_r, base_r.center().y, "Metal1", "Metal3", along={"Metal1": False, "Metal2": False, "Metal3": False})
+    wire(canvas, "Metal2", (x_an, pin_low), (x_an, pin_low + 800), m2)
+    stack(canvas, x_an, pin_low + 700, "Metal2", "Metal4", along={"Metal3": False})
+    path(canvas, "Metal4", [(x_an, pin_low + 700), (x_to_l, pin_low + 700), (x_to_l, base_l.center().y)], m4)
+    stack(canvas, x_to_l, base_l.center().y, "Metal1", "Metal4",
+          along={"Metal1": False, "Metal2": False, "Metal3": False, "Metal4": False})
+    pins["A"], pins["A_N"] = (x_a, pin_low + 400), (x_an, pin_low + 400)
+
+    # VBIAS DOWN TO THE TAIL'S GATE STRAP
     gate = tail_ports["G"][0]
-    vbias_taps(canvas, gate, [gate.left + 600, gate.right - 600])
+    vbias_taps(canvas, gate, [gate.left + 420])
 
     for key, (x, y) in pins.items():
         canvas.text("Metal2.text", key, x, y)
@@ -227,11 +259,11 @@ def string_gap():
     return 2 * max(rule("Rppd.d"), rule("Sal.c"), rule("Rppd.b")) + max(rule("Sal.b"), rule("pSD.b"), rule("EXTB.b"))
 
 
-def vbias_taps(canvas, gate, xs):
-    """Join a tail's gate strap to the VBIAS rail: vias up to Metal3 and a Metal3 stub into the rail."""
+def vbias_taps(canvas, gate, xs, along=None):
+    """Join a tail's gate strap or a resistor's head to the VBIAS rail: vias up to Metal3 and a Metal3 stub."""
     low, _ = template.vbias_band()
     for x in xs:
-        stack(canvas, x, gate.center().y, "Metal1", "Metal3", vertical=False)
+        stack(canvas, x, gate.center().y, "Metal1", "Metal3", along=along or {"Metal1": False})
         wire(canvas, "Metal3", (x, gate.center().y), (x, low + width_of("Metal3")), width_of("Metal3"))
 
 
@@ -242,64 +274,70 @@ def bias(layout):
     name = "osv_bias_1"
     canvas = Canvas(layout, name)
     nx = table(name, "nx")
-    m2 = width_of("Metal2")
-    width = 69 * template.SITE_WIDTH
+    branch = round(table("replica_tail", "current") * 1000)
+    lane = template.width_for(branch, "Metal2")
     tie = template.tie_band()[0]
-    gap = 400
+    salicide = max(rule("Rppd.d"), rule("Sal.c"), rule("Rppd.b"))
+    beside = rule("pSD.c1") + rule("EXTB.c") + salicide    # from a ring's Activ to a resistor's poly
+    head_space = rule("EXTB.c") + rule("Rppd.d")
+    low_bottom = snap_up(template.tie_band()[1] + rule("pSD.c1") + head_space + resistor_head("rppd"))
 
-    # TAILS ON THE SUBSTRATE TIE
-    replica = tail(layout, tail_size(table, name, replica=True), f"{name}_replica")
-    amplifier = tail(layout, tail_size(table, None, replica=True), f"{name}_amplifier")
-    x_t2 = 300
-    x_t3 = x_t2 + replica.box.width() + gap
-    x_t1 = x_t3 + amplifier.box.width() + gap
-    stacks = [template.track_x(n) for n in (7, 30, 52, 64)]
-    template.rails(canvas, width, stacks=stacks)
-    ports = {}
-    for key, device, x in (("T2", replica, x_t2), ("T3", amplifier, x_t3), ("T1", replica, x_t1)):
-        canvas.place(device.cell, x, tie)
-        ports[key] = moved(device.ports, x, tie)
+    def string(key, x, bottom, start_top=False):
+        return resistor_string(layout, canvas, "rppd", table.nm(name, f"{key}_width"), table.nm(name, f"{key}_length"),
+                               table(name, f"{key}_segments"), x, bottom, f"{name}_{key}", start_top=start_top)
+
+    # BOTTOM ROW: T2, R_D2, T3, T1, R_D1, R_REF, R_A, R_B
+    replica = tail(layout, tail_size(table, replica=True), f"{name}_replica")
+    ports, drains = {}, {}
+    x = 300
+    for key in ("T2", "T3", "T1"):
+        canvas.place(replica.cell, x, tie)
+        ports[key] = moved(replica.ports, x, tie)
         gate = ports[key]["G"][0]
-        vbias_taps(canvas, gate, [gate.center().x])
+        vbias_taps(canvas, gate, [gate.left + 420])
+        x += replica.box.width()
+        if key != "T3":
+            x += beside
+            drains[key] = string("rd", x, low_bottom, start_top=True)
+            x = drains[key][2].right + beside
+        else:
+            x += 400
     ring_top = ports["T1"]["D"][0].top
+    # R_REF's first head stands under a rail stack, so that VCC comes straight down to it on Metal4
+    x += string_gap() - beside
+    ref_width = table.nm(name, "ref_width")
+    vcc_track = template.track_x(-(-(x + ref_width // 2) // template.TRACK))
+    x = vcc_track - ref_width // 2
+    reference = string("ref", x, low_bottom)
+    x = reference[2].right + string_gap()
+    f_end, vbias_a, extent = string("divider_top", x, low_bottom)
+    x = extent.right + string_gap()
+    vbias_b, vee_end, bottom_extent = string("divider_bottom", x, low_bottom)
+    canvas.box("Metal1", vee_end.left, template.vee_band()[1] - 100, vee_end.right, vee_end.top)
+    for end in (vbias_a, vbias_b):
+        vbias_taps(canvas, end, [end.center().x], along={"Metal1": False, "Metal2": False, "Metal3": False})
 
-    # HBT ROW: Q_D, Q5, Q4, Q6
-    hbt_left, hbt_bottom = 400, 7200
-    (q_d, q_5, q_4, q_6), row = hbt_row(layout, canvas, nx, 4, hbt_left, hbt_bottom)
-    rings = [(x, x + device.box.width()) for device, x in ((replica, x_t2), (amplifier, x_t3), (replica, x_t1))]
+    # TOP ROW: Q_D, Q5, Q4, Q6 AND THE COLLECTOR STRINGS
+    hbt_bottom = snap_up(ring_top + rule("pSD.c1") + rule("pSD.b"))
+    (q_d, q_5, q_4, q_6), row = hbt_row(layout, canvas, nx, 4, 400, hbt_bottom)
+    rings = [(ports[key]["VEE"][0].left, ports[key]["VEE"][0].right) for key in ports]
     for n in range(5):
         x = row.left + n * (row.width() - TIE_OVERLAP) // 4 + TIE_SIDE[0]
         if any(left <= x and x + TIE_SIDE[1] - TIE_SIDE[0] <= right for left, right in rings):
             canvas.box("Metal1", x, ring_top - 100, x + TIE_SIDE[1] - TIE_SIDE[0], row.bottom + TIE_SIDE[1])
-
-    # RESISTOR STRINGS
-    rppd = table.nm(name, "ref_width")
-    head_space = rule("EXTB.c") + rule("Rppd.d")
-    top_bottom = snap_up(ring_top + rule("pSD.c1") + head_space + resistor_head("rppd"))
+    top_bottom = snap_up(hbt_bottom + rule("pSD.c1") + head_space + resistor_head("rppd"))
     strings = {}
-    x = row.right + rule("EXTB.c") + max(rule("Rppd.d"), rule("Sal.c"))
-    for key, part in (("C5", "amp_load"), ("C4", "amp_load"), ("X", "follower_collector"), ("A", "ref")):
-        start, end, extent = resistor_string(layout, canvas, "rppd", rppd, table.nm(name, f"{part}_length"),
-                                             table(name, f"{part}_segments"), x, top_bottom, f"{name}_r{key.lower()}",
-                                             start_top=True)
+    x = row.right + rule("EXTB.c") + salicide
+    for key, part in (("C5", "amp_load"), ("C4", "amp_load"), ("X", "follower_collector")):
+        start, end, extent = string(part, x, top_bottom, start_top=table(name, f"{part}_segments") % 2 == 0)
+        if table(name, f"{part}_segments") % 2:
+            start, end = end, start
         strings[key] = end
         canvas.box("Metal1", start.left, start.bottom, start.right, template.vcc_band()[0] + rule("M1.a"))
         x = extent.right + string_gap()
-    if extent.right + max(rule("Rppd.d"), rule("Sal.c")) + rule("EXTB.b") // 2 > width:
-        raise ValueError(f"{name}: the resistor strings end at {extent.right} nm, too near the cell's side at {width} nm")
-
-    low_bottom = snap_up(template.tie_band()[1] + rule("pSD.c1") + head_space + resistor_head("rppd"))
-    x = snap(q_6["E"][0].center().x - rppd // 2)
-    if x < x_t1 + replica.box.width() + rule("pSD.c1") + rule("EXTB.c") + max(rule("Rppd.d"), rule("Sal.c")):
-        raise ValueError(f"{name}: R_A under the follower's emitter would meet T1's ring")
-    f_end, vbias_a, extent = resistor_string(layout, canvas, "rppd", rppd, table.nm(name, "divider_top_length"),
-                                             table(name, "divider_top_segments"), x, low_bottom, f"{name}_ra")
-    x = extent.right + string_gap()
-    vbias_b, vee_end, extent = resistor_string(layout, canvas, "rppd", rppd, table.nm(name, "divider_bottom_length"),
-                                               table(name, "divider_bottom_segments"), x, low_bottom, f"{name}_rb")
-    canvas.box("Metal1", vee_end.left, template.vee_band()[1] - 100, vee_end.right, vee_end.top)
-    for end in (vbias_a, vbias_b):
-        vbias_taps(canvas, end, [end.center().x])
+    width = snap_up(max(extent.right, bottom_extent.right) + salicide + template.side_margin(), template.SITE_WIDTH)
+    stacks = sorted({template.track_x(7), template.track_x(30), vcc_track, template.track_x(width // template.SITE_WIDTH - 3)})
+    template.rails(canvas, width, stacks=stacks)
 
     # Q_D AS A DIODE FROM VCC
     base, collector = q_d["B"][0], q_d["C"][0]
@@ -308,34 +346,52 @@ def bias(layout):
     stack(canvas, x, collector.center().y, "Metal1", "Metal4", vertical=False)
     wire(canvas, "Metal4", (x, collector.center().y), (x, template.vcc_band()[0] + 300), width_of("Metal4"))
 
-    # LOW CHANNEL ON METAL2: B from T2 to Q_D's emitter and Q5's base, A from T1 to Q4's base and R_REF
-    low = row.bottom + TIE_SIDE[1] + rule("Mn.b") + m2 // 2
-    riser = ports["T2"]["E"][0]
+    # DRAIN STRAPS TO THE R_D STRINGS
+    for key in ("T2", "T1"):
+        strap, first = ports[key]["D"][0], drains[key][0]
+        landing = via_array(canvas, first.center().x, first.center().y, "Metal1", "Metal2", branch)
+        canvas.box("Metal2", strap.left, strap.bottom, landing.right, strap.top)
+        canvas.box("Metal2", landing.left, landing.bottom, landing.right, strap.top)
+
+    # LOW CHANNEL ON METAL2: B FROM R_D2 TO Q_D'S EMITTER AND Q5'S BASE; A FROM R_D1 TO Q4'S BASE AND R_REF
+    low = row.bottom + TIE_SIDE[1] + rule("Mn.b") + lane // 2
     emitter, base = q_d["E"][0], q_5["B"][0]
+    free = drains["T2"][1]
+    riser = via_array(canvas, free.center().x, free.center().y, "Metal1", "Metal2", branch)
     x_emitter, x_base = emitter.left + 400, base.left + 250
-    path(canvas, "Metal2", [(riser.center().x, riser.top), (riser.center().x, low), (x_base, low), (x_base, base.center().y)], m2)
-    wire(canvas, "Metal2", (x_emitter, low), (x_emitter, emitter.bottom + 100), m2)
+    path(canvas, "Metal2", [(riser.center().x, riser.center().y), (riser.center().x, low), (x_emitter, low),
+                            (x_emitter, emitter.bottom + 100)], lane)
+    path(canvas, "Metal2", [(riser.center().x, low), (x_base, low), (x_base, base.center().y)], lane)
     stack(canvas, x_base, base.center().y, "Metal1", "Metal2", vertical=False)
 
-    riser, base, reference = ports["T1"]["E"][0], q_4["B"][0], strings["A"]
-    x_base, x_ref = base.left + 450, reference.center().x
-    path(canvas, "Metal2", [(riser.center().x, riser.top), (riser.center().x, low), (x_ref, low),
-                            (x_ref, reference.center().y)], m2)
-    wire(canvas, "Metal2", (x_base, low), (x_base, base.center().y), m2)
+    base, free, top_end = q_4["B"][0], drains["T1"][1], reference[1]
+    riser = via_array(canvas, free.center().x, free.center().y, "Metal1", "Metal2", branch)
+    join = via_array(canvas, top_end.center().x, top_end.center().y, "Metal1", "Metal2", branch)
+    x_base = base.left + 450
+    path(canvas, "Metal2", [(join.center().x, join.center().y), (join.center().x, low), (x_base, low),
+                            (x_base, base.center().y)], lane)
+    wire(canvas, "Metal2", (riser.center().x, riser.center().y), (riser.center().x, low), lane)
     stack(canvas, x_base, base.center().y, "Metal1", "Metal2", vertical=False)
-    stack(canvas, x_ref, reference.center().y, "Metal1", "Metal2")
+
+    # VCC DOWN TO R_REF'S FIRST HEAD ON METAL4
+    first = reference[0]
+    landing = snap_up(max(first.center().y, template.rail_keepout() + 400))
+    canvas.box("Metal1", first.left, first.bottom, first.right, landing + 100)
+    stack(canvas, vcc_track, landing, "Metal1", "Metal4")
+    wire(canvas, "Metal4", (vcc_track, landing), (vcc_track, template.vcc_band()[0] + 300), width_of("Metal4"))
 
     # P: THE PAIR'S EMITTERS TO T3'S DRAIN
     left, right = q_5["E"][0], q_4["E"][0]
     canvas.box("Metal2", left.left, left.bottom, right.right, left.top)
     drain = ports["T3"]["D"][0]
-    jog = snap(drain.top + rule("Mn.b") + m2 // 2 + 50)
+    jog = snap(drain.top + rule("Mn.b") + lane // 2 + 50)
     x = q_5["E"][0].right + 600
-    path(canvas, "Metal2", [(drain.center().x, drain.top), (drain.center().x, jog), (x, jog), (x, left.bottom + 100)], m2)
+    path(canvas, "Metal2", [(drain.center().x, drain.top), (drain.center().x, jog), (x, jog), (x, left.bottom + 100)], lane)
 
     # HIGH CHANNELS ON METAL3 ABOVE THE STRINGS, DROPS ON METAL4: C5, C4, X
     m3, m4 = width_of("Metal3"), width_of("Metal4")
-    channel = snap(max(end.center().y for end in strings.values()) + m2 // 2 + rule("Mn.b") + width_of("Metal3") // 2 + 100)
+    highest = max([end.center().y for end in strings.values()] + [device["C"][0].center().y for device in (q_5, q_4, q_6)])
+    channel = snap(highest + lane // 2 + rule("Mn.b") + m3 // 2 + 100)
     follower = q_6
     column = follower["E"][0].center().x
     for key, collector, x_start, drops in (("C5", q_5["C"][0], q_5["C"][0].left + 300, [follower["B"][0].left + 300]),
@@ -352,13 +408,18 @@ def bias(layout):
         wire(canvas, "Metal3", (min(xs), channel), (max(xs), channel), m3)
         channel += rule("Mn.b") + m3 + 50
 
-    # F: THE FOLLOWER'S EMITTER DOWN TO R_A, BELOW THE X COLUMN
+    # F: THE FOLLOWER'S EMITTER DOWN TO R_A, JOGGING ON METAL3 BETWEEN THE ROWS
     emitter = follower["E"][0]
     stack(canvas, column, emitter.center().y, "Metal2", "Metal4")
-    # the stack stands a little above R_A's head, with its Metal1 reaching down onto it, to keep out of the rails' band
+    between = snap((ring_top + row.bottom) // 2)
+    target = f_end.center().x
     landing = snap_up(max(f_end.center().y, template.rail_keepout() + 400))
     canvas.box("Metal1", f_end.left, f_end.bottom, f_end.right, landing + 100)
-    wire(canvas, "Metal4", (column, emitter.center().y), (column, landing), m4)
-    stack(canvas, column, landing, "Metal1", "Metal4")
+    wire(canvas, "Metal4", (column, emitter.center().y), (column, between), m4)
+    stack(canvas, column, between, "Metal3", "Metal4", vertical=False)
+    wire(canvas, "Metal3", (column, between), (target, between), m3)
+    stack(canvas, target, between, "Metal3", "Metal4", vertical=False)
+    wire(canvas, "Metal4", (target, between), (target, landing), m4)
+    stack(canvas, target, landing, "Metal1", "Metal4")
 
     return Cell(name, canvas.cell, width, rail_pins("OUTPUT"), stacks)

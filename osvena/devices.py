@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .geometry import Canvas, cut_row, snap, snap_up
-from .template import cut_pitch, cut_size, enclosure, rules
+from .template import cut_pitch, cut_size, cuts_for, enclosure, rules, width_for
 
 
 @dataclasses.dataclass
@@ -85,21 +85,21 @@ def via_pad(canvas, cut, lower, upper, x, y, count=1, vertical=True, along=None)
 
 # RESISTORS
 
-def resistor_head(kind):
-    """Length of poly beyond the body that holds the contact row."""
+def resistor_head(kind, rows=1):
+    """Length of poly beyond the body that holds the contact rows."""
     space = rule("Rsil.b") if kind == "rsil" else rule("Rppd.c")
-    return space + cut_size("Cont") + rule("Cnt.d")
+    return space + rows * cut_size("Cont") + (rows - 1) * rule("Cnt.b") + rule("Cnt.d")
 
 
-def resistor(layout, kind, width, length, name=None):
+def resistor(layout, kind, width, length, name=None, rows=1):
     """A straight rsil or rppd along y: body from y = 0 to length, contact heads below and above, x from 0 to width."""
     if kind not in ("rsil", "rppd"):
         raise ValueError(f"no generator for a {kind} resistor")
     minimum = rule("Rsil.a" if kind == "rsil" else "Rppd.a")
     if width < minimum or length < rule("Rsil.f" if kind == "rsil" else "Rppd.e"):
         raise ValueError(f"a {kind} of {width} by {length} nm is under the kit's least size")
-    canvas = Canvas(layout, name or f"osv_{kind}_w{width}_l{length}")
-    head = resistor_head(kind)
+    canvas = Canvas(layout, name or f"osv_{kind}_w{width}_l{length}_r{rows}")
+    head = resistor_head(kind, rows)
     canvas.box("GatPoly", 0, -head, width, length + head)
     canvas.box("PolyRes", 0, 0, width, length)
     canvas.box("HeatRes", 0, 0, width, length)
@@ -115,18 +115,53 @@ def resistor(layout, kind, width, length, name=None):
         canvas.box("EXTBlock", -max(outer, salicide), -head - outer, width + max(outer, salicide), length + head + outer)
 
     # contact heads
-    size, poly = cut_size("Cont"), rule("Cnt.d")
+    size, poly, pitch = cut_size("Cont"), rule("Cnt.d"), cut_pitch("Cont")
+    columns = cut_row(poly, width - poly, size, pitch)
     ports = {}
-    for end, y in (("1", -head + poly), ("2", length + head - poly - size)):
-        columns = cut_row(poly, width - poly, size, cut_pitch("Cont"))
-        for x in columns:
-            canvas.box("Cont", x, y, x + size, y + size)
-        cap, side = rule("M1.c1"), rule("M1.c")
-        metal = db.Box(min(columns[0] - cap, 0), y - cap, max(columns[-1] + size + cap, width), y + size + cap)
+    for end, first in (("1", -head + poly), ("2", length + head - poly - rows * size - (rows - 1) * rule("Cnt.b"))):
+        for row in range(rows):
+            for x in columns:
+                canvas.box("Cont", x, first + row * pitch, x + size, first + row * pitch + size)
+        cap = rule("M1.c1")
+        top = first + (rows - 1) * pitch + size
+        metal = db.Box(min(columns[0] - cap, 0), first - cap, max(columns[-1] + size + cap, width), top + cap)
         canvas.box("Metal1", metal.left, metal.bottom, metal.right, metal.top)
         ports[end] = [metal]
     box = canvas.cell.bbox()
     return Device(canvas.cell, box, ports, {"1": "Metal1", "2": "Metal1"})
+
+
+def head_contacts(width, rows=1):
+    return len(cut_row(rule("Cnt.d"), width - rule("Cnt.d"), cut_size("Cont"), cut_pitch("Cont"))) * rows
+
+
+def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, leftward=False, start_top=False,
+                    rows=1):
+    """Resistor segments side by side from left (or leftward from it), bodies from bottom, joined in series by Metal1
+    at alternate ends.
+
+    Returns the first segment's lower head (upper with start_top), the last segment's free head (Metal1 boxes) and the
+    string's poly extent."""
+    pitch = width + max(rule("Gat.b"), rule("M1.e"))
+    unit = resistor(layout, kind, width, length, f"{name}_segment", rows)
+    heads = []
+    for n in range(segments):
+        x = left - width - n * pitch if leftward else left + n * pitch
+        canvas.place(unit.cell, x, bottom)
+        heads.append([box.moved(db.Vector(x, bottom)) for box in (unit.ports["1"][0], unit.ports["2"][0])])
+    first = 1 if start_top else 0
+    for n in range(segments - 1):
+        end = 1 - first if n % 2 == 0 else first
+        a, b = heads[n][end], heads[n + 1][end]
+        canvas.box("Metal1", min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
+    span = sorted([left, left + (-1 if leftward else 1) * ((segments - 1) * pitch + width)])
+    head = resistor_head(kind, rows)
+    extent = db.Box(span[0], bottom - head, span[1], bottom + length + head)
+    if kind == "rsil":
+        # one EXTBlock over the whole string, since the gaps between the segments' own are under EXTB.b
+        canvas.box("EXTBlock", extent.left - rule("Rsil.e"), extent.bottom - rule("Rsil.e"),
+                   extent.right + rule("Rsil.e"), extent.top + rule("Rsil.e"))
+    return heads[0][first], heads[-1][1 - first if segments % 2 else first], extent
 
 
 # UNIT TAIL
@@ -136,11 +171,7 @@ class TailSize:
     fingers: int
     finger_width: int      # nm
     length: int            # nm
-    source_width: int      # R_E, rppd
-    source_length: int
-    drain_width: int = 0   # R_D, rppd, in series segments; none where 0
-    drain_length: int = 0
-    drain_segments: int = 1
+    current: int           # uA, the design current of the whole tail
 
 
 RING = 600                 # guard ring Activ width, one contact row
@@ -176,142 +207,94 @@ def ring(canvas, left, bottom, right, top, bottom_contacts=True):
                 canvas.box("Cont", x, y, x + size, y + size)
 
 
-def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, leftward=False, start_top=False):
-    """Resistor segments side by side from left (or leftward from it), bodies from bottom, joined in series by Metal1
-    at alternate ends.
-
-    Returns the first segment's lower head (upper with start_top), the last segment's free head (Metal1 boxes) and the
-    string's poly extent."""
-    pitch = width + max(rule("Gat.b"), rule("M1.e"))
-    unit = resistor(layout, kind, width, length, f"{name}_segment")
-    heads = []
-    for n in range(segments):
-        x = left - width - n * pitch if leftward else left + n * pitch
-        canvas.place(unit.cell, x, bottom)
-        heads.append([box.moved(db.Vector(x, bottom)) for box in (unit.ports["1"][0], unit.ports["2"][0])])
-    first = 1 if start_top else 0
-    for n in range(segments - 1):
-        end = 1 - first if n % 2 == 0 else first
-        a, b = heads[n][end], heads[n + 1][end]
-        canvas.box("Metal1", min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
-    span = sorted([left, left + (-1 if leftward else 1) * ((segments - 1) * pitch + width)])
-    head = resistor_head(kind)
-    extent = db.Box(span[0], bottom - head, span[1], bottom + length + head)
-    if kind == "rsil":
-        # one EXTBlock over the whole string, since the gaps between the segments' own are under EXTB.b
-        canvas.box("EXTBlock", extent.left - rule("Rsil.e"), extent.bottom - rule("Rsil.e"),
-                   extent.right + rule("Rsil.e"), extent.top + rule("Rsil.e"))
-    return heads[0][first], heads[-1][1 - first if segments % 2 else first], extent
-
-
 def tail(layout, size, name, on_tie=True):
-    """The unit tail: straight-gate thin-oxide NMOS fingers, source resistor R_E and optional drain resistor R_D,
-    inside an unbroken ptap1 ring.
+    """The unit tail: straight-gate thin-oxide NMOS fingers over a source resistor R_E as wide as they are, inside an
+    unbroken ptap1 ring.
 
-    The gate strap lies below the fingers, the source strap above them, the drains rise on Metal2 to a strap over the
-    ring's top side. With R_D the drains feed its upper end and its lower end rises on Metal2 over the ring as port E.
-    The ring's lower outer edge is y = 0; the caller lays it over the row's substrate tie."""
+    R_E lies between the ring's lower side and the fingers, so that every source column drops straight into it. The
+    gate strap lies above the fingers, and the drains rise on Metal2 over it to a strap across the ring's top side.
+    The ring's lower outer edge is y = 0; on_tie lays it over the row's substrate tie."""
     canvas = Canvas(layout, name)
     fingers, width, length = size.fingers, size.finger_width, size.length
     contact, enclosed, to_gate = cut_size("Cont"), rule("Cnt.c"), rule("Cnt.f")
     column = contact + 2 * to_gate            # source or drain between two gates
     end = enclosed + contact + to_gate        # outer source, from the Activ edge to the gate
     gate_pitch = length + column
-    m1_space, m1_wide = rule("M1.b"), rule("M1.e")
-    head = resistor_head("rppd")
     salicide = max(rule("Rppd.d"), rule("Sal.c"))
-    resistor_floor = RING + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d") + head  # lowest resistor body
+    per_finger = -(-size.current // fingers)
+    via = cut_size("Via1")
+    drain_metal = max(width_for(2 * per_finger, "Metal1"), via + 2 * rule("V1.c"))
+    source_metal = width_for(2 * per_finger, "Metal1")
+    if (drain_metal + source_metal) // 2 + rule("M1.e") > gate_pitch:
+        raise ValueError(f"{name}: source and drain columns for {size.current} uA do not fit the {gate_pitch} nm gate pitch")
+    strap = width_for(size.current, "Metal2")
 
-    # VERTICAL PLAN
-    gate_strap = RING + m1_wide
-    strap_height = contact + 2 * rule("M1.c1")
-    bar = (gate_strap + rule("M1.c1") - rule("Cnt.d"), gate_strap + strap_height - rule("M1.c1") + rule("Cnt.d"))
-    active_bottom = snap_up(max(bar[1] + rule("Gat.d"), gate_strap + strap_height + m1_space - enclosed + rule("M1.c1"),
-                                RING + rule("pSD.c1") + rule("pSD.j")))
-    active_top = active_bottom + width
-    source_strap = active_top - enclosed + rule("M1.c1") + m1_space
-    source_top = source_strap + strap_height
-    ring_top = snap_up(max(source_top + m1_wide + RING, active_top + rule("pSD.j") + rule("pSD.c1") + RING))
-    if size.drain_width:
-        ring_top = max(ring_top, snap_up(resistor_floor + size.drain_length + head + rule("Rppd.d") + rule("EXTB.c")
-                                         + rule("pSD.c1") + RING))
-
-    # HORIZONTAL PLAN
-    drain_left = RING + rule("pSD.c1") + rule("EXTB.c") + salicide
-    active_left = RING + rule("pSD.c1") + rule("pSD.d")
-    if size.drain_width:
-        pitch = size.drain_width + max(rule("Gat.b"), rule("M1.e"))
-        drain_right = drain_left + (size.drain_segments - 1) * pitch + size.drain_width
-        active_left = max(active_left, drain_right + max(rule("Sal.c") + rule("Sal.d"), rule("Rppd.b") + rule("pSD.d")))
+    # horizontal plan: R_E spans the Activ, both inset from the ring for EXTB.c
+    active_left = RING + rule("pSD.c1") + rule("EXTB.c") + salicide
     active_right = active_left + 2 * end + fingers * length + (fingers - 1) * column
-    resistor_left = active_right + max(rule("pSD.d") + rule("Rppd.b"), rule("Sal.d") + rule("Sal.c"))
-    resistor_right = resistor_left + size.source_width
-    ring_right = resistor_right + salicide + rule("EXTB.c") + rule("pSD.c1") + RING
+    ring_right = active_right + salicide + rule("EXTB.c") + rule("pSD.c1") + RING
+
+    # vertical plan
+    rows = max(1, -(-cuts_for(size.current, "Cont") // head_contacts(active_right - active_left)))
+    head = resistor_head("rppd", rows)
+    resistor_bottom = RING + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d") + head
+    source_length = rule("Rppd.e")
+    active_bottom = snap_up(resistor_bottom + source_length + head + rule("Rppd.b")
+                            + max(rule("pSD.d"), rule("pSD.j")))
+    active_top = active_bottom + width
+    rows_of_contacts = cut_row(active_bottom + enclosed, active_top - enclosed, contact, cut_pitch("Cont"))
+    column_top = rows_of_contacts[-1] + contact + rule("M1.c1")
+    gate_contacts = max(column_top + rule("M1.b") + rule("M1.c1"), active_top + rule("Cnt.e"))
+    gate_strap = gate_contacts - rule("M1.c1")
+    strap_height = contact + 2 * rule("M1.c1")
+    bar = (gate_contacts - rule("Cnt.d"), gate_contacts + contact + rule("Cnt.d"))
+    ring_top = snap_up(max(gate_strap + strap_height + rule("M1.e") + RING,
+                           active_top + rule("pSD.j") + rule("pSD.c1") + RING))
     ring(canvas, 0, 0, ring_right, ring_top, bottom_contacts=not on_tie)
 
-    # FINGERS AND GATE BAR
+    # R_E
+    source = resistor(layout, "rppd", active_right - active_left, source_length, f"{name}_re", rows)
+    canvas.place(source.cell, active_left, resistor_bottom)
+    low, high = (box.moved(db.Vector(active_left, resistor_bottom)) for box in (source.ports["1"][0], source.ports["2"][0]))
+    canvas.box("Metal1", low.left, RING // 2, low.right, low.top)
+
+    # fingers and gate bar
     canvas.box("Activ", active_left, active_bottom, active_right, active_top)
     gates = [active_left + end + n * gate_pitch for n in range(fingers)]
     for x in gates:
-        canvas.box("GatPoly", x, bar[0], x + length, active_top + rule("Gat.c"))
+        canvas.box("GatPoly", x, active_bottom - rule("Gat.c"), x + length, bar[1])
         canvas.text("HeatTrans", "nmos", x + length // 2, (active_bottom + active_top) // 2)
-    canvas.box("GatPoly", gates[0], bar[0], gates[-1] + length, bar[1])
-    contacts(canvas, gates[0] + rule("Cnt.d"), gate_strap + rule("M1.c1"), gates[-1] + length - rule("Cnt.d"),
+    # the bar runs on to the ring's left side, where the gate is tapped clear of the drain strap
+    tap = RING + rule("M1.e")
+    canvas.box("GatPoly", RING + rule("Gat.d"), bar[0], gates[-1] + length, bar[1])
+    contacts(canvas, tap + rule("M1.c1"), gate_strap + rule("M1.c1"), gates[-1] + length - rule("Cnt.d"),
              gate_strap + rule("M1.c1") + contact)
-    canvas.box("Metal1", gates[0], gate_strap, gates[-1] + length, gate_strap + strap_height)
+    canvas.box("Metal1", tap, gate_strap, gates[-1] + length, gate_strap + strap_height)
 
-    # SOURCE AND DRAIN COLUMNS
-    drains, drain_top = [], None
+    # source and drain columns; sources drop onto R_E's upper head, drains rise on Metal2
+    drain_vias = max(2, cuts_for(per_finger * 2, "Via1"))
+    drains = []
     for n in range(fingers + 1):
         left = active_left + enclosed if n == 0 else gates[n - 1] + length + to_gate
-        rows = cut_row(active_bottom + enclosed, active_top - enclosed, contact, cut_pitch("Cont"))
-        for y in rows:
-            canvas.box("Cont", left, y, left + contact, y + contact)
-        bottom, top = rows[0] - rule("M1.c1"), rows[-1] + contact + rule("M1.c1")
         middle = left + contact // 2
+        for y in rows_of_contacts:
+            canvas.box("Cont", left, y, left + contact, y + contact)
+        bottom = rows_of_contacts[0] - rule("M1.c1")
         if n % 2:
             drains.append(middle)
-            drain_top = top
-            half = (cut_size("Via1") + 2 * rule("V1.c") + 1) // 2
-            canvas.box("Metal1", middle - half, bottom, middle + half, top)
+            canvas.box("Metal1", middle - drain_metal // 2, bottom, middle - drain_metal // 2 + drain_metal, column_top)
+            top_via = column_top - rule("V1.c1") - via
+            for k in range(drain_vias):
+                y = top_via - k * cut_pitch("Via1")
+                canvas.box("Via1", middle - via // 2, y, middle - via // 2 + via, y + via)
+            lane = max(width_for(2 * per_finger, "Metal2"), via + 2 * rule("Mn.c"))
+            canvas.box("Metal2", middle - lane // 2, top_via - (drain_vias - 1) * cut_pitch("Via1") - rule("Mn.c1"),
+                       middle - lane // 2 + lane, ring_top)
         else:
-            canvas.box("Metal1", left, bottom, left + contact, source_top)
-    canvas.box("Metal1", active_left + enclosed, source_strap, resistor_right, source_top)
+            canvas.box("Metal1", middle - source_metal // 2, high.bottom, middle - source_metal // 2 + source_metal, column_top)
 
-    # DRAINS UP TO THE STRAP ON METAL2
-    via, strap_bottom = cut_size("Via1"), ring_top - RING
-    half = (via + 2 * rule("Mn.c") + 1) // 2
-    for x in drains:
-        top_via = drain_top - rule("V1.c1") - via
-        for y in (top_via, top_via - cut_pitch("Via1")):
-            canvas.box("Via1", x - via // 2, y, x - via // 2 + via, y + via)
-        canvas.box("Metal2", x - half, top_via - cut_pitch("Via1") - rule("Mn.c1"), x + half, ring_top)
-    strap_left = drains[0] - half
-    ports = {"G": [db.Box(gates[0], gate_strap, gates[-1] + length, gate_strap + strap_height)],
-             "VEE": [db.Box(0, 0, ring_right, RING)]}
-    layers = {"G": "Metal1", "VEE": "Metal1", "D": "Metal2"}
-
-    # R_D BETWEEN THE DRAIN STRAP AND PORT E
-    if size.drain_width:
-        bottom = resistor_floor
-        first, last, _ = resistor_string(layout, canvas, "rppd", size.drain_width, size.drain_length,
-                                         size.drain_segments, drain_left, bottom, f"{name}_rd")
-        # the drains reach the string's free upper head from the right, E leaves its lower head at the left
-        landing = via_pad(canvas, "Via1", "Metal1", "Metal2", last.right - half - rule("Mn.c1"), last.center().y)
-        strap_left = min(strap_left, landing.left)
-        canvas.box("Metal2", landing.left, landing.bottom, landing.right, strap_bottom)
-        riser = via_pad(canvas, "Via1", "Metal1", "Metal2", first.left + half + rule("Mn.c1"), first.center().y)
-        canvas.box("Metal2", riser.left, riser.bottom, riser.right, ring_top)
-        ports["E"] = [db.Box(riser.left, strap_bottom, riser.right, ring_top)]
-        layers["E"] = "Metal2"
-    canvas.box("Metal2", strap_left, strap_bottom, drains[-1] + half, ring_top)
-    ports["D"] = [db.Box(strap_left, strap_bottom, drains[-1] + half, ring_top)]
-
-    # R_E BETWEEN THE SOURCE STRAP AND THE RING
-    source = resistor(layout, "rppd", size.source_width, size.source_length, f"{name}_re")
-    canvas.place(source.cell, resistor_left, resistor_floor)
-    low, high = (box.moved(db.Vector(resistor_left, resistor_floor)) for box in (source.ports["1"][0], source.ports["2"][0]))
-    canvas.box("Metal1", low.left, RING // 2, low.right, low.top)
-    canvas.box("Metal1", high.left, high.bottom, high.right, source_top)
-
-    return Device(canvas.cell, db.Box(0, 0, ring_right, ring_top), ports, layers)
+    strap_box = db.Box(drains[0] - 100, ring_top - strap, drains[-1] + 100, ring_top)
+    canvas.box("Metal2", strap_box.left, strap_box.bottom, strap_box.right, strap_box.top)
+    ports = {"G": [db.Box(tap, gate_strap, gates[-1] + length, gate_strap + strap_height)],
+             "D": [strap_box], "VEE": [db.Box(0, 0, ring_right, RING)]}
+    return Device(canvas.cell, db.Box(0, 0, ring_right, ring_top), ports, {"G": "Metal1", "D": "Metal2", "VEE": "Metal1"})

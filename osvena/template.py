@@ -175,3 +175,32 @@ def substrate_tie(canvas, width):
 def boundary(width):
     return db.Box(0, 0, width, ROW_HEIGHT)
 
+
+
+# CURRENT RATINGS
+# The process specification's figures for 11 years at 105 C, halved for 125 C.
+
+CONTACT_UA = 150
+VIA_UA = 200
+METAL1_UA_PER_UM = 500
+METALN_UA_PER_UM = 1000
+RPPD_UA_PER_UM = 600
+
+
+def cuts_for(current_ua, cut):
+    """How many contacts or vias carry this current."""
+    each = CONTACT_UA if cut == "Cont" else VIA_UA
+    return max(1, -(-current_ua // each))
+
+
+def width_for(current_ua, metal):
+    """The least width in nm of a wire of this metal carrying this current, on the grid."""
+    per_um = METAL1_UA_PER_UM if metal == "Metal1" else METALN_UA_PER_UM
+    least = rules().nm("M1.a" if metal == "Metal1" else "Mn.a")
+    return max(least, snap_up(-(-current_ua * 1000 // per_um)))
+
+
+def side_margin():
+    """How far implant and resistor layers stay from a cell's left and right sides, so that abutted cells keep their
+    spacings."""
+    return snap_up(max(rules().nm(name) for name in ("pSD.b", "EXTB.b", "Sal.b")) // 2)
