@@ -207,6 +207,14 @@ def ring(canvas, left, bottom, right, top, bottom_contacts=True):
                 canvas.box("Cont", x, y, x + size, y + size)
 
 
+def source_resistor(size):
+    """R_E of a tail: (width, length) in nm of the rppd that spans its fingers."""
+    contact, enclosed, to_gate = cut_size("Cont"), rule("Cnt.c"), rule("Cnt.f")
+    column = contact + 2 * to_gate
+    end = enclosed + contact + to_gate
+    return 2 * end + size.fingers * size.length + (size.fingers - 1) * column, rule("Rppd.e")
+
+
 def tail(layout, size, name, on_tie=True):
     """The unit tail: straight-gate thin-oxide NMOS fingers over a source resistor R_E as wide as they are, inside an
     unbroken ptap1 ring.
@@ -231,14 +239,14 @@ def tail(layout, size, name, on_tie=True):
 
     # horizontal plan: R_E spans the Activ, both inset from the ring for EXTB.c
     active_left = RING + rule("pSD.c1") + rule("EXTB.c") + salicide
-    active_right = active_left + 2 * end + fingers * length + (fingers - 1) * column
+    source_width, source_length = source_resistor(size)
+    active_right = active_left + source_width
     ring_right = active_right + salicide + rule("EXTB.c") + rule("pSD.c1") + RING
 
     # vertical plan
     rows = max(1, -(-cuts_for(size.current, "Cont") // head_contacts(active_right - active_left)))
     head = resistor_head("rppd", rows)
     resistor_bottom = RING + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d") + head
-    source_length = rule("Rppd.e")
     active_bottom = snap_up(resistor_bottom + source_length + head + rule("Rppd.b")
                             + max(rule("pSD.d"), rule("pSD.j")))
     active_top = active_bottom + width

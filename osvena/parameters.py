@@ -1,8 +1,9 @@
 """The cells' parameter table, osvena/parameters.csv: Nx, tails, loads and resistors of each cell."""
 
+import math
 from pathlib import Path
 
-from .rules import RuleError, read_csv
+from .rules import GRID_NM, RuleError, read_csv
 
 PARAMETERS_CSV = Path(__file__).resolve().parent / "parameters.csv"
 COLUMNS = ["cell", "parameter", "value", "unit"]
@@ -46,6 +47,10 @@ def load(path=PARAMETERS_CSV):
             value = float(row["value"])
         except ValueError:
             raise RuleError(f"{where}: '{row['value']}' is not a number") from None
+        if not math.isfinite(value):
+            raise RuleError(f"{where}: '{row['value']}' is not a number")
+        if row["unit"] == "um" and round(value * 1000) % GRID_NM:
+            raise RuleError(f"{where}: {row['value']} um is off the {GRID_NM} nm grid")
         if value < 0 or (row["unit"] == "" and value != int(value)):
             raise RuleError(f"{where}: {row['value']} is not a valid {key[1]}")
         table[key] = int(value) if row["unit"] == "" else value
