@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .rules import GRID_NM, RuleError, read_csv
+from .rules import RuleError, length, read_csv
 
 PARAMETERS_CSV = Path(__file__).resolve().parent / "parameters.csv"
 COLUMNS = ["cell", "parameter", "value", "unit"]
@@ -33,7 +33,7 @@ class Parameters:
 
 
 def load(path=PARAMETERS_CSV):
-    table, units = {}, {}
+    table = {}
     for line, row in read_csv(path, COLUMNS):
         where = f"{path}:{line}"
         key = row["cell"], row["parameter"]
@@ -49,10 +49,11 @@ def load(path=PARAMETERS_CSV):
             raise RuleError(f"{where}: '{row['value']}' is not a number") from None
         if not math.isfinite(value):
             raise RuleError(f"{where}: '{row['value']}' is not a number")
-        if row["unit"] == "um" and round(value * 1000) % GRID_NM:
-            raise RuleError(f"{where}: {row['value']} um is off the {GRID_NM} nm grid")
         if value < 0 or (row["unit"] == "" and value != int(value)):
             raise RuleError(f"{where}: {row['value']} is not a valid {key[1]}")
+        if row["unit"] == "um":
+            value = length(row["value"], where)
+        if row["unit"] == "mA" and abs(value * 1000 - round(value * 1000)) > 1e-6:
+            raise RuleError(f"{where}: {row['value']} mA is no whole number of uA")
         table[key] = int(value) if row["unit"] == "" else value
-        units[key] = row["unit"]
     return Parameters(table, Path(path).name)

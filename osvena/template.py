@@ -178,12 +178,13 @@ def boundary(width):
 
 
 # CURRENT RATINGS
-# The process specification's figures for 11 years at 105 C, halved for 125 C.
+# The process specification's figures for 11 years at 105 C (section Maximum Current Densities), halved for 125 C.
+# A narrow line has a fixed rating; a wider one is rated per um of width.
 
 CONTACT_UA = 150
 VIA_UA = 200
-METAL1_UA_PER_UM = 500
-METALN_UA_PER_UM = 1000
+METAL1_NARROW_UA, METAL1_NARROW_NM, METAL1_UA_PER_UM = 180, 360, 500
+METALN_NARROW_UA, METALN_NARROW_NM, METALN_UA_PER_UM = 300, 300, 1000
 RPPD_UA_PER_UM = 600
 
 
@@ -195,9 +196,13 @@ def cuts_for(current_ua, cut):
 
 def width_for(current_ua, metal):
     """The least width in nm of a wire of this metal carrying this current, on the grid."""
-    per_um = METAL1_UA_PER_UM if metal == "Metal1" else METALN_UA_PER_UM
-    least = rules().nm("M1.a" if metal == "Metal1" else "Mn.a")
-    return max(least, snap_up(-(-current_ua * 1000 // per_um)))
+    if metal == "Metal1":
+        narrow, narrow_width, per_um, least = METAL1_NARROW_UA, METAL1_NARROW_NM, METAL1_UA_PER_UM, rules().nm("M1.a")
+    else:
+        narrow, narrow_width, per_um, least = METALN_NARROW_UA, METALN_NARROW_NM, METALN_UA_PER_UM, rules().nm("Mn.a")
+    if current_ua <= narrow:
+        return least
+    return max(narrow_width + 5, snap_up(-(-current_ua * 1000 // per_um)))
 
 
 def side_margin():

@@ -10,22 +10,26 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from osvena import parameters  # noqa: E402
+from osvena.devices import TailSize, source_resistor  # noqa: E402
 
 CDL = ROOT / "cdl"
 
 TERMINALS = {"npn13g2": 4, "sg13_lv_nmos": 4, "rsil": 3, "rppd": 3}  # C B E sub, D G S B, ends and sub
 RESISTORS = {"rsil", "rppd"}
+STRING_MODEL = "rppd"
 SCALE = {"": Decimal(10) ** 9, "m": Decimal(10) ** 6, "u": Decimal(1000), "n": Decimal(1)}  # to nm
 
-# label, model, width parameter, prefix of the length and segments parameters, and the nets at its ends
+# label, prefix of its width, length and segments parameters, and the nets at its ends
 STRINGS = {
-    "osv_buf_1": [("load", "rsil", "load_width", "load", "Y", "VCC"), ("load", "rsil", "load_width", "load", "Y_N", "VCC"),
-                  ("R_D", "rppd", "rd_width", "rd", "E", "D")],
-    "osv_bias_1": [("R_D", "rppd", "rd_width", "rd", "A", "D1"), ("R_D", "rppd", "rd_width", "rd", "B", "D2")] + [
-        (part, "rppd", "ref_width", part, start, end) for part, start, end in (
+    "osv_buf_1": [("load", "load", "VCC", "Y"), ("load", "load", "VCC", "Y_N"), ("R_D", "rd", "D", "E")],
+    "osv_bias_1": [("R_D", "rd", "D1", "A"), ("R_D", "rd", "D2", "B")] + [
+        (part, part, start, end) for part, start, end in (
             ("ref", "VCC", "A"), ("amp_load", "VCC", "C4"), ("amp_load", "VCC", "C5"), ("follower_collector", "VCC", "X"),
             ("divider_top", "F", "VBIAS"), ("divider_bottom", "VBIAS", "VEE"))],
 }
+
+# kind of tail and the cell parameter that counts it
+TAILS = {"unit_tail": "tails", "replica_tail": "replica_tails"}
 
 
 class CdlError(Exception):
@@ -56,7 +60,18 @@ class String:
     segments: int
     start: str
     end: str
-    counts: str      # the parameter that gives the segments
+    counts: str      # what gives the segments
+    sizes: str = "the table"  # what gives the width and length
+
+
+@dataclasses.dataclass
+class Tail:
+    kind: str
+    width: Decimal   # nm, all fingers
+    length: Decimal  # nm
+    fingers: int
+    source: tuple    # R_E width and length in nm
+    counted: str
 
 
 # PARSING
@@ -141,65 +156,82 @@ def schematic(cell, directory=CDL):
 # TABLE
 
 def um(nm):
-    return "?" if nm is None else f"{(nm / 1000).normalize():f}"
+    return "?" if nm is None else f"{(Decimal(nm) / 1000).normalize():f}"
 
 
-def length(table, cell, name):
-    """A table length in nm, exactly as written."""
+def thousandths(table, cell, name):
+    """A table value in thousandths of its unit (nm for um, uA for mA), exactly as written."""
     try:
         return Decimal(repr(table(cell, name))) * 1000
     except InvalidOperation:
-        raise CdlError(f"{table.source}: {cell} {name} is not a length") from None
+        raise CdlError(f"{table.source}: {cell} {name} is not a number") from None
+
+
+def whole(table, cell, name, unit):
+    value = thousandths(table, cell, name)
+    if value != value.to_integral_value():
+        raise CdlError(f"{table.source}: {cell} {name} is {value.normalize():f} {unit}, which is no whole number of {unit}")
+    return int(value)
 
 
 def tail_kinds(table, cell):
-    """The tails that cell may hold: kind, its size (w nm, l nm, ng, R_E w nm, R_E l nm) and the count parameter."""
-    kinds = {"unit_tail": "tails"}
-    if "replica_tails" in table.of(cell):
-        kinds["replica_tail"] = "replica_tails"
-    finger_width, gate_length = length(table, "unit_tail", "finger_width"), length(table, "unit_tail", "length")
+    """The tails that cell may hold, by kind: unit tails always, replica tails where the cell counts them."""
+    kinds = [kind for kind, counted in TAILS.items() if kind == "unit_tail" or counted in table.of(cell)]
+    finger_width, gate_length = whole(table, "unit_tail", "finger_width", "nm"), whole(table, "unit_tail", "length", "nm")
     found = {}
-    for kind, counted in kinds.items():
+    for kind in kinds:
         fingers = table(kind, "fingers")
-        found[kind] = (fingers * finger_width, gate_length, fingers, length(table, kind, "re_width"),
-                       length(table, kind, "re_length"), counted)
+        size = TailSize(fingers, finger_width, gate_length, whole(table, kind, "current", "uA"))
+        found[kind] = Tail(kind, Decimal(fingers * finger_width), Decimal(gate_length), fingers,
+                           tuple(map(Decimal, source_resistor(size))), TAILS[kind])
     return found
 
 
 def strings(table, cell):
-    return [String(label, model, length(table, cell, width), length(table, cell, f"{part}_length"),
-                   table(cell, f"{part}_segments"), start, end, f"{part}_segments")
-            for label, model, width, part, start, end in STRINGS[cell]]
+    return [String(label, STRING_MODEL, thousandths(table, cell, f"{part}_width"),
+                   thousandths(table, cell, f"{part}_length"), table(cell, f"{part}_segments"), start, end,
+                   f"{part}_segments")
+            for label, part, start, end in STRINGS[cell]]
 
 
 # COMPARISON
 
 def series(subckt, model, start, end):
-    """The series strings of model from net start to net end, each a list of devices, through nets that join only
-    two segments."""
-    uses = {}
+    """The series strings of model from net start to net end, each a list of devices.
+
+    A string runs only through nets that are no port and that join nothing but ends of model segments, so that a tap
+    or a device hung on an inner net breaks it. Every path counts, and a segment in parallel with another makes two."""
+    joined = {}
     for each in subckt.devices:
-        for node in each.nodes:
-            uses[node] = uses.get(node, 0) + 1
+        for index, node in enumerate(each.nodes):
+            joined.setdefault(node, []).append((each, index))
+
+    def inner(net):
+        return net not in subckt.ports and all(each.model == model and index < 2 for each, index in joined[net])
+
     segments = [each for each in subckt.devices if each.model == model]
     found = []
-    for first in segments:
-        if start not in first.nodes[:2]:
-            continue
-        chain, net = [first], first.nodes[1] if first.nodes[0] == start else first.nodes[0]
-        while net != end:
-            following = [each for each in segments if net in each.nodes[:2] and each not in chain]
-            if net in subckt.ports or uses[net] != 2 or len(following) != 1:
-                break
-            chain.append(following[0])
-            net = following[0].nodes[1] if following[0].nodes[0] == net else following[0].nodes[0]
-        if net == end:
-            found.append(chain)
+
+    def walk(net, chain, visited):
+        for each in segments:
+            if each in chain or net not in each.nodes[:2]:
+                continue
+            other = each.nodes[1] if each.nodes[0] == net else each.nodes[0]
+            if other == end:
+                found.append(chain + [each])
+            elif other not in visited and inner(other):
+                walk(other, chain + [each], visited | {other})
+
+    walk(start, [], {start})
     return found
 
 
 def describe(resistor):
     return f"{resistor.name} {resistor.model} w={um(resistor.values.get('w'))} l={um(resistor.values.get('l'))} um"
+
+
+def segments_text(number):
+    return f"{number} segment{'' if number == 1 else 's'}"
 
 
 def string_differences(subckt, string, used):
@@ -216,14 +248,13 @@ def string_differences(subckt, string, used):
         return [f"{where}: {len(chains)} {string.model} strings in parallel, where one is expected"]
     problems = []
     if len(chains[0]) != string.segments:
-        plural = "" if len(chains[0]) == 1 else "s"
-        problems.append(f"{where}: {len(chains[0])} segment{plural}, where {string.counts} is {string.segments}")
+        problems.append(f"{where}: {segments_text(len(chains[0]))}, where {string.counts} is {string.segments}")
     for each in chains[0]:
         used.add(each.name)
         size = each.values.get("w"), each.values.get("l")
         if size != (string.width, string.length):
             problems.append(f"{where}: {each.name} is w={um(size[0])} l={um(size[1])} um, "
-                            f"where the table gives w={um(string.width)} l={um(string.length)} um")
+                            f"where {string.sizes} gives w={um(string.width)} l={um(string.length)} um")
     return problems
 
 
@@ -240,7 +271,7 @@ def differences(cell, subckt, table):
         if each.values.get("nx") != nx:
             problems.append(f"{cell}: {each.name} has nx={each.values.get('nx', '?')}, where the table's nx is {nx}")
 
-    # TAILS
+    # TAILS AND THEIR R_E
     kinds = tail_kinds(table, cell)
     tails = {kind: [] for kind in kinds}
     drains = set()
@@ -248,27 +279,27 @@ def differences(cell, subckt, table):
         if each.model != "sg13_lv_nmos":
             continue
         size = each.values.get("w"), each.values.get("l"), each.values.get("ng")
-        kind = next((kind for kind, given in kinds.items() if given[:3] == size), None)
-        if kind is None:
-            expected = "; ".join(f"{kind} w={um(w)} l={um(l)} ng={ng}" for kind, (w, l, ng, *_) in kinds.items())
+        tail = next((tail for tail in kinds.values() if (tail.width, tail.length, tail.fingers) == size), None)
+        if tail is None:
+            expected = "; ".join(f"{tail.kind} w={um(tail.width)} l={um(tail.length)} ng={tail.fingers}"
+                                 for tail in kinds.values())
             problems.append(f"{cell}: {each.name} is w={um(size[0])} l={um(size[1])} ng={size[2]}, "
                             f"which is no tail of the table ({expected})")
             continue
-        tails[kind].append(each)
+        tails[tail.kind].append(each)
         drains.add(each.nodes[0])
-        _, _, _, re_width, re_length, _ = kinds[kind]
-        problems += string_differences(subckt, String(f"R_E of {each.name}", "rppd", re_width, re_length, 1,
-                                                      each.nodes[2], "VEE", "the segment count of R_E"), used)
-    for kind, (*_, counted) in kinds.items():
-        if len(tails[kind]) != table(cell, counted):
+        problems += string_differences(subckt, String(f"R_E of {each.name}", STRING_MODEL, *tail.source, 1, each.nodes[2],
+                                                      "VEE", "the segment count of R_E", "source_resistor"), used)
+    for kind, tail in kinds.items():
+        if len(tails[kind]) != table(cell, tail.counted):
             found = f"{len(tails[kind])} {kind.replace('_', ' ')}s"
-            problems.append(f"{cell}: {found}, where {counted} is {table(cell, counted)}")
+            problems.append(f"{cell}: {found}, where {tail.counted} is {table(cell, tail.counted)}")
 
     # RESISTOR STRINGS
     for string in strings(table, cell):
         problems += string_differences(subckt, string, used)
-        if string.label == "R_D" and string.end not in drains:
-            problems.append(f"{cell}: R_D ends at {string.end}, which is no tail's drain")
+        if string.label == "R_D" and string.start not in drains:
+            problems.append(f"{cell}: R_D starts at {string.start}, which is no tail's drain")
     for each in subckt.devices:
         if each.model in RESISTORS and each.name not in used:
             problems.append(f"{cell}: {each.name} ({each.model}) is in no string that the table sizes")
@@ -292,17 +323,18 @@ def test_schematic_matches_parameters(cell):
 
 # FAULTS
 
-def chain(cell, model, start, end):
-    """The device names of the one series string from start to end in the real schematic, for an edit to start from."""
-    chains = series(schematic(cell), model, start, end)
-    assert len(chains) == 1, f"{cell}.cdl has {len(chains)} {model} strings from {start} to {end}, so no edit is made"
-    return [each.name for each in chains[0]]
+def chain(cell, start, end):
+    """The one series string from start to end in the real schematic, for an edit to start from."""
+    chains = series(schematic(cell), STRING_MODEL, start, end)
+    assert len(chains) == 1, (f"{cell}.cdl has {len(chains)} {STRING_MODEL} strings from {start} to {end}, "
+                              "so no edit is made")
+    return chains[0]
 
 
 def first(cell, model):
-    names = [each.name for each in schematic(cell).devices if each.model == model]
-    assert names, f"{cell}.cdl has no {model} to edit"
-    return names[0]
+    found = [each for each in schematic(cell).devices if each.model == model]
+    assert found, f"{cell}.cdl has no {model} to edit"
+    return found[0]
 
 
 def edited(tmp_path, cell, change):
@@ -318,27 +350,52 @@ def line_of(text, name):
     return next(line for line in text.splitlines() if line.split()[:1] == [name])
 
 
-def longer(name):
-    """The named device made a grid step (5 nm) longer."""
+def grown(name, key):
+    """The named device's w or l made a grid step (5 nm) larger."""
     def change(text):
         line = line_of(text, name)
-        value = quantity(re.search(r"\bl=(\S+)", line).group(1), line)
-        return text.replace(line, re.sub(r"\bl=\S+", f"l={um(value + 5)}u", line), 1)
+        value = quantity(re.search(rf"\b{key}=(\S+)", line).group(1), line)
+        return text.replace(line, re.sub(rf"\b{key}=\S+", f"{key}={um(value + 5)}u", line), 1)
     return change
 
 
-def without(name, join=False):
-    """The named device dropped; with join, its inner net merged into its other one, so the string closes shorter."""
+def more_emitters(name):
     def change(text):
         line = line_of(text, name)
-        text = text.replace(line + "\n", "", 1)
-        if join:
-            ports = next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(".subckt"))
-            kept, gone = line.split()[1:3]
-            if gone in ports:
-                kept, gone = gone, kept
-            text = re.sub(rf"(?<=\s){re.escape(gone)}(?=\s)", kept, text)
+        nx = int(re.search(r"\bnx=(\d+)", line).group(1))
+        return text.replace(line, re.sub(r"\bnx=\d+", f"nx={nx + 1}", line), 1)
+    return change
+
+
+def without(name, merge=None):
+    """The named device dropped; with merge = (net, into), that net renamed, so that a string closes shorter."""
+    def change(text):
+        text = text.replace(line_of(text, name) + "\n", "", 1)
+        if merge:
+            net, into = merge
+            text = re.sub(rf"(?<=\s){re.escape(net)}(?=\s)", into, text)
         return text
+    return change
+
+
+def shortened(cell, start, end):
+    """The string from start to end with its last segment dropped and the net before that segment joined to end."""
+    segments = chain(cell, start, end)
+    assert len(segments) > 1, f"{cell}.cdl has a single segment from {start} to {end}, which cannot be shortened"
+    last, before = segments[-1], segments[-2]
+    inner = next(net for net in last.nodes[:2] if net in before.nodes[:2])
+    return without(last.name, merge=(inner, end))
+
+
+def split(name, net):
+    """The named device cut in two at its end on net, a copy of it making the second segment."""
+    def change(text):
+        line = line_of(text, name)
+        fields = line.split()
+        middle = f"{name}_SPLIT"
+        near = " ".join([name, *(middle if node == net else node for node in fields[1:3]), *fields[3:]])
+        far = " ".join([f"{name}S", middle, net, *fields[3:]])
+        return text.replace(line, f"{near}\n{far}", 1)
     return change
 
 
@@ -351,69 +408,110 @@ def new_problems(cell, tmp_path):
 
 
 def test_longer_load_fails(tmp_path):
-    name = chain("osv_buf_1", "rsil", "Y", "VCC")[0]
-    width, load = (length(parameters.load(), "osv_buf_1", key) for key in ("load_width", "load_length"))
-    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", longer(name)))
-    assert problems == [f"osv_buf_1: load from Y to VCC: {name} is w={um(width)} l={um(load + 5)} um, "
+    name = chain("osv_buf_1", "VCC", "Y")[0].name
+    width, load = (thousandths(parameters.load(), "osv_buf_1", key) for key in ("load_width", "load_length"))
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", grown(name, "l")))
+    assert problems == [f"osv_buf_1: load from VCC to Y: {name} is w={um(width)} l={um(load + 5)} um, "
                         f"where the table gives w={um(width)} l={um(load)} um"], problems
 
 
 def test_missing_load_segment_fails(tmp_path):
-    name = chain("osv_buf_1", "rsil", "Y_N", "VCC")[1]
+    name = chain("osv_buf_1", "VCC", "Y_N")[-1].name
     problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", without(name)))
-    assert "osv_buf_1: load from Y_N to VCC: no rsil string" in problems, problems
+    assert "osv_buf_1: load from VCC to Y_N: no rppd string" in problems, problems
 
 
-def test_short_load_fails(tmp_path):
-    name = chain("osv_buf_1", "rsil", "Y", "VCC")[1]
-    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", without(name, join=True)))
-    assert problems == ["osv_buf_1: load from Y to VCC: 2 segments, where load_segments is 3"], problems
+def test_extra_load_segment_fails(tmp_path):
+    segments = chain("osv_buf_1", "VCC", "Y")
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", split(segments[-1].name, "Y")))
+    expected = parameters.load()("osv_buf_1", "load_segments")
+    assert problems == [f"osv_buf_1: load from VCC to Y: {segments_text(len(segments) + 1)}, "
+                        f"where load_segments is {expected}"], problems
+
+
+def test_short_string_fails(tmp_path):
+    segments = chain("osv_buf_1", "D", "E")
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", shortened("osv_buf_1", "D", "E")))
+    expected = parameters.load()("osv_buf_1", "rd_segments")
+    assert problems == [f"osv_buf_1: R_D from D to E: {segments_text(len(segments) - 1)}, "
+                        f"where rd_segments is {expected}"], problems
 
 
 def test_more_emitters_fail(tmp_path):
-    name, nx = first("osv_buf_1", "npn13g2"), parameters.load()("osv_buf_1", "nx")
-    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", replaced(f"nx={nx}", f"nx={nx + 1}")))
+    name, nx = first("osv_buf_1", "npn13g2").name, parameters.load()("osv_buf_1", "nx")
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", more_emitters(name)))
     assert problems == [f"osv_buf_1: {name} has nx={nx + 1}, where the table's nx is {nx}"], problems
 
 
 def test_parallel_segment_fails(tmp_path):
-    name = chain("osv_buf_1", "rppd", "E", "D")[0]
+    name = chain("osv_buf_1", "D", "E")[0].name
     line = line_of((CDL / "osv_buf_1.cdl").read_text(), name)
     problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", replaced(line, f"{line}\n{name}P{line[len(name):]}")))
-    assert problems == ["osv_buf_1: R_D from E to D: 2 rppd strings in parallel, where one is expected"], problems
+    assert problems == ["osv_buf_1: R_D from D to E: 2 rppd strings in parallel, where one is expected"], problems
 
 
 def test_unsized_resistor_fails(tmp_path):
-    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1",
-                                                replaced(".ends", "XRX Y Y_N VEE rsil w=0.5u l=4.76u\n.ends")))
-    assert problems == ["osv_buf_1: XRX (rsil) is in no string that the table sizes"], problems
+    width, load = (thousandths(parameters.load(), "osv_buf_1", key) for key in ("load_width", "load_length"))
+    resistor = f"XRX Y Y_N VEE rppd w={um(width)}u l={um(load)}u"
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", replaced(".ends", f"{resistor}\n.ends")))
+    assert problems == ["osv_buf_1: XRX (rppd) is in no string that the table sizes"], problems
 
 
 def test_missing_tail_fails(tmp_path):
-    name = first("osv_buf_1", "sg13_lv_nmos")
-    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", without(name)))
-    assert "osv_buf_1: 0 unit tails, where tails is 1" in problems, problems
-    assert "osv_buf_1: R_D ends at D, which is no tail's drain" in problems, problems
+    tail = first("osv_buf_1", "sg13_lv_nmos")
+    source = chain("osv_buf_1", tail.nodes[2], "VEE")[0].name
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", without(tail.name)))
+    assert sorted(problems) == sorted(["osv_buf_1: 0 unit tails, where tails is 1",
+                                       f"osv_buf_1: R_D starts at {tail.nodes[0]}, which is no tail's drain",
+                                       f"osv_buf_1: {source} (rppd) is in no string that the table sizes"]), problems
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_wrong_source_resistor_fails(key, tmp_path):
+    table = parameters.load()
+    tail = first("osv_buf_1", "sg13_lv_nmos")
+    source = chain("osv_buf_1", tail.nodes[2], "VEE")[0].name
+    width, length = tail_kinds(table, "osv_buf_1")["unit_tail"].source
+    drawn = (width + 5, length) if key == "w" else (width, length + 5)
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", grown(source, key)))
+    assert problems == [f"osv_buf_1: R_E of {tail.name} from {tail.nodes[2]} to VEE: {source} is w={um(drawn[0])} "
+                        f"l={um(drawn[1])} um, where source_resistor gives w={um(width)} l={um(length)} um"], problems
+
+
+@pytest.mark.parametrize("cell, label, part, start, end",
+                         [(cell, *string) for cell, listed in STRINGS.items() for string in listed])
+def test_wider_segment_fails(cell, label, part, start, end, tmp_path):
+    name = chain(cell, start, end)[0].name
+    width, length = (thousandths(parameters.load(), cell, f"{part}_{key}") for key in ("width", "length"))
+    problems = new_problems(cell, edited(tmp_path, cell, grown(name, "w")))
+    assert problems == [f"{cell}: {label} from {start} to {end}: {name} is w={um(width + 5)} l={um(length)} um, "
+                        f"where the table gives w={um(width)} l={um(length)} um"], problems
 
 
 def test_bias_faults_fail(tmp_path):
     table = parameters.load()
-    width, ref_length = (length(table, "osv_bias_1", key) for key in ("ref_width", "ref_length"))
+    width, ref_length = (thousandths(table, "osv_bias_1", key) for key in ("ref_width", "ref_length"))
     nx = table("osv_bias_1", "nx")
-    w, l, fingers, *_ = tail_kinds(table, "osv_bias_1")["replica_tail"]
-    ref = chain("osv_bias_1", "rppd", "VCC", "A")
-    divider = chain("osv_bias_1", "rppd", "VBIAS", "VEE")
-    amplifier = chain("osv_bias_1", "rppd", "VCC", "C5")
+    replica = tail_kinds(table, "osv_bias_1")["replica_tail"]
+    ref = chain("osv_bias_1", "VCC", "A")
+    amplifier = chain("osv_bias_1", "VCC", "C5")
     tail = first("osv_bias_1", "sg13_lv_nmos")
+    source = chain("osv_bias_1", tail.nodes[2], "VEE")[0].name
+    hbt = first("osv_bias_1", "npn13g2").name
+    w, l = um(replica.width), um(replica.length)
     cases = [
-        (longer(ref[0]), f"osv_bias_1: ref from VCC to A: {ref[0]} is w={um(width)} l={um(ref_length + 5)} um, "
-                         f"where the table gives w={um(width)} l={um(ref_length)} um"),
-        (without(divider[-1], join=True), f"osv_bias_1: divider_bottom from VBIAS to VEE: {len(divider) - 1} segment"),
-        (without(amplifier[0]), "osv_bias_1: amp_load from VCC to C5: no rppd string"),
-        (replaced(f"nx={nx}", f"nx={nx + 1}"), f"osv_bias_1: {first('osv_bias_1', 'npn13g2')} has nx={nx + 1}"),
-        (replaced(f" ng={fingers}", f" ng={fingers + 1}"), f"osv_bias_1: {tail} is w={um(w)} l={um(l)} ng={fingers + 1},"),
-        (replaced(".ends", f"{tail}B D9 VBIAS S9 VEE sg13_lv_nmos w={um(w)}u l={um(l)}u ng={fingers}\n.ends"),
+        (grown(ref[0].name, "l"), f"osv_bias_1: ref from VCC to A: {ref[0].name} is w={um(width)} "
+                                  f"l={um(ref_length + 5)} um, where the table gives w={um(width)} l={um(ref_length)} um"),
+        (shortened("osv_bias_1", "VBIAS", "VEE"), "osv_bias_1: divider_bottom from VBIAS to VEE: "
+                                                  f"{segments_text(table('osv_bias_1', 'divider_bottom_segments') - 1)}"),
+        (without(amplifier[0].name), "osv_bias_1: amp_load from VCC to C5: no rppd string"),
+        (more_emitters(hbt), f"osv_bias_1: {hbt} has nx={nx + 1}"),
+        (replaced(f" ng={replica.fingers}", f" ng={replica.fingers + 1}"),
+         f"osv_bias_1: {tail.name} is w={w} l={l} ng={replica.fingers + 1},"),
+        (replaced(".ends", f"{tail.name}B D9 VBIAS S9 VEE sg13_lv_nmos w={w}u l={l}u ng={replica.fingers}\n.ends"),
          f"osv_bias_1: {table('osv_bias_1', 'replica_tails') + 1} replica tails, where replica_tails is"),
+        (grown(source, "l"), f"osv_bias_1: R_E of {tail.name} from {tail.nodes[2]} to VEE: {source} is "
+                             f"w={um(replica.source[0])} l={um(replica.source[1] + 5)} um, where source_resistor gives"),
     ]
     for index, (change, complaint) in enumerate(cases):
         directory = tmp_path / str(index)

@@ -45,7 +45,7 @@ class Sources:
     """The generator's source files, read for the string constants that reach the tables' lookups.
 
     A lookup's argument is followed through conditionals, dictionaries, subscripts, f-strings, assignments, for loops
-    over literal tuples and the call sites of the function whose parameter it is."""
+    and comprehensions over literal tuples and the call sites of the function whose parameter it is."""
 
     def __init__(self, paths):
         self.trees = {Path(path): ast.parse(Path(path).read_text(), str(path)) for path in paths}
@@ -171,8 +171,8 @@ class Sources:
             if isinstance(node, ast.Assign):
                 for target in node.targets:
                     yield from unpack(target, node.value, name)
-            elif isinstance(node, ast.For) and name in {target.id for target in ast.walk(node.target)
-                                                        if isinstance(target, ast.Name)}:
+            elif isinstance(node, (ast.For, ast.comprehension)) and name in {
+                    target.id for target in ast.walk(node.target) if isinstance(target, ast.Name)}:
                 if isinstance(node.iter, (ast.Tuple, ast.List)):
                     for element in node.iter.elts:
                         yield from unpack(node.target, element, name)
@@ -244,7 +244,7 @@ def test_rule_table_loads():
 
 def test_parameter_table_loads():
     table = parameters.load()
-    assert table("unit_tail", "fingers") == 10 and table.nm("osv_buf_1", "load_length") == 4760
+    assert table("unit_tail", "fingers") == 15 and table.nm("osv_buf_1", "load_length") == 3080
     assert {"osv_buf_1", "osv_bias_1", "unit_tail", "replica_tail"} <= set(table.cells())
 
 
@@ -306,6 +306,23 @@ def test_names_are_followed(tmp_path):
     assert sorted((sorted(cells), name) for cells, name, _ in requested) == [
         ([], "current"), (["osv_bias_1"], "nope_length"), (["osv_bias_1"], "ref_length"),
         (["osv_nocell_1", "replica_tail"], "fingers")]
+
+
+def test_comprehension_names_are_followed(tmp_path):
+    source = table(tmp_path, "generator.py", [
+        "def margin(cell):",
+        '    return max(rules().nm(name) for name in ("pSD.b", "Zz.d")) + sum(table(cell, f"{part}_length")',
+        '                                                                     for part in ["ref", "nope"])',
+        "",
+        "",
+        'margin("osv_bias_1")'])
+    rule_names, requested, problems = Sources([source]).requests()
+    assert not problems
+    assert {name for name, _ in rule_names} == {"pSD.b", "Zz.d"}
+    assert sorted(name for _, name, _ in requested) == ["nope_length", "ref_length"]
+    assert missing_names([source], rules.load(), parameters.load()) == [
+        "the rule Zz.d is not in sg13g2_rules.csv (generator.py:2)",
+        "parameters.csv has no nope_length for osv_bias_1 (generator.py:2)"]
 
 
 @pytest.mark.parametrize("call, complaint", [
@@ -424,6 +441,8 @@ def test_empty_parameter_table_fails(tmp_path):
     ("osv_buf_1,load_length,-0.005,um", "-0.005 is not a valid load_length"),
     ("osv_buf_1,nx,-1,", "-1 is not a valid nx"),
     ("osv_buf_1,nx,1.5,", "1.5 is not a valid nx"),
+    ("osv_buf_1,load_length,3.082,um", "3.082 um is off the 5 nm grid"),
+    ("osv_buf_1,load_length,3.078,um", "3.078 um is off the 5 nm grid"),
     ("unit_tail,fingers,12,", "unit_tail has a second fingers"),
     ("unit_tail,length,0.5,um", "unit_tail has a second length"),
     ("osv_buf_1,load_length,4.76,nm", "the unit 'nm' is none of mA, um or empty"),

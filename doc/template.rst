@@ -1,0 +1,100 @@
+Row template
+============
+
+Every Osvena row cell sits on one site of our own, osv_cml, so that a block of them is placed and routed like
+standard cells. The generator (osvena/template.py) derives every number below from the rule table,
+rules/sg13g2_rules.csv, except the few design choices that the table marks as such.
+
+Site and rails
+--------------
+
+=====================  ================================================================================
+item                   value
+=====================  ================================================================================
+site                   osv_cml, 0.48 by 15.12 um (4 CoreSite heights, 36 Metal1 tracks of 0.42 um)
+cell widths            whole multiples of 0.48 um, the Metal2 track pitch of the technology LEF
+VEE rail               Metal1 1.2 um and Metal5 2.4 um wide, centred on the bottom edge
+VCC rail               the same, centred on the top edge
+rail stacks            a column of three vias on each level from Metal1 to Metal5, on interior pin tracks
+VBIAS rail             Metal3, 0.5 um wide, across the cell, centre 2.52 um above the bottom edge
+substrate tie          Activ in pSD under the VEE rail, 0.105 to 0.405 um above the edge, one contact row
+signal pins            Metal2 on 0.48 um tracks, each true pin on a track left of its complement
+=====================  ================================================================================
+
+Rows flip as standard-cell rows do, so two rows share each rail. The tie's Activ stops 0.105 um short of the cell's
+sides, which keeps pSD.c1 at a row's end and Act.b between abutted cells. osv_fill_1 is too narrow for a contacted
+tie within that inset, so it carries the rails and VBIAS only; osv_fill_2 and osv_fill_4 carry the tie.
+
+Keep-outs
+---------
+
+A flipped neighbour row's rail stacks may stand on any track along the shared rail. Inner Metal2 to Metal4 therefore
+stays 0.765 um from a cell's top and bottom edges (the stack's pad plus Mn.b), and the build stops when a cell breaks
+this. pSD, EXTBlock and SalBlock stay 0.21 um from a cell's left and right sides, half the largest of their spacings,
+so that abutted cells keep them.
+
+Guard rings and ties
+--------------------
+
+Every NMOS sits inside an unbroken ptap1 ring, 0.6 um of Activ with one contact row at the least contact pitch and
+Metal1 over all of it. The ring's lower side lies on the row's substrate tie and shares its contacts. Gates and
+drains leave the ring on Metal2 and above, and no poly crosses it. Each npn13G2's tie ring (Activ and pSD, drawn as
+the kit's device) is contacted on all four sides and covered with Metal1; two transistors side by side share one tie
+side, which the layout rules allow (npnG2.f). Metal1 straps join the HBTs' ties to the tail's ring below them.
+
+Current ratings
+---------------
+
+The process specification rates metal, contacts and vias for 11 years at 105 C (section Maximum Current Densities)
+and rppd for the same life (section Rppd). We halve every figure for 125 C and size each connection for the largest
+current it carries, 1.2 mA in a unit branch (the tail's current at typ and 2.625 V is 1.14 mA).
+
+=================  ================================================  ==============================
+item               rating at 125 C                                   unit branch (1.2 mA) needs
+=================  ================================================  ==============================
+contact            0.15 mA                                           8 contacts
+Via1 to Via4       0.2 mA                                            6 vias
+Metal1             0.18 mA up to 0.36 um wide, else 0.5 mA per um    2.4 um
+Metal2 to Metal5   0.3 mA up to 0.3 um wide, else 1 mA per um        1.2 um
+rppd               0.6 mA per um                                     2 um, and 8 contacts in a row
+=================  ================================================  ==============================
+
+An rppd head holds one row of contacts only, because Rppd.c fixes the SalBlock to contact space at exactly 0.2 um.
+The contact count across the head therefore sets a resistor's least width: 2.7 um for R_D and 3 um for a load.
+
+Unit tail
+---------
+
+The unit tail has 15 fingers of 2.65 by 0.5 um (39.75 um in all) of thin-oxide sg13_lv_nmos with straight gates.
+Its source resistor R_E is an rppd as wide as the fingers and of the least length, 13.5 by 0.5 um, laid between the
+ring's lower side and the fingers, so that every source column drops straight into it and no source strap carries
+the whole current. The gate strap lies above the fingers and is tapped at its left end, clear of the drain strap,
+which runs over the ring's top side on Metal2, 1.2 um wide. A replica tail of the bias cell has 3 of the same
+fingers and an R_E of the same length as wide as its own fingers, so it carries one fifth of the unit current.
+
+Changes from the architecture
+-----------------------------
+
+These numbers of the architecture did not work in a real layout. The rule was kept and the number changed.
+
+* Loads and the bias reference are rppd, not rsil. An rsil of 0.5 um holds one contact per head, 0.15 mA at 125 C,
+  and a 300 ohm rsil wide enough for eight contacts would be about 90 um long. With rppd for both, the swing follows
+  VBE alone, and the tail current stays inside the bias_tail_error row, which full tracking of rsil cannot do.
+* R_D lies outside the tail's ring, as two rppd segments of 2.7 by 3.1 um, because a resistor wide enough for the
+  tail's current does not fit inside a ring of the row's height.
+* R_E is 15 ohm rather than the small resistor of about 100 ohm first planned, because it spans the fingers.
+* The buffer's inputs cross once, on Metal3 and Metal4, so that each true pin lies left of its complement while each
+  collector reaches its own load without a crossing on a wire that carries the tail's current.
+
+Cell sizes
+----------
+
+==========  ========  =======  =========
+cell        width     height   area
+==========  ========  =======  =========
+osv_buf_1   23.04 um  15.12 um 348.4 um2
+osv_bias_1  32.16 um  15.12 um 486.3 um2
+osv_fill_1  0.48 um   15.12 um 7.3 um2
+osv_fill_2  0.96 um   15.12 um 14.5 um2
+osv_fill_4  1.92 um   15.12 um 29.0 um2
+==========  ========  =======  =========
