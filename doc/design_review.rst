@@ -1,0 +1,137 @@
+Design review
+=============
+
+The review of the architecture before any work gave R1 to R12. The cases S1 to S4 came from a second reading of the
+plan and the specification, and D1 to D5 from the work on the first cells. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" names what will cover
+the row once the part exists; every such part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A latch with its clock pair at the common levels saturates (VCE 0.10 V) and a divider of two does not divide
+       at 60 GHz.
+     - blocks the latch, divider, flip-flop, slice
+     - Latch, divider and flip-flop are two-level cells with two clock followers inside and no R_D.
+     - not built yet: the latch, div2 and dff benches and sign-off's logic check
+   * - R2
+     - Follower sinks and a buffer tail see more than 1.32 V of VDS at 2.625 V and 125 C.
+     - blocks vds_max_v
+     - Followers inside cells pull down through rppd; the buffer's R_D is
+       sized at 2.625 V and 125 C (two segments of 2.7 by 3.1 um of rppd, 648 ohm).
+     - buf_vds_max at both corners: 0.99 V (typ) and 1.11 V (slow) at 2.625 V, `make test`
+   * - R3
+     - At one VBIAS a two-level tail carries 6 to 10% less than a buffer tail.
+     - degrades
+     - The spread is stated; each cell's swing rows hold it.
+     - buf_swing now; the bias bench's tail_error_pct is not built yet
+   * - R4
+     - A 0.4 V floor on the transient VCE fails a correct latch at its clock edges.
+     - blocks the first specification
+     - vce_min_v is judged on settled samples; vce_min_transient_v is printed and gates nothing.
+     - buf_vce_min (benches/buf.sp prints both); the latch benches are not built yet
+   * - R5
+     - Shared rails carry more than their rating; the slice had no straps.
+     - degrades lifetime and supply
+     - Metal1 and Metal5 rails, ratings halved for 125 C, straps at most 10 um apart, a rail-current check.
+     - not built yet: the rail-current check and the slice's rc bench
+   * - R6
+     - The paired rule-table test cannot flag the npn13G2 rows; npn13G2.a cannot fire.
+     - blocks part of the rule table's proof
+     - A separate device table, compared shape by shape with the kit's device for Nx = 1 to 10 and read back by
+       `signoff extract`.
+     - tests/test_npn.py; the paired test is not built yet
+   * - R7
+     - A datasheet check against sign-off's run figures fails in every fault copy.
+     - blocks CI
+     - The table check compares the datasheet's stated parameters with the CDL and the parameter table only.
+     - tests/test_cdl.py (CDL against the table); the datasheet check is not built yet
+   * - R8
+     - A self-biased reference starts from an ideal zero state and proves nothing about its start-up path.
+     - degrades: a dead bias rail
+     - The start-up bench starts from the dead state with a 1 ms ramp and 1 nA leaks. Our bias cell has no
+       state without current (D4), which the bench must still show.
+     - not built yet: the bias bench and its fault
+   * - R9
+     - Contacts spread evenly are not moved by a smaller Cnt.b, so the spacing fault is not caught.
+     - not shown
+     - Contact and via rows are drawn at exactly the table's pitch, group centred.
+     - the rule_grid_step fault: caught by drc in `make test`
+   * - R10
+     - Metal1 over the ring shorts a gate to VEE.
+     - minor
+     - Gates and drains leave the ring on Metal2 and above.
+     - lvs of every cell
+   * - R11
+     - The flow platform's tracks swap the Metal2 and Metal3 pitches; its fill comes after routing.
+     - minor
+     - Our own OpenROAD script makes tracks from the technology LEF and fills before routing.
+     - not built yet: the routed check
+   * - R12
+     - The unit current was open.
+     - minor
+     - 1 mA, at 91% of the peak fT.
+     - not built yet: the fT bench
+   * - S1
+     - With full tracking of rsil the unit current falls 24% at slow, outside bias_tail_error; a reference flattened
+       to pass it lets the swing reach 354 mV, and no row saw the real bias cell.
+     - blocks the swing rows at slow
+     - Loads and reference are both rppd, so the swing follows VBE only; the buffer's bench takes VBIAS from the
+       extracted osv_bias_1 at the same corner. The tail current is 1.11 mA (typ) and 0.91 mA (slow).
+     - buf_swing (321 and 286 mV) and the project's row buf_tail_current, `make test`
+   * - S2
+     - Two constant 1 mA sinks give 99 mV (typ) and 96 mV (slow) across a 100 ohm termination, not 250 mV, found by
+       a schematic run of two followers into 100 ohm.
+     - blocks ef_swing
+     - One sink of about 2.7 mA steered to the falling output by a lower pair.
+     - not built yet: the emitter-follower stage's bench
+   * - S3
+     - A settling time measured to the end of its own run passes a bias cell that has not started.
+     - degrades: a slow or dead bias
+     - The bias bench takes VBIAS's final value from a separate operating point of the started cell and fails
+       where VBIAS never reaches it.
+     - not built yet: the bias bench
+   * - S4
+     - Metal1 takes 29% of a joined rail's current (38% at its sheet resistance's low end), not the 20% that the
+       3 mA limit assumed, so 2.1 mA is the pair's real limit.
+     - degrades lifetime
+     - The rail-current check splits each segment's current by width over sheet resistance and judges each metal.
+     - not built yet: the rail-current check and its tests
+   * - D1
+     - An rsil load of 0.5 um holds one contact per head, 0.15 mA at 125 C, against a 1.1 mA branch; a wide enough
+       rsil would be about 90 um long. Single vias on the emitter and collector wires carried the whole branch.
+     - degrades lifetime
+     - Every connection is sized for its current (doc/template.rst, Current ratings); loads are rppd.
+     - the generator's sizing; no own check yet
+   * - D2
+     - buf_fmax: the extracted buffer reaches 22.6 GHz (typ) and 13.7 GHz (slow), against 30 GHz; the output time
+       constant is about 13 ps at slow with the specified load of two inputs and 10 fF.
+     - blocks buf_fmax
+     - None yet. The wiring adds only 2.5 fF to each output, so the load is the devices'; a faster buffer needs more
+       current for the same swing or another output stage.
+     - buf_fmax, pending with its figures
+   * - D3
+     - An R_E of about 100 ohm in the ring does not fit with a source strap for 1.2 mA.
+     - minor
+     - R_E is a 15 ohm rppd as wide as the fingers, under them.
+     - lvs and the buffer's bench
+   * - D4
+     - The bias cell's output follower and divider conduct as soon as VCC rises, so the cell has no state without
+       current and no separate start-up path; the planned bias_no_startup fault has nothing to remove.
+     - changes the architecture
+     - The start-up bench still runs from the dead state. What lifts VBIAS from the dead state here is the
+       follower's base pull-up R_C5, which a bias_no_startup fault would have to remove.
+     - not built yet: the bias bench and the bias_no_startup fault
+   * - D5
+     - An rppd head holds one contact row only (Rppd.c is a minimum and a maximum), so a resistor's width, not its
+       head, sets its contact count.
+     - minor
+     - R_D is 2.7 um wide, the loads 3 um.
+     - drc of every cell
