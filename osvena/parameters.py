@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .rules import RuleError, length, read_csv
+from .rules import RuleError, length, number, read_csv
 
 PARAMETERS_CSV = Path(__file__).resolve().parent / "parameters.csv"
 COLUMNS = ["cell", "parameter", "value", "unit"]
@@ -43,10 +43,7 @@ def load(path=PARAMETERS_CSV):
             raise RuleError(f"{where}: {key[0]} has a second {key[1]}")
         if row["unit"] not in UNITS:
             raise RuleError(f"{where}: the unit '{row['unit']}' is none of {', '.join(sorted(UNITS - {''}))} or empty")
-        try:
-            value = float(row["value"])
-        except ValueError:
-            raise RuleError(f"{where}: '{row['value']}' is not a number") from None
+        value = number(row["value"], where)
         if not math.isfinite(value):
             raise RuleError(f"{where}: '{row['value']}' is not a number")
         if value < 0 or (row["unit"] == "" and value != int(value)):

@@ -80,12 +80,16 @@ def read_csv(path, columns):
     return rows
 
 
-def length(text, where):
-    """A length in um, on the kit's 5 nm grid."""
+def number(text, where):
     try:
-        value = float(text)
+        return float(text)
     except ValueError:
         raise RuleError(f"{where}: '{text}' is not a number") from None
+
+
+def length(text, where):
+    """A length in um, on the kit's 5 nm grid."""
+    value = number(text, where)
     if not math.isfinite(value) or value < 0:
         raise RuleError(f"{where}: '{text}' is not a length")
     if round(value * 1000) % GRID_NM or abs(value * 1000 - round(value * 1000)) > 1e-6:
@@ -94,10 +98,7 @@ def length(text, where):
 
 
 def area(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RuleError(f"{where}: '{text}' is not a number") from None
+    value = number(text, where)
     if not math.isfinite(value) or value <= 0:
         raise RuleError(f"{where}: '{text}' is not an area")
     return value

@@ -12,10 +12,14 @@ def main(argv):
         return 2
     name, command = argv[0], argv[1:]
     start = time.monotonic()
-    result = subprocess.run(command)
+    try:
+        code = subprocess.run(command).returncode
+    except OSError as error:
+        print(f"stage {name}: cannot run {command[0]}: {error.strerror}", file=sys.stderr)
+        code = 127
     seconds = time.monotonic() - start
-    print(f"stage {name}: {seconds:.0f} s on {os.cpu_count()} cores, exit {result.returncode}", flush=True)
-    return result.returncode
+    print(f"stage {name}: {seconds:.0f} s on {os.cpu_count()} cores, exit {code}", flush=True)
+    return code
 
 
 if __name__ == "__main__":
