@@ -1,5 +1,3 @@
-"""Draw every cell into build/gds and write its LEF into build/lef."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -17,7 +15,7 @@ def drawn(layout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw every cell into build/gds and write its LEF into build/lef.")
     parser.add_argument("--out", default=str(ROOT / "build"), help="build folder")
     args = parser.parse_args(argv)
     out = Path(args.out)

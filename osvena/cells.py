@@ -1,5 +1,3 @@
-"""Row cells drawn from the rule table, the template and the parameter table."""
-
 import dataclasses
 
 import klayout.db as db

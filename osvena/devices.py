@@ -1,5 +1,3 @@
-"""Device generators: poly resistors, the thin-oxide unit tail in its guard ring, and cut rows."""
-
 import dataclasses
 
 import klayout.db as db
@@ -33,17 +31,6 @@ def contacts(canvas, left, bottom, right, top):
     for x in columns:
         for y in rows:
             canvas.box("Cont", x, y, x + size, y + size)
-    return len(columns) * len(rows)
-
-
-def vias(canvas, cut, left, bottom, right, top):
-    size, pitch = cut_size(cut), cut_pitch(cut)
-    columns, rows = cut_row(left, right, size, pitch), cut_row(bottom, top, size, pitch)
-    if len(columns) > 3 and len(rows) > 3:  # V1.b1 and Vn.b1 in one direction
-        rows = cut_row(bottom, top, size, size + rule("V1.b1" if cut == "Via1" else "Vn.b1"))
-    for x in columns:
-        for y in rows:
-            canvas.box(cut, x, y, x + size, y + size)
     return len(columns) * len(rows)
 
 

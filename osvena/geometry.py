@@ -1,10 +1,8 @@
-"""Drawing helpers shared by the device and cell generators. Coordinates are integer nm (the GDS unit is 1 nm)."""
-
 import klayout.db as db
 
 from .layers import number
 
-DBU = 0.001
+DBU = 0.001  # um; every coordinate here is an integer nm
 
 
 def nm(microns):
@@ -61,13 +59,3 @@ def cut_row(start, end, size, pitch, grid=5):
     spare = end - start - (count - 1) * pitch - size
     first = start + grid * (spare // 2 // grid)
     return [first + n * pitch for n in range(count)]
-
-
-def cut_array(canvas, layer, box, size, pitch):
-    """Fill a box with cuts at the minimum pitch in both directions, centred. Returns how many were drawn."""
-    columns = cut_row(box.left, box.right, size, pitch)
-    rows = cut_row(box.bottom, box.top, size, pitch)
-    for x in columns:
-        for y in rows:
-            canvas.box(layer, x, y, x + size, y + size)
-    return len(columns) * len(rows)

@@ -1,5 +1,3 @@
-"""GDS layer numbers of the kit's layers, by the names that the layout rules use."""
-
 LAYERS = {
     "Activ": (1, 0),
     "Activ.mask": (1, 20),

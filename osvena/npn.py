@@ -1,5 +1,3 @@
-"""The kit's npn13G2 HBT drawn from rules/npn13g2_device.csv, for Nx = 1 to 10 emitters."""
-
 import csv
 import dataclasses
 import math

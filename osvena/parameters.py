@@ -1,5 +1,3 @@
-"""The cells' parameter table, osvena/parameters.csv: Nx, tails, loads and resistors of each cell."""
-
 import math
 from pathlib import Path
 

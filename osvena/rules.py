@@ -1,5 +1,3 @@
-"""The kit's rule values that the generator draws from, read from rules/sg13g2_rules.csv."""
-
 import csv
 import dataclasses
 import math

@@ -1,5 +1,3 @@
-"""The row template: site, rails, pin tracks and substrate tie, derived from the rule table."""
-
 import klayout.db as db
 
 from . import rules as rule_table

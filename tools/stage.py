@@ -1,5 +1,3 @@
-"""Run one stage of `make test` and print its wall time and the machine's core count."""
-
 import os
 import subprocess
 import sys
@@ -18,7 +16,8 @@ def main(argv):
         print(f"stage {name}: cannot run {command[0]}: {error.strerror}", file=sys.stderr)
         code = 127
     seconds = time.monotonic() - start
-    print(f"stage {name}: {seconds:.0f} s on {os.cpu_count()} cores, exit {code}", flush=True)
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    print(f"stage {name}: {seconds:.0f} s on {cores} cores, exit {code}", flush=True)
     return code
 
 

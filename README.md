@@ -6,8 +6,8 @@ Osvena is a library of SiGe HBT current-mode logic (CML) cells for the IHP SG13G
 
 | cell | function | state |
 |---|---|---|
-| osv_buf_1 | differential buffer, one switching pair on a unit tail | drawn, extracted, swing and headroom benches |
-| osv_bias_1 | bias reference, drives VBIAS for a row segment | drawn, extracted |
+| osv_buf_1 | differential buffer, one switching pair on a unit tail | drawn, extracted; swing, headroom, delay and supply rows met, fmax not |
+| osv_bias_1 | bias reference, drives VBIAS for a row segment | drawn, extracted, drives the buffer's bench; its own bench is not written yet |
 | osv_fill_1, osv_fill_2, osv_fill_4 | fillers carrying the rails and VBIAS (the wider two with a substrate tie) | drawn |
 
 Every cell and view that is not built yet is listed in `signoff/pending`.
@@ -45,4 +45,5 @@ The project needs these tools on the PATH, as the CI machine has them:
 | benches | sign-off benches |
 | signoff | sign-off configuration, the locked limits, the pending list |
 | tests | pytest, with cases, fixtures and planted faults |
-| doc | template, design review, budget |
+| doc | template, design review, CI budget |
+| tools | the stage timer of `make test` |
