@@ -12,6 +12,7 @@ from .template import ROW_HEIGHT, cut_pitch, cut_size, cuts_for, enclosure
 
 TIE_SIDE = 200, 700        # the npn13G2 tie ring's Activ band, from its pSD edge
 TIE_OVERLAP = 900          # abutted npn13G2 share one tie side
+GATE_TAP = 420             # from a tail's gate strap's left end to its VBIAS via stack
 
 
 @dataclasses.dataclass
@@ -172,14 +173,15 @@ def buf(layout):
 
     # HBT PAIR AND LOADS
     load_width, load_length = table.nm(name, "load_width"), table.nm(name, "load_length")
-    load_rows = -(-template.cuts_for(current, "Cont") // head_contacts(load_width))
-    load_head = resistor_head("rppd", load_rows)
+    if head_contacts(load_width) < template.cuts_for(current, "Cont"):
+        raise ValueError(f"{name}: a load of {load_width} nm holds too few contacts across its head for {current} uA")
+    load_head = resistor_head("rppd")
     hbt_left = template.side_margin() + salicide + load_width + salicide + rule("EXTB.c")
     hbt_bottom = snap_up(ring_top + rule("pSD.c1") + rule("pSD.b"))
     (q_l, q_r), row = hbt_row(layout, canvas, nx, 2, hbt_left, hbt_bottom)
     load_top = template.ROW_HEIGHT - rule("pSD.b") - rule("Rppd.b") - load_head
     load_bottom = load_top - load_length
-    load = resistor(layout, "rppd", load_width, load_length, f"{name}_load", load_rows)
+    load = resistor(layout, "rppd", load_width, load_length, f"{name}_load")
     loads = {}
     for key, x in (("Y", hbt_left - rule("EXTB.c") - salicide - load_width), ("Y_N", row.right + rule("EXTB.c") + salicide)):
         canvas.place(load.cell, x, load_bottom)
@@ -237,9 +239,9 @@ def buf(layout):
           along={"Metal1": False, "Metal2": False, "Metal3": False, "Metal4": False})
     pins["A"], pins["A_N"] = (x_a, pin_low + 400), (x_an, pin_low + 400)
 
-    # VBIAS DOWN TO THE TAIL'S GATE STRAP
+    # VBIAS DOWN TO THE TAIL'S GATE STRAP, TAPPED NEAR ITS LEFT END, CLEAR OF THE RING AND THE DRAIN STRAP
     gate = tail_ports["G"][0]
-    vbias_taps(canvas, gate, [gate.left + 420])
+    vbias_taps(canvas, gate, [gate.left + GATE_TAP])
 
     for key, (x, y) in pins.items():
         canvas.text("Metal2.text", key, x, y)
@@ -292,7 +294,7 @@ def bias(layout):
         canvas.place(replica.cell, x, tie)
         ports[key] = moved(replica.ports, x, tie)
         gate = ports[key]["G"][0]
-        vbias_taps(canvas, gate, [gate.left + 420])
+        vbias_taps(canvas, gate, [gate.left + GATE_TAP])
         x += replica.box.width()
         if key != "T3":
             x += beside

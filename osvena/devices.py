@@ -85,6 +85,8 @@ def resistor(layout, kind, width, length, name=None, rows=1):
     minimum = rule("Rsil.a" if kind == "rsil" else "Rppd.a")
     if width < minimum or length < rule("Rsil.f" if kind == "rsil" else "Rppd.e"):
         raise ValueError(f"a {kind} of {width} by {length} nm is under the kit's least size")
+    if kind == "rppd" and rows > 1:
+        raise ValueError("an rppd head holds one contact row, since Rppd.c is both the least and the greatest space")
     canvas = Canvas(layout, name or f"osv_{kind}_w{width}_l{length}_r{rows}")
     head = resistor_head(kind, rows)
     canvas.box("GatPoly", 0, -head, width, length + head)
@@ -231,8 +233,9 @@ def tail(layout, size, name, on_tie=True):
     ring_right = active_right + salicide + rule("EXTB.c") + rule("pSD.c1") + RING
 
     # vertical plan
-    rows = max(1, -(-cuts_for(size.current, "Cont") // head_contacts(active_right - active_left)))
-    head = resistor_head("rppd", rows)
+    if head_contacts(source_width) < cuts_for(size.current, "Cont"):
+        raise ValueError(f"{name}: R_E holds too few contacts across its head for {size.current} uA")
+    head = resistor_head("rppd")
     resistor_bottom = RING + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d") + head
     active_bottom = snap_up(resistor_bottom + source_length + head + rule("Rppd.b")
                             + max(rule("pSD.d"), rule("pSD.j")))
@@ -248,7 +251,7 @@ def tail(layout, size, name, on_tie=True):
     ring(canvas, 0, 0, ring_right, ring_top, bottom_contacts=not on_tie)
 
     # R_E
-    source = resistor(layout, "rppd", active_right - active_left, source_length, f"{name}_re", rows)
+    source = resistor(layout, "rppd", source_width, source_length, f"{name}_re")
     canvas.place(source.cell, active_left, resistor_bottom)
     low, high = (box.moved(db.Vector(active_left, resistor_bottom)) for box in (source.ports["1"][0], source.ports["2"][0]))
     canvas.box("Metal1", low.left, RING // 2, low.right, low.top)
