@@ -7,7 +7,7 @@ from .layers import number
 SITE = "osv_cml"
 SITE_WIDTH = 480       # the Metal2 track pitch of the technology LEF
 ROW_HEIGHT = 15120     # 4 CoreSite heights, 36 Metal1 tracks
-TRACK = 480            # Metal2 pin tracks, from the cell's left edge
+TRACK = SITE_WIDTH     # Metal2 pin tracks, from the cell's left edge
 
 RAIL_METAL1 = 1200     # width, centred on the cell's edge
 RAIL_METAL5 = 2400
