@@ -72,23 +72,21 @@ def via_pad(canvas, cut, lower, upper, x, y, count=1, vertical=True, along=None)
 
 # RESISTORS
 
-def resistor_head(kind, rows=1):
-    """Length of poly beyond the body that holds the contact rows."""
+def resistor_head(kind):
+    """Length of poly beyond the body that holds the contact row."""
     space = rule("Rsil.b") if kind == "rsil" else rule("Rppd.c")
-    return space + rows * cut_size("Cont") + (rows - 1) * rule("Cnt.b") + rule("Cnt.d")
+    return space + cut_size("Cont") + rule("Cnt.d")
 
 
-def resistor(layout, kind, width, length, name=None, rows=1):
+def resistor(layout, kind, width, length, name=None):
     """A straight rsil or rppd along y: body from y = 0 to length, contact heads below and above, x from 0 to width."""
     if kind not in ("rsil", "rppd"):
         raise ValueError(f"no generator for a {kind} resistor")
     minimum = rule("Rsil.a" if kind == "rsil" else "Rppd.a")
     if width < minimum or length < rule("Rsil.f" if kind == "rsil" else "Rppd.e"):
         raise ValueError(f"a {kind} of {width} by {length} nm is under the kit's least size")
-    if kind == "rppd" and rows > 1:
-        raise ValueError("an rppd head holds one contact row, since Rppd.c is both the least and the greatest space")
-    canvas = Canvas(layout, name or f"osv_{kind}_w{width}_l{length}_r{rows}")
-    head = resistor_head(kind, rows)
+    canvas = Canvas(layout, name or f"osv_{kind}_w{width}_l{length}")
+    head = resistor_head(kind)
     canvas.box("GatPoly", 0, -head, width, length + head)
     canvas.box("PolyRes", 0, 0, width, length)
     canvas.box("HeatRes", 0, 0, width, length)
@@ -104,35 +102,33 @@ def resistor(layout, kind, width, length, name=None, rows=1):
         canvas.box("EXTBlock", -max(outer, salicide), -head - outer, width + max(outer, salicide), length + head + outer)
 
     # contact heads
-    size, poly, pitch = cut_size("Cont"), rule("Cnt.d"), cut_pitch("Cont")
-    columns = cut_row(poly, width - poly, size, pitch)
+    size, poly = cut_size("Cont"), rule("Cnt.d")
+    columns = cut_row(poly, width - poly, size, cut_pitch("Cont"))
     ports = {}
-    for end, first in (("1", -head + poly), ("2", length + head - poly - rows * size - (rows - 1) * rule("Cnt.b"))):
-        for row in range(rows):
-            for x in columns:
-                canvas.box("Cont", x, first + row * pitch, x + size, first + row * pitch + size)
+    # one row only: Rppd.c is both the least and the greatest space from SalBlock to a contact
+    for end, y in (("1", -head + poly), ("2", length + head - poly - size)):
+        for x in columns:
+            canvas.box("Cont", x, y, x + size, y + size)
         cap = rule("M1.c1")
-        top = first + (rows - 1) * pitch + size
-        metal = db.Box(min(columns[0] - cap, 0), first - cap, max(columns[-1] + size + cap, width), top + cap)
+        metal = db.Box(min(columns[0] - cap, 0), y - cap, max(columns[-1] + size + cap, width), y + size + cap)
         canvas.box("Metal1", metal.left, metal.bottom, metal.right, metal.top)
         ports[end] = [metal]
     box = canvas.cell.bbox()
     return Device(canvas.cell, box, ports, {"1": "Metal1", "2": "Metal1"})
 
 
-def head_contacts(width, rows=1):
-    return len(cut_row(rule("Cnt.d"), width - rule("Cnt.d"), cut_size("Cont"), cut_pitch("Cont"))) * rows
+def head_contacts(width):
+    return len(cut_row(rule("Cnt.d"), width - rule("Cnt.d"), cut_size("Cont"), cut_pitch("Cont")))
 
 
-def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, leftward=False, start_top=False,
-                    rows=1):
+def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, leftward=False, start_top=False):
     """Resistor segments side by side from left (or leftward from it), bodies from bottom, joined in series by Metal1
     at alternate ends.
 
     Returns the first segment's lower head (upper with start_top), the last segment's free head (Metal1 boxes) and the
     string's poly extent."""
     pitch = width + max(rule("Gat.b"), rule("M1.e"))
-    unit = resistor(layout, kind, width, length, f"{name}_segment", rows)
+    unit = resistor(layout, kind, width, length, f"{name}_segment")
     heads = []
     for n in range(segments):
         x = left - width - n * pitch if leftward else left + n * pitch
@@ -144,7 +140,7 @@ def resistor_string(layout, canvas, kind, width, length, segments, left, bottom,
         a, b = heads[n][end], heads[n + 1][end]
         canvas.box("Metal1", min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
     span = sorted([left, left + (-1 if leftward else 1) * ((segments - 1) * pitch + width)])
-    head = resistor_head(kind, rows)
+    head = resistor_head(kind)
     extent = db.Box(span[0], bottom - head, span[1], bottom + length + head)
     if kind == "rsil":
         # one EXTBlock over the whole string, since the gaps between the segments' own are under EXTB.b
@@ -271,6 +267,7 @@ def tail(layout, size, name, on_tie=True):
 
     # source and drain columns; sources drop onto R_E's upper head, drains rise on Metal2
     drain_vias = max(2, cuts_for(per_finger * 2, "Via1"))
+    lane = max(width_for(2 * per_finger, "Metal2"), via + 2 * rule("Mn.c"))
     drains = []
     for n in range(fingers + 1):
         left = active_left + enclosed if n == 0 else gates[n - 1] + length + to_gate
@@ -285,7 +282,6 @@ def tail(layout, size, name, on_tie=True):
             for k in range(drain_vias):
                 y = top_via - k * cut_pitch("Via1")
                 canvas.box("Via1", middle - via // 2, y, middle - via // 2 + via, y + via)
-            lane = max(width_for(2 * per_finger, "Metal2"), via + 2 * rule("Mn.c"))
             canvas.box("Metal2", middle - lane // 2, top_via - (drain_vias - 1) * cut_pitch("Via1") - rule("Mn.c1"),
                        middle - lane // 2 + lane, ring_top)
         else:
