@@ -2,7 +2,8 @@ Design review
 =============
 
 The review of the architecture before any work gave R1 to R12. The cases S1 to S4 came from a second reading of the
-plan and the specification, and D1 to D5 from the work on the first cells. Each row gives the failing case, its
+plan and the specification, D1 to D5 from the work on the first cells, and D6 to D10 from a measurement of the
+first two drawn cells with klayout.db, OpenROAD and ngspice. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" names what will cover
 the row once the part exists; every such part stands in signoff/pending.
 
@@ -135,3 +136,36 @@ the row once the part exists; every such part stands in signoff/pending.
      - minor
      - R_D is 2.7 um wide, the loads 3 um.
      - drc of every cell
+   * - D6
+     - The buffer's inputs had no via access point. Its Metal3 and Metal4 crossing lay over both pins, as
+       obstruction, and its drain strap and emitter bar took the Metal2 above and below them. OpenROAD reads such a
+       LEF without a warning.
+     - blocks routing
+     - The pair is centred between the two input tracks, each input takes a Metal3 track of its own and the emitter
+       tap runs on Metal4. Every signal pin must show two via access points to OpenROAD's pin_access.
+     - tests/test_pin_access.py: 6 points on A and 3 on A_N in both orientations; the old LEF gives 0
+   * - D7
+     - The emitter bar was tapped at one end, so one emitter saw 5.8 um more of it, and the inputs ran 5.9 um side
+       by side on two metals, each over the other's pin.
+     - degrades: a systematic offset
+     - The bar is tapped on the pair's axis and the inputs neither cross nor pass over each other's pin.
+     - lvs; buf_swing gives 318.6 and 319.4 mV on the two outputs at typ (`make test`)
+   * - D8
+     - Inner nets carried no labels, so the extracted netlist named them by position and a bench under a layout
+       fault could not probe them.
+     - minor
+     - Every inner net is labelled with its schematic name in the cell's top level.
+     - lvs, with the extracted netlists naming e, d, dm and s in the buffer
+   * - D9
+     - The 15-finger tail ran at a low overdrive and its ring set the buffer's width (23.04 um).
+     - minor: area
+     - 10 fingers, the fewest that the halved Metal1 rating (8) and a one-fifth replica of the same finger allow.
+       The replica has 2 fingers on an R_E of 0.6 um, which gives 4.997 times its current in the unit tail.
+     - buf_tail_current (1.106 mA typ, 0.891 mA slow, `make test`); tests/cases/replica_ratio.sp and
+       tail_saturation.sp; the buffer is 20.64 um wide
+   * - D10
+     - Q_D's collector and R_REF's head in the bias cell took 0.24 mA from VCC through one Via2 and one Via3,
+       against the halved rating of 0.2 mA each.
+     - degrades lifetime
+     - One via-stack generator sizes every stack for its current.
+     - the generator's sizing; no own check of via counts yet

@@ -47,7 +47,8 @@ Current ratings
 
 The process specification rates metal, contacts and vias for 11 years at 105 C (section Maximum Current Densities)
 and rppd for the same life (section Rppd). We halve every figure for 125 C and size each connection for the largest
-current it carries, 1.2 mA in a unit branch (the tail's current at typ and 2.625 V is 1.14 mA).
+current it carries, 1.2 mA in a unit branch (the buffer's tail carries 1.13 mA at typ and 2.625 V, `signoff sim`
+of the extracted buffer).
 
 =================  ================================================  ==============================
 item               rating at 125 C                                   unit branch (1.2 mA) needs
@@ -65,12 +66,49 @@ The contact count across the head therefore sets a resistor's least width: 2.7 u
 Unit tail
 ---------
 
-The unit tail has 15 fingers of 2.65 by 0.5 um (39.75 um in all) of thin-oxide sg13_lv_nmos with straight gates.
-Its source resistor R_E is an rppd as wide as the fingers and of the least length, 13.5 by 0.5 um, laid between the
+The unit tail has 10 fingers of 2.65 by 0.5 um (26.5 um in all) of thin-oxide sg13_lv_nmos with straight gates.
+Its source resistor R_E is an rppd as wide as the fingers and of the least length, 9.1 by 0.5 um, laid between the
 ring's lower side and the fingers, so that every source column drops straight into it and no source strap carries
 the whole current. The gate strap lies above the fingers and is tapped at its left end, clear of the drain strap,
-which runs over the ring's top side on Metal2, 1.2 um wide. A replica tail of the bias cell has 3 of the same
-fingers and an R_E of the same length as wide as its own fingers, so it carries one fifth of the unit current.
+which runs over the ring's top side on Metal2, 1.2 um wide.
+
+The finger count follows from the current rating, the operating point and the replica:
+
+* Each inner source and drain column carries two fingers' current on Metal1 inside the 0.88 um gate pitch. At
+  1.2 mA the halved Metal1 rating needs at least 8 fingers (0.3 mA and 0.6 um per column); 7 fingers need 0.69 um
+  columns, which with M1.e no longer fit the pitch. The generator refuses a count that does not fit.
+* Saturation sets no bound. At the slow corner, with the gate set for 1.2 mA at the buffer tail's VDS of 0.91 V
+  (its vds_max_v at the slow corner and 2.375 V, `signoff sim` of the extracted buffer), 6, 8 and 10 fingers keep
+  94.8, 95.2 and 95.2% of the current when VDS falls by 0.3 V (tests/cases/tail_saturation.sp). The loss is the
+  output conductance, not the triode region.
+* The bias cell's replica is one fifth of a unit tail and must be made of the same finger, so the count is a
+  multiple of five. 10 is the least such count of at least 8.
+
+The buffer's width is set by its pair and loads with 8 or 10 fingers alike (20.64 um), so the two extra fingers cost
+no area there.
+
+A replica tail of the bias cell has 2 of the same fingers. Its R_E spans its own fingers (2.06 um) and is 0.6 um
+long, so that it drops as much as the unit tail's R_E at one fifth of the current. At the least length of 0.5 um
+the unit tail carried 4.92 times the replica's current at one gate voltage. With 0.6 um it carries 4.997 times
+(typical corner, tests/cases/replica_ratio.sp).
+
+Pins and inner nets
+-------------------
+
+A pin's own obstruction must leave it at least two via access points for the router. The buffer's pair is centred
+halfway between two Metal2 tracks, and A and A_N take those tracks. Each input reaches the far transistor's base on
+a Metal3 track of its own, A on the lower and A_N on the upper, three Metal3 tracks apart. Each pin's stub covers
+its own route's track and the two tracks between, where OpenROAD finds its access points, and neither route passes
+over the other pin. The emitter bar is tapped on the pair's axis, so that both emitters see the same resistance to
+R_D, and the tap runs down to R_D on Metal4, which leaves the pins' Metal3 tracks free.
+
+tools/pin_access.py places each row cell on an osv_cml row of each orientation, with the kit's technology LEF and
+the committed LEF, and counts the via access points that OpenROAD's pin_access finds on every signal pin, one pin at
+a time. Every pin needs two. Fillers are placed after the netlist and never routed to, so their VBIAS is listed as
+not checked. The check runs in pytest (tests/test_pin_access.py).
+
+Every inner net carries a label with its schematic name on its metal in the cell's top level (E, D, DM and S in the
+buffer, each node of the bias cell), so that the extracted netlist keeps the names that the benches probe.
 
 Changes from the architecture
 -----------------------------
@@ -82,17 +120,21 @@ These numbers of the architecture did not work in a real layout. The rule was ke
   VBE alone, and the tail current stays inside the bias_tail_error row, which full tracking of rsil cannot do.
 * R_D lies outside the tail's ring, as two rppd segments of 2.7 by 3.1 um, because a resistor wide enough for the
   tail's current does not fit inside a ring of the row's height.
-* R_E is 15 ohm rather than the small resistor of about 100 ohm first planned, because it spans the fingers.
-* The buffer's inputs cross once, on Metal3 and Metal4, so that each true pin lies left of its complement while each
-  collector reaches its own load without a crossing on a wire that carries the tail's current.
+* R_E is about 22 ohm (9.1 by 0.5 um, by the kit's rppd model) rather than the resistor of about 100 ohm first
+  planned, because it spans the fingers.
+* The buffer's inputs reach the far transistor's bases on separate Metal3 tracks, so that each true pin lies left of
+  its complement while each collector reaches its own load without a crossing on a wire that carries the tail's
+  current.
 
 Cell sizes
 ----------
 
+The areas are sign-off's CELL.area_um2 figures of `make test`.
+
 ==========  ========  =======  =========
 cell        width     height   area
 ==========  ========  =======  =========
-osv_buf_1   23.04 um  15.12 um 348.4 um2
+osv_buf_1   20.64 um  15.12 um 312.1 um2
 osv_bias_1  32.16 um  15.12 um 486.3 um2
 osv_fill_1  0.48 um   15.12 um 7.3 um2
 osv_fill_2  0.96 um   15.12 um 14.5 um2

@@ -35,7 +35,7 @@ def main(argv=None):
         single.write(str(out / "gds" / f"{cell.name}.gds"))
         text = lef.library([lef.macro(layout, cell.cell, cell.pins, spacer=cell.spacer)], site=False)
         (out / "lef" / f"{cell.name}.lef").write_text(text)
-        print(f"{cell.name}: {cell.width / 1000:g} by {cells.ROW_HEIGHT / 1000:g} um")
+        print(f"{cell.name}: {cell.width / 1000:g} by {template.ROW_HEIGHT / 1000:g} um")
     (out / "lef" / "osvena_site.lef").write_text(lef.site())
     return 0
 

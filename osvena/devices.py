@@ -2,8 +2,9 @@ import dataclasses
 
 import klayout.db as db
 
-from .geometry import Canvas, cut_row, snap, snap_up
-from .template import cut_pitch, cut_size, cuts_for, enclosure, rules, width_for
+from .geometry import Canvas, cut_row, snap_up
+from .npn import npn13g2
+from .template import ARRAY_LIMIT, RING_WIDTH, cut_pitch, cut_size, cuts_for, rule, via_stack, width_for
 
 
 @dataclasses.dataclass
@@ -16,58 +17,22 @@ class Device:
     layers: dict
 
 
-def rule(name):
-    return rules().nm(name)
+def moved(ports, x, y):
+    return {key: [box.moved(db.Vector(x, y)) for box in boxes] for key, boxes in ports.items()}
 
 
 # CUTS
 
 def contacts(canvas, left, bottom, right, top):
     """Contacts at the minimum pitch filling a box (their own extent), group centred."""
-    size, pitch = cut_size("Cont"), cut_pitch("Cont")
-    columns, rows = cut_row(left, right, size, pitch), cut_row(bottom, top, size, pitch)
-    if len(columns) > 4 and len(rows) > 4:  # Cnt.b1 in one direction
-        rows = cut_row(bottom, top, size, size + rule("Cnt.b1"))
+    size = cut_size("Cont")
+    columns, rows = cut_row(left, right, size, cut_pitch("Cont")), cut_row(bottom, top, size, cut_pitch("Cont"))
+    if len(columns) > ARRAY_LIMIT["Cont"] and len(rows) > ARRAY_LIMIT["Cont"]:
+        rows = cut_row(bottom, top, size, cut_pitch("Cont", wide=True))
     for x in columns:
         for y in rows:
             canvas.box("Cont", x, y, x + size, y + size)
     return len(columns) * len(rows)
-
-
-def via_pad(canvas, cut, lower, upper, x, y, count=1, vertical=True, along=None):
-    """count vias in a line centred at (x, y), with both metals enclosing them.
-
-    Each metal's pad runs along the line (vertical or not) unless along names its own direction; its ends take the
-    endcap enclosure, and a pad under the least metal area is stretched along its direction."""
-    size, pitch = cut_size(cut), cut_pitch(cut)
-    x, y = snap(x), snap(y)
-    length = size + (count - 1) * pitch
-    half_long, half_short = length // 2, size // 2
-    if vertical:
-        cuts = db.Box(x - half_short, y - half_long, x - half_short + size, y - half_long + length)
-    else:
-        cuts = db.Box(x - half_long, y - half_short, x - half_long + length, y - half_short + size)
-    for n in range(count):
-        shift = db.Vector(0, n * pitch) if vertical else db.Vector(n * pitch, 0)
-        one = db.Box(cuts.left, cuts.bottom, cuts.left + size, cuts.bottom + size).moved(shift)
-        canvas.box(cut, one.left, one.bottom, one.right, one.top)
-    pads = {}
-    for name in (lower, upper):
-        upright = (along or {}).get(name, vertical)
-        side, cap = enclosure(name, cut), enclosure(name, cut, True)
-        pad = cuts.enlarged(side, cap) if upright else cuts.enlarged(cap, side)
-        width, least = (rule("M1.a"), rule("M1.d")) if name == "Metal1" else (rule("Mn.a"), rule("Mn.d"))
-        if pad.width() < width:
-            pad = pad.enlarged(snap_up((width - pad.width() + 1) // 2), 0)
-        if pad.height() < width:
-            pad = pad.enlarged(0, snap_up((width - pad.height() + 1) // 2))
-        if pad.area() < least:
-            short = pad.width() if upright else pad.height()
-            extra = snap_up(max(0, (least + short - 1) // short - (pad.height() if upright else pad.width())) // 2)
-            pad = pad.enlarged(0, extra) if upright else pad.enlarged(extra, 0)
-        canvas.box(name, pad.left, pad.bottom, pad.right, pad.top)
-        pads[name] = pad
-    return pads[upper] if upper != "Metal1" else pads[lower]
 
 
 # RESISTORS
@@ -76,6 +41,11 @@ def resistor_head(kind):
     """Length of poly beyond the body that holds the contact row."""
     space = rule("Rsil.b") if kind == "rsil" else rule("Rppd.c")
     return space + cut_size("Cont") + rule("Cnt.d")
+
+
+def resistor_margin():
+    """From an rppd's poly to the outer edge of its SalBlock, pSD and EXTBlock at its sides."""
+    return max(rule("Rppd.d"), rule("Sal.c"), rule("Rppd.b"))
 
 
 def resistor(layout, kind, width, length, name=None):
@@ -101,11 +71,10 @@ def resistor(layout, kind, width, length, name=None):
         canvas.box("pSD", -rule("Rppd.b"), -head - rule("Rppd.b"), width + rule("Rppd.b"), length + head + rule("Rppd.b"))
         canvas.box("EXTBlock", -max(outer, salicide), -head - outer, width + max(outer, salicide), length + head + outer)
 
-    # contact heads
+    # one contact row in each head, because Rppd.c is both the least and the greatest space from SalBlock to a contact
     size, poly = cut_size("Cont"), rule("Cnt.d")
     columns = cut_row(poly, width - poly, size, cut_pitch("Cont"))
     ports = {}
-    # one row only: Rppd.c is both the least and the greatest space from SalBlock to a contact
     for end, y in (("1", -head + poly), ("2", length + head - poly - size)):
         for x in columns:
             canvas.box("Cont", x, y, x + size, y + size)
@@ -121,32 +90,48 @@ def head_contacts(width):
     return len(cut_row(rule("Cnt.d"), width - rule("Cnt.d"), cut_size("Cont"), cut_pitch("Cont")))
 
 
-def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, leftward=False, start_top=False):
-    """Resistor segments side by side from left (or leftward from it), bodies from bottom, joined in series by Metal1
-    at alternate ends.
+@dataclasses.dataclass
+class String:
+    """A series string of resistor segments: its two free heads, the Metal1 joins between segments and its poly
+    extent, as boxes in the cell."""
 
-    Returns the first segment's lower head (upper with start_top), the last segment's free head (Metal1 boxes) and the
-    string's poly extent."""
+    first: db.Box
+    last: db.Box
+    joins: list
+    extent: db.Box
+
+
+def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, start_top=False):
+    """Resistor segments side by side from left, bodies from bottom, joined in series by Metal1 at alternate ends.
+
+    The string starts at the first segment's lower head, or its upper head with start_top."""
     pitch = width + max(rule("Gat.b"), rule("M1.e"))
     unit = resistor(layout, kind, width, length, f"{name}_segment")
     heads = []
     for n in range(segments):
-        x = left - width - n * pitch if leftward else left + n * pitch
+        x = left + n * pitch
         canvas.place(unit.cell, x, bottom)
         heads.append([box.moved(db.Vector(x, bottom)) for box in (unit.ports["1"][0], unit.ports["2"][0])])
     first = 1 if start_top else 0
+    joins = []
     for n in range(segments - 1):
         end = 1 - first if n % 2 == 0 else first
         a, b = heads[n][end], heads[n + 1][end]
-        canvas.box("Metal1", min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
-    span = sorted([left, left + (-1 if leftward else 1) * ((segments - 1) * pitch + width)])
+        join = db.Box(min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
+        canvas.box("Metal1", join.left, join.bottom, join.right, join.top)
+        joins.append(join)
     head = resistor_head(kind)
-    extent = db.Box(span[0], bottom - head, span[1], bottom + length + head)
+    extent = db.Box(left, bottom - head, left + (segments - 1) * pitch + width, bottom + length + head)
     if kind == "rsil":
         # one EXTBlock over the whole string, since the gaps between the segments' own are under EXTB.b
         canvas.box("EXTBlock", extent.left - rule("Rsil.e"), extent.bottom - rule("Rsil.e"),
                    extent.right + rule("Rsil.e"), extent.top + rule("Rsil.e"))
-    return heads[0][first], heads[-1][1 - first if segments % 2 else first], extent
+    return String(heads[0][first], heads[-1][1 - first if segments % 2 else first], joins, extent)
+
+
+def string_gap():
+    """Poly to poly between two rppd strings, so that their SalBlock, pSD and EXTBlock keep their spacings."""
+    return 2 * resistor_margin() + max(rule("Sal.b"), rule("pSD.b"), rule("EXTB.b"))
 
 
 # UNIT TAIL
@@ -157,9 +142,7 @@ class TailSize:
     finger_width: int      # nm
     length: int            # nm
     current: int           # uA, the design current of the whole tail
-
-
-RING = 600                 # guard ring Activ width, one contact row
+    source_length: int     # nm, of R_E
 
 
 def ring(canvas, left, bottom, right, top, bottom_contacts=True):
@@ -167,12 +150,13 @@ def ring(canvas, left, bottom, right, top, bottom_contacts=True):
 
     Without bottom_contacts the lower side takes the contacts of the row's substrate tie, which it overlies."""
     inset = rule("pSD.c1")
-    canvas.box("pSD", left - inset, bottom - inset, right + inset, bottom + RING + inset)
-    canvas.box("pSD", left - inset, top - RING - inset, right + inset, top + inset)
-    canvas.box("pSD", left - inset, bottom - inset, left + RING + inset, top + inset)
-    canvas.box("pSD", right - RING - inset, bottom - inset, right + inset, top + inset)
-    sides = [db.Box(left, bottom, right, bottom + RING), db.Box(left, top - RING, right, top),
-             db.Box(left, bottom + RING, left + RING, top - RING), db.Box(right - RING, bottom + RING, right, top - RING)]
+    canvas.box("pSD", left - inset, bottom - inset, right + inset, bottom + RING_WIDTH + inset)
+    canvas.box("pSD", left - inset, top - RING_WIDTH - inset, right + inset, top + inset)
+    canvas.box("pSD", left - inset, bottom - inset, left + RING_WIDTH + inset, top + inset)
+    canvas.box("pSD", right - RING_WIDTH - inset, bottom - inset, right + inset, top + inset)
+    sides = [db.Box(left, bottom, right, bottom + RING_WIDTH), db.Box(left, top - RING_WIDTH, right, top),
+             db.Box(left, bottom + RING_WIDTH, left + RING_WIDTH, top - RING_WIDTH),
+             db.Box(right - RING_WIDTH, bottom + RING_WIDTH, right, top - RING_WIDTH)]
     enclosed, size = rule("Cnt.c"), cut_size("Cont")
     for n, side in enumerate(sides):
         canvas.box("Activ", side.left, side.bottom, side.right, side.top)
@@ -181,12 +165,12 @@ def ring(canvas, left, bottom, right, top, bottom_contacts=True):
             continue
         if n < 2:
             xs = cut_row(left + enclosed, right - enclosed, size, cut_pitch("Cont"))
-            ys = [side.bottom + (RING - size) // 2]
+            ys = [side.bottom + (RING_WIDTH - size) // 2]
         else:
             # the side rows keep Cnt.b from the corner contacts of the top and bottom rows
-            xs = [side.left + (RING - size) // 2]
-            ys = cut_row(side.bottom + rule("Cnt.b") - (RING - size) // 2, side.top - rule("Cnt.b") + (RING - size) // 2,
-                         size, cut_pitch("Cont"))
+            xs = [side.left + (RING_WIDTH - size) // 2]
+            ys = cut_row(side.bottom + rule("Cnt.b") - (RING_WIDTH - size) // 2,
+                         side.top - rule("Cnt.b") + (RING_WIDTH - size) // 2, size, cut_pitch("Cont"))
         for x in xs:
             for y in ys:
                 canvas.box("Cont", x, y, x + size, y + size)
@@ -197,7 +181,7 @@ def source_resistor(size):
     contact, enclosed, to_gate = cut_size("Cont"), rule("Cnt.c"), rule("Cnt.f")
     column = contact + 2 * to_gate
     end = enclosed + contact + to_gate
-    return 2 * end + size.fingers * size.length + (size.fingers - 1) * column, rule("Rppd.e")
+    return 2 * end + size.fingers * size.length + (size.fingers - 1) * column, size.source_length
 
 
 def tail(layout, size, name, on_tie=True):
@@ -223,16 +207,16 @@ def tail(layout, size, name, on_tie=True):
     strap = width_for(size.current, "Metal2")
 
     # horizontal plan: R_E spans the Activ, both inset from the ring for EXTB.c
-    active_left = RING + rule("pSD.c1") + rule("EXTB.c") + salicide
+    active_left = RING_WIDTH + rule("pSD.c1") + rule("EXTB.c") + salicide
     source_width, source_length = source_resistor(size)
     active_right = active_left + source_width
-    ring_right = active_right + salicide + rule("EXTB.c") + rule("pSD.c1") + RING
+    ring_right = active_right + salicide + rule("EXTB.c") + rule("pSD.c1") + RING_WIDTH
 
     # vertical plan
     if head_contacts(source_width) < cuts_for(size.current, "Cont"):
         raise ValueError(f"{name}: R_E holds too few contacts across its head for {size.current} uA")
     head = resistor_head("rppd")
-    resistor_bottom = RING + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d") + head
+    resistor_bottom = RING_WIDTH + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d") + head
     active_bottom = snap_up(resistor_bottom + source_length + head + rule("Rppd.b")
                             + max(rule("pSD.d"), rule("pSD.j")))
     active_top = active_bottom + width
@@ -242,15 +226,15 @@ def tail(layout, size, name, on_tie=True):
     gate_strap = gate_contacts - rule("M1.c1")
     strap_height = contact + 2 * rule("M1.c1")
     bar = (gate_contacts - rule("Cnt.d"), gate_contacts + contact + rule("Cnt.d"))
-    ring_top = snap_up(max(gate_strap + strap_height + rule("M1.e") + RING,
-                           active_top + rule("pSD.j") + rule("pSD.c1") + RING))
+    ring_top = snap_up(max(gate_strap + strap_height + rule("M1.e") + RING_WIDTH,
+                           active_top + rule("pSD.j") + rule("pSD.c1") + RING_WIDTH))
     ring(canvas, 0, 0, ring_right, ring_top, bottom_contacts=not on_tie)
 
-    # R_E
+    # R_E, its lower head on the ring's lower side
     source = resistor(layout, "rppd", source_width, source_length, f"{name}_re")
     canvas.place(source.cell, active_left, resistor_bottom)
     low, high = (box.moved(db.Vector(active_left, resistor_bottom)) for box in (source.ports["1"][0], source.ports["2"][0]))
-    canvas.box("Metal1", low.left, RING // 2, low.right, low.top)
+    canvas.box("Metal1", low.left, 0, low.right, low.top)
 
     # fingers and gate bar
     canvas.box("Activ", active_left, active_bottom, active_right, active_top)
@@ -259,8 +243,8 @@ def tail(layout, size, name, on_tie=True):
         canvas.box("GatPoly", x, active_bottom - rule("Gat.c"), x + length, bar[1])
         canvas.text("HeatTrans", "nmos", x + length // 2, (active_bottom + active_top) // 2)
     # the bar runs on to the ring's left side, where the gate is tapped clear of the drain strap
-    tap = RING + rule("M1.e")
-    canvas.box("GatPoly", RING + rule("Gat.d"), bar[0], gates[-1] + length, bar[1])
+    tap = RING_WIDTH + rule("M1.e")
+    canvas.box("GatPoly", RING_WIDTH + rule("Gat.d"), bar[0], gates[-1] + length, bar[1])
     contacts(canvas, tap + rule("M1.c1"), gate_strap + rule("M1.c1"), gates[-1] + length - rule("Cnt.d"),
              gate_strap + rule("M1.c1") + contact)
     canvas.box("Metal1", tap, gate_strap, gates[-1] + length, gate_strap + strap_height)
@@ -279,16 +263,60 @@ def tail(layout, size, name, on_tie=True):
             drains.append(middle)
             canvas.box("Metal1", middle - drain_metal // 2, bottom, middle - drain_metal // 2 + drain_metal, column_top)
             top_via = column_top - rule("V1.c1") - via
-            for k in range(drain_vias):
-                y = top_via - k * cut_pitch("Via1")
-                canvas.box("Via1", middle - via // 2, y, middle - via // 2 + via, y + via)
+            centre = top_via - (drain_vias - 1) * cut_pitch("Via1") // 2 + via // 2
+            via_stack(canvas, middle, centre, "Metal1", "Metal2", columns=1, rows=drain_vias, wired=("Metal1", "Metal2"))
             canvas.box("Metal2", middle - lane // 2, top_via - (drain_vias - 1) * cut_pitch("Via1") - rule("Mn.c1"),
                        middle - lane // 2 + lane, ring_top)
         else:
             canvas.box("Metal1", middle - source_metal // 2, high.bottom, middle - source_metal // 2 + source_metal, column_top)
 
-    strap_box = db.Box(drains[0] - 100, ring_top - strap, drains[-1] + 100, ring_top)
+    strap_box = db.Box(drains[0] - lane // 2, ring_top - strap, drains[-1] - lane // 2 + lane, ring_top)
     canvas.box("Metal2", strap_box.left, strap_box.bottom, strap_box.right, strap_box.top)
     ports = {"G": [db.Box(tap, gate_strap, gates[-1] + length, gate_strap + strap_height)],
-             "D": [strap_box], "VEE": [db.Box(0, 0, ring_right, RING)]}
-    return Device(canvas.cell, db.Box(0, 0, ring_right, ring_top), ports, {"G": "Metal1", "D": "Metal2", "VEE": "Metal1"})
+             "D": [strap_box], "S": [high], "VEE": [db.Box(0, 0, ring_right, RING_WIDTH)]}
+    return Device(canvas.cell, db.Box(0, 0, ring_right, ring_top), ports,
+                  {"G": "Metal1", "D": "Metal2", "S": "Metal1", "VEE": "Metal1"})
+
+
+# HBT ROWS
+
+@dataclasses.dataclass
+class HbtRow:
+    """npn13G2 side by side: each device's ports in the cell, the row's outer pSD box and the x of each tie side's
+    Activ band, from left to right."""
+
+    ports: list
+    box: db.Box
+    ties: list
+
+
+def hbt_row(layout, canvas, nx, count, left, bottom):
+    """count npn13G2 side by side sharing tie sides, with the whole tie ring contacted and covered in Metal1."""
+    device = npn13g2(layout, nx)
+    pitch = device.width - device.shared
+    ports = []
+    for n in range(count):
+        x = left + n * pitch
+        canvas.place(device.cell, x, bottom)
+        ports.append(moved(device.ports, x, bottom))
+    right = left + (count - 1) * pitch + device.width
+    near, far = device.tie
+    band = far - near
+    size, enclosed = cut_size("Cont"), rule("Cnt.c")
+    top = bottom + device.height
+    for y in (bottom + near, top - far):
+        strip = db.Box(left + near, y, right - near, y + band)
+        canvas.box("Metal1", strip.left, strip.bottom, strip.right, strip.top)
+        for cx in cut_row(strip.left + enclosed, strip.right - enclosed, size, cut_pitch("Cont")):
+            canvas.box("Cont", cx, y + (band - size) // 2, cx + size, y + (band + size) // 2)
+    ties = []
+    for n in range(count + 1):
+        x = left + n * pitch + near
+        ties.append(x)
+        strip = db.Box(x, bottom + far, x + band, top - far)
+        canvas.box("Metal1", strip.left, strip.bottom, strip.right, strip.top)
+        ys = cut_row(strip.bottom + rule("Cnt.b") - (band - size) // 2,
+                     strip.top - rule("Cnt.b") + (band - size) // 2, size, cut_pitch("Cont"))
+        for cy in ys:
+            canvas.box("Cont", x + (band - size) // 2, cy, x + (band + size) // 2, cy + size)
+    return HbtRow(ports, db.Box(left, bottom, right, top), ties)

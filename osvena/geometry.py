@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from .layers import number
+from .rules import GRID_NM
 
 DBU = 0.001  # um; every coordinate here is an integer nm
 
@@ -9,12 +10,12 @@ def nm(microns):
     return round(microns * 1000)
 
 
-def snap(value, grid=5):
-    """Round a length in nm to the kit's 5 nm grid."""
+def snap(value, grid=GRID_NM):
+    """Round a length in nm to the kit's grid."""
     return grid * round(value / grid)
 
 
-def snap_up(value, grid=5):
+def snap_up(value, grid=GRID_NM):
     return -grid * (-value // grid)
 
 
@@ -51,7 +52,7 @@ class Canvas:
         return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
 
 
-def cut_row(start, end, size, pitch, grid=5):
+def cut_row(start, end, size, pitch, grid=GRID_NM):
     """Lower edges of as many cuts of this size as fit in [start, end] at exactly this pitch, the group centred on the grid."""
     count = (end - start - size) // pitch + 1
     if count < 1:

@@ -7,6 +7,7 @@ import klayout.db as db
 
 from .geometry import Canvas, nm
 from .layers import number
+from .rules import GRID_NM
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE_CSV = ROOT / "rules" / "npn13g2_device.csv"
@@ -18,7 +19,7 @@ TEXT_FORMS = {"text", "text_r90"}
 PORT_LAYERS = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}
 NX_RANGE = range(1, 11)
 OUTER_LAYER = "pSD"
-GRID_NM = 5
+TIE_RINGS = {"Activ": "tie_active", "pSD": "tie_implant"}
 
 
 class NpnTableError(Exception):
@@ -62,6 +63,8 @@ class Npn:
     width: int  # nm
     height: int  # nm
     ports: dict
+    tie: tuple  # the tie ring's Activ band, from the pSD edge (nm)
+    shared: int  # the width of a tie side that two devices side by side share (nm)
 
 
 # TABLE
@@ -262,4 +265,14 @@ def npn13g2(layout, nx):
         if row.port:
             (left, bottom), (right, top) = row.points(nx)[0]
             ports[row.port].append(db.Box(left, bottom, right, top))
-    return Npn(cell, outer.width(), outer.height(), ports)
+    tie = _ring_side(rows, TIE_RINGS["Activ"])
+    shared = _ring_side(rows, TIE_RINGS[OUTER_LAYER])
+    return Npn(cell, outer.width(), outer.height(), ports, tie, shared[1])
+
+
+def _ring_side(rows, shape):
+    """The left side of a ring row, as (outer, inner) x from the device origin."""
+    row = next((row for row in rows if row.shape == shape and row.form == "ring"), None)
+    if row is None:
+        raise NpnTableError(f"the device table has no ring {shape}")
+    return row.coordinates[0], row.coordinates[4]

@@ -1,18 +1,21 @@
 import klayout.db as db
 
 from . import rules as rule_table
-from .geometry import cut_row, snap_up
-from .layers import number
+from .geometry import cut_row, snap, snap_up
+from .layers import CUTS, METALS, number
+from .rules import GRID_NM
 
 SITE = "osv_cml"
 SITE_WIDTH = 480       # the Metal2 track pitch of the technology LEF
-ROW_HEIGHT = 15120     # 4 CoreSite heights, 36 Metal1 tracks
+ROW_HEIGHT = 15120     # 4 CoreSite heights
 TRACK = SITE_WIDTH     # Metal2 pin tracks, from the cell's left edge
+ACROSS_PITCH = 420     # Metal1, Metal3 and Metal5 tracks of the technology LEF, 36 to a row
 
 RAIL_METAL1 = 1200     # width, centred on the cell's edge
 RAIL_METAL5 = 2400
 VBIAS_CENTRE = 2520
 VBIAS_WIDTH = 500
+RING_WIDTH = 600       # a guard ring's Activ, one contact row
 
 _rules = None
 
@@ -24,15 +27,27 @@ def rules():
     return _rules
 
 
+def rule(name):
+    return rules().nm(name)
+
+
 # CUTS
 
 def cut_size(cut):
     return rules().nm({"Cont": "Cnt.a", "Via1": "V1.a"}.get(cut, "Vn.a"))
 
 
-def cut_pitch(cut):
-    space = {"Cont": "Cnt.b", "Via1": "V1.b"}.get(cut, "Vn.b")
+def cut_pitch(cut, wide=False):
+    """Centre to centre of two cuts; wide gives the spacing of a large array."""
+    if wide:
+        space = {"Cont": "Cnt.b1", "Via1": "V1.b1"}.get(cut, "Vn.b1")
+    else:
+        space = {"Cont": "Cnt.b", "Via1": "V1.b"}.get(cut, "Vn.b")
     return cut_size(cut) + rules().nm(space)
+
+
+# Cnt.b1 applies to arrays of more than 4 rows and 4 columns, V1.b1 and Vn.b1 to more than 3
+ARRAY_LIMIT = {"Cont": 4, "Via1": 3, "Via2": 3, "Via3": 3, "Via4": 3}
 
 
 def cut_line(cut, start, end):
@@ -53,6 +68,81 @@ ENCLOSURES = {  # metal and the cut below or above it: (side rule, endcap rule)
 def enclosure(metal, cut, end=False):
     """Metal enclosure of a cut: the side value, or the endcap value."""
     return rules().nm(ENCLOSURES[metal, cut][end])
+
+
+def least_width(metal):
+    return rules().nm("M1.a" if metal == "Metal1" else "Mn.a")
+
+
+def least_area(metal):
+    return rules().nm("M1.d" if metal == "Metal1" else "Mn.d")
+
+
+# VIA STACKS
+
+LEVELS = [(low, CUTS[high], high) for low, high in zip(METALS, METALS[1:])]
+
+
+def via_plan(lower, upper, current=0, columns=None, rows=None, along="y", wired=(), pads=None):
+    """The shapes of a via stack centred at the origin, from metal lower up to metal upper: [(layer, box)].
+
+    Each level holds enough cuts for current (uA) in columns (at most four) and rows, or exactly columns by rows. A
+    metal's pad takes the endcap enclosure at both ends of its direction (along, "x" or "y", or a dictionary by metal)
+    and the side enclosure across it. It is lengthened along its direction to the least area unless it is in wired,
+    where a wire that the caller draws completes it. pads names the metals that get a pad (default all)."""
+    if METALS.index(lower) >= METALS.index(upper):
+        raise ValueError(f"a via stack runs upwards, not from {lower} to {upper}")
+    shapes = []
+    for low, cut, high in LEVELS[METALS.index(lower):METALS.index(upper)]:
+        count = cuts_for(current, cut) if current else (columns or 1) * (rows or 1)
+        across = columns or min(count, 4)
+        down = rows or -(-count // across)
+        size = cut_size(cut)
+        wide = across > ARRAY_LIMIT[cut] and down > ARRAY_LIMIT[cut]
+        pitch_x, pitch_y = cut_pitch(cut), cut_pitch(cut, wide)
+        left = snap(-((across - 1) * pitch_x + size) // 2)
+        bottom = snap(-((down - 1) * pitch_y + size) // 2)
+        for column in range(across):
+            for row in range(down):
+                x, y = left + column * pitch_x, bottom + row * pitch_y
+                shapes.append((cut, db.Box(x, y, x + size, y + size)))
+        cuts = db.Box(left, bottom, left + (across - 1) * pitch_x + size, bottom + (down - 1) * pitch_y + size)
+        for metal in (low, high):
+            if pads is not None and metal not in pads:
+                continue
+            direction = along.get(metal, "y") if isinstance(along, dict) else along
+            side, cap = enclosure(metal, cut), enclosure(metal, cut, True)
+            pad = cuts.enlarged(side, cap) if direction == "y" else cuts.enlarged(cap, side)
+            short = pad.width() if direction == "y" else pad.height()
+            if short < least_width(metal):
+                grow = snap_up((least_width(metal) - short + 1) // 2)
+                pad = pad.enlarged(grow, 0) if direction == "y" else pad.enlarged(0, grow)
+            if metal not in wired and pad.area() < least_area(metal):
+                short = pad.width() if direction == "y" else pad.height()
+                grow = snap_up(max(0, -(-least_area(metal) // short) - pad.area() // short) // 2)
+                pad = pad.enlarged(0, grow) if direction == "y" else pad.enlarged(grow, 0)
+            shapes.append((metal, pad))
+    return shapes
+
+
+def via_stack(canvas, x, y, lower, upper, **options):
+    """Draw a via stack (see via_plan) centred at (x, y), on the grid. Returns {metal: its pad}, the last of each."""
+    x, y = snap(x), snap(y)
+    pads = {}
+    for layer, box in via_plan(lower, upper, **options):
+        box = box.moved(db.Vector(x, y))
+        canvas.box(layer, box.left, box.bottom, box.right, box.top)
+        if layer in METALS:
+            pads[layer] = box
+    return pads
+
+
+def via_reach(lower, upper, **options):
+    """The box that a via stack's shapes cover around its centre."""
+    reach = db.Box()
+    for _, box in via_plan(lower, upper, **options):
+        reach += box
+    return reach
 
 
 # BANDS
@@ -81,48 +171,48 @@ def track_x(index):
     return index * TRACK
 
 
-# DRAWING
-
-def stack_rows(cut, bottom, top):
-    """Lower edges of the vias of a rail stack level across a rail band."""
-    cap = max(enclosure(upper, cut, True) for upper in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-              if (upper, cut) in ENCLOSURES)
-    return cut_row(bottom + cap, top - cap, cut_size(cut), cut_pitch(cut)), cap
+STACK_INSET = 2        # tracks from a cell's side to its outermost rail stack
 
 
-def rail_stack(canvas, x, bottom, top):
-    """A column of vias from Metal1 to Metal5 centred on x, across a rail band."""
-    for lower, cut, upper in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
-                              ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")):
-        size = cut_size(cut)
-        side = max(enclosure(upper, cut), enclosure(lower, cut))
-        rows, cap = stack_rows(cut, bottom, top)
-        left = x - size // 2
-        for y in rows:
-            canvas.box(cut, left, y, left + size, y + size)
-        for metal in (lower, upper):
-            if metal not in ("Metal1", "Metal5"):
-                width = max(size + 2 * side, rules().nm("Mn.a"))
-                canvas.box(metal, x - width // 2, rows[0] - cap, x - width // 2 + width, rows[-1] + size + cap)
+def rail_stack_tracks(width):
+    """x of the rail stacks of a cell this wide: on the first and last track STACK_INSET in, and in the middle."""
+    sites = width // SITE_WIDTH
+    tracks = {STACK_INSET, sites // 2, sites - STACK_INSET}
+    return [track_x(n) for n in sorted(tracks) if STACK_INSET <= n <= sites - STACK_INSET]
+
+
+def across_track(y, up=True):
+    """The nearest Metal3 track at or above y (below with up False), from the cell's bottom edge."""
+    return (-(-y // ACROSS_PITCH) if up else y // ACROSS_PITCH) * ACROSS_PITCH
+
+
+# RAILS
+
+def rail_stack_rows():
+    """How many vias of each level a rail stack holds across the rail band."""
+    low, high = vee_band()
+    cap = max(enclosure(metal, cut, True) for metal, cut in ENCLOSURES if cut != "Cont")
+    return len(cut_row(low + cap, high - cap, cut_size("Via1"), cut_pitch("Via1")))
+
+
+def rail_stack(canvas, x, middle):
+    """A column of vias from Metal1 to Metal5 on a rail, with pads on the metals between."""
+    via_stack(canvas, x, middle, "Metal1", "Metal5", columns=1, rows=rail_stack_rows(), pads=METALS[1:-1])
 
 
 def rail_keepout():
     """How far a cell's inner Metal2 to Metal4 must stay from its top and bottom edges, because a flipped neighbour
     row's rail stacks may stand anywhere along the shared rail."""
-    low, high = vee_band()
-    reach = 0
-    for cut in ("Via1", "Via2", "Via3", "Via4"):
-        rows, cap = stack_rows(cut, low, high)
-        reach = max(reach, rows[-1] + cut_size(cut) + cap)
-    return reach + rules().nm("Mn.b")
+    reach = via_reach("Metal1", "Metal5", columns=1, rows=rail_stack_rows(), pads=METALS[1:-1])
+    return reach.top + rules().nm("Mn.b")
 
 
 def inner_metal_near_rails(cell, layout, stacks):
     """Pieces of Metal2 to Metal4 within the rail keep-out that belong to no rail stack of this cell."""
     keep = rail_keepout()
     bands = db.Region([db.Box(-10**6, -10**6, 10**6, keep), db.Box(-10**6, ROW_HEIGHT - keep, 10**6, 10**6)])
-    width = max(cut_size(cut) + 2 * rules().nm("Mn.c") for cut in ("Via1", "Via2", "Via3", "Via4"))
-    columns = db.Region([db.Box(x - width, -10**6, x + width, 10**6) for x in stacks])
+    reach = via_reach("Metal1", "Metal5", columns=1, rows=rail_stack_rows(), pads=METALS[1:-1])
+    columns = db.Region([db.Box(x + reach.left, -10**6, x + reach.right, 10**6) for x in stacks])
     found = []
     for metal in ("Metal2", "Metal3", "Metal4"):
         shapes = db.Region(cell.begin_shapes_rec(layout.layer(*number(metal)))).merged()
@@ -146,7 +236,7 @@ def rails(canvas, width, stacks=(), tie=True):
         for x in stacks:
             if not 0 < x < width:
                 raise ValueError(f"a rail stack at {x} nm lies on or outside the sides of a {width} nm cell")
-            rail_stack(canvas, x, bottom, top)
+            rail_stack(canvas, x, middle)
         canvas.text("Metal1.text", name, width // 2, middle)
         canvas.text("Metal5.text", name, width // 2, middle)
     low, high = vbias_band()
@@ -170,11 +260,6 @@ def substrate_tie(canvas, width):
         canvas.box("Cont", x, low + enclosed, x + size, low + enclosed + size)
 
 
-def boundary(width):
-    return db.Box(0, 0, width, ROW_HEIGHT)
-
-
-
 # CURRENT RATINGS
 # The process specification's figures for 11 years at 105 C (section Maximum Current Densities), halved for 125 C.
 # A narrow line has a fixed rating; a wider one is rated per um of width.
@@ -183,7 +268,6 @@ CONTACT_UA = 150
 VIA_UA = 200
 METAL1_NARROW_UA, METAL1_NARROW_NM, METAL1_UA_PER_UM = 180, 360, 500
 METALN_NARROW_UA, METALN_NARROW_NM, METALN_UA_PER_UM = 300, 300, 1000
-RPPD_UA_PER_UM = 600
 
 
 def cuts_for(current_ua, cut):
@@ -195,12 +279,12 @@ def cuts_for(current_ua, cut):
 def width_for(current_ua, metal):
     """The least width in nm of a wire of this metal carrying this current, on the grid."""
     if metal == "Metal1":
-        narrow, narrow_width, per_um, least = METAL1_NARROW_UA, METAL1_NARROW_NM, METAL1_UA_PER_UM, rules().nm("M1.a")
+        narrow, narrow_width, per_um = METAL1_NARROW_UA, METAL1_NARROW_NM, METAL1_UA_PER_UM
     else:
-        narrow, narrow_width, per_um, least = METALN_NARROW_UA, METALN_NARROW_NM, METALN_UA_PER_UM, rules().nm("Mn.a")
+        narrow, narrow_width, per_um = METALN_NARROW_UA, METALN_NARROW_NM, METALN_UA_PER_UM
     if current_ua <= narrow:
-        return least
-    return max(narrow_width + 5, snap_up(-(-current_ua * 1000 // per_um)))
+        return least_width(metal)
+    return max(narrow_width + GRID_NM, snap_up(-(-current_ua * 1000 // per_um)))
 
 
 def side_margin():

@@ -181,7 +181,8 @@ def tail_kinds(table, cell):
     found = {}
     for kind in kinds:
         fingers = table(kind, "fingers")
-        size = TailSize(fingers, finger_width, gate_length, whole(table, kind, "current", "uA"))
+        size = TailSize(fingers, finger_width, gate_length, whole(table, kind, "current", "uA"),
+                        whole(table, kind, "source_length", "nm"))
         found[kind] = Tail(kind, Decimal(fingers * finger_width), Decimal(gate_length), fingers,
                            tuple(map(Decimal, source_resistor(size))), TAILS[kind])
     return found

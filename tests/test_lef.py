@@ -244,7 +244,7 @@ def test_via_beside_metal_does_not_join():
 def test_stack_reaches_top_metal():
     layout = new_layout()
     canvas = row_cell(layout)
-    template.rail_stack(canvas, 720, 6000, 7200)
+    template.rail_stack(canvas, 720, 6600)
     for name in ("Metal1", "Metal5"):
         canvas.box(name, 520, 6000, 920, 7200)
     canvas.text("Metal1.text", "A", 720, 6600)

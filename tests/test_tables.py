@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 from osvena import parameters, rules  # noqa: E402
 from osvena.rules import RuleError  # noqa: E402
 
-SOURCES = sorted((ROOT / "osvena").glob("*.py"))
-GENERATOR = {"template.py", "devices.py", "cells.py"}
+SOURCES = sorted((ROOT / "osvena").rglob("*.py"))
+GENERATOR = {"template.py", "devices.py", "wiring.py", "buf.py", "bias.py", "fill.py"}
 
 RULE_HEADER = "rule,layers,kind,value,section"
 RULE_ROWS = ["Act.a,Activ,width,0.15,5.5 Activ", "M1.d,Metal1,area,0.09,5.16 Metal1"]
@@ -244,7 +244,7 @@ def test_rule_table_loads():
 
 def test_parameter_table_loads():
     table = parameters.load()
-    assert table("unit_tail", "fingers") == 15 and table.nm("osv_buf_1", "load_length") == 3080
+    assert table("unit_tail", "fingers") == 10 and table.nm("osv_buf_1", "load_length") == 3080
     assert {"osv_buf_1", "osv_bias_1", "unit_tail", "replica_tail"} <= set(table.cells())
 
 

@@ -48,6 +48,57 @@ def test_width_for_current(current, metal, width):
     assert template.width_for(current, metal) == width
 
 
+# VIA STACKS
+
+def cuts(plan, layer):
+    return [box for name, box in plan if name == layer]
+
+
+def pads(plan, layer):
+    return [box for name, box in plan if name == layer]
+
+
+@pytest.mark.parametrize("current, count", [(200, 1), (201, 2), (240, 2), (1200, 6)])
+def test_stack_holds_enough_cuts_for_its_current(current, count):
+    # a full array of at most four columns: no whole row to spare
+    plan = template.via_plan("Metal1", "Metal4", current=current)
+    for cut in ("Via1", "Via2", "Via3"):
+        found = len(cuts(plan, cut))
+        assert count <= found < count + min(count, 4)
+    assert not cuts(plan, "Via4")
+
+
+@pytest.mark.parametrize("columns, rows, wide", [(4, 4, True), (3, 4, False), (4, 3, False)])
+def test_large_array_takes_the_wider_spacing(columns, rows, wide):
+    plan = template.via_plan("Metal1", "Metal2", columns=columns, rows=rows)
+    ys = sorted({box.bottom for box in cuts(plan, "Via1")})
+    xs = sorted({box.left for box in cuts(plan, "Via1")})
+    space = template.rule("V1.b1" if wide else "V1.b")
+    assert {b - a for a, b in zip(ys, ys[1:])} == {template.cut_size("Via1") + space}
+    assert {b - a for a, b in zip(xs, xs[1:])} == {template.cut_pitch("Via1")}
+
+
+def test_pad_takes_the_endcap_along_its_direction():
+    plan = template.via_plan("Metal2", "Metal3", along={"Metal2": "y", "Metal3": "x"}, wired=("Metal2", "Metal3"))
+    cut, = cuts(plan, "Via2")
+    lower, = pads(plan, "Metal2")
+    upper, = pads(plan, "Metal3")
+    assert lower == cut.enlarged(template.rule("Vn.c"), template.rule("Vn.c1"))
+    assert upper == cut.enlarged(template.rule("Mn.c1"), template.rule("Mn.c"))
+
+
+def test_lone_pad_reaches_the_least_area_and_a_wired_one_does_not_grow():
+    lone = pads(template.via_plan("Metal2", "Metal3"), "Metal3")[0]
+    wired = pads(template.via_plan("Metal2", "Metal3", wired=("Metal3",)), "Metal3")[0]
+    assert lone.area() >= template.least_area("Metal3") > wired.area()
+    assert lone.width() == wired.width() and lone.height() > wired.height()
+
+
+def test_stack_must_run_upwards():
+    with pytest.raises(ValueError):
+        template.via_plan("Metal3", "Metal2")
+
+
 # RAIL KEEP-OUT
 
 def cell_with(metal, box, stacks=()):

@@ -1,0 +1,3 @@
+from .bias import draw as bias
+from .buf import draw as buf
+from .fill import draw as fill

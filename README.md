@@ -29,6 +29,7 @@ The project needs these tools on the PATH, as the CI machine has them:
 - `signoff`, the sign-off command, which runs the kit's KLayout DRC deck, Magic and netgen for LVS and extraction, ngspice for the benches, OpenSTA and Yosys for the Liberty checks
 - KLayout 0.30 and its Python module (klayout.db) for the generator
 - ngspice 45, Magic, netgen, Icarus Verilog and Yosys
+- OpenROAD, whose pin_access the pin-access test runs on every row cell
 - the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`
 - Python 3.11 with pytest
 
@@ -44,6 +45,6 @@ The project needs these tools on the PATH, as the CI machine has them:
 | lef, verilog | committed views |
 | benches | sign-off benches |
 | signoff | sign-off configuration, the locked limits, the pending list |
-| tests | pytest, with cases, fixtures and planted faults |
+| tests | pytest, with cases (among them the decks behind figures in doc/), fixtures and planted faults |
 | doc | template, design review, CI budget |
-| tools | the stage timer of `make test` |
+| tools | the stage timer of `make test` and the pin-access check (tools/pin_access.py) |
