@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/osvena.toml
 
-.PHONY: all gds views test pytest signoff pending clean
+.PHONY: all gds views rules-doc test pytest signoff pending clean
 
 all: gds
 
@@ -22,6 +22,10 @@ test:
 	$(PYTHON) tools/stage.py signoff $(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# refresh doc/rules.rst from the last paired rule-table run (pytest writes build/rules/rules.rst)
+rules-doc:
+	cp build/rules/rules.rst doc/rules.rst
 
 pytest:
 	$(PYTHON) -m pytest -q tests

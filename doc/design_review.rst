@@ -48,7 +48,8 @@ the row once the part exists; every such part stands in signoff/pending.
      - blocks part of the rule table's proof
      - A separate device table, compared shape by shape with the kit's device for Nx = 1 to 10 and read back by
        `signoff extract`.
-     - tests/test_npn.py; the paired test is not built yet
+     - tests/test_npn.py; tests/test_rule_pairs.py, where 109 of 112 past structures draw their own marker and
+       npn13G2.a, Cnt.b1 and Rsil.c are listed misses (doc/rules.rst)
    * - R7
      - A datasheet check against sign-off's run figures fails in every fault copy.
      - blocks CI

@@ -33,6 +33,8 @@ LAYERS = {
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
     "prBoundary": (189, 4),

@@ -45,7 +45,8 @@ class Sources:
     """The generator's source files, read for the string constants that reach the tables' lookups.
 
     A lookup's argument is followed through conditionals, dictionaries, subscripts, f-strings, assignments, for loops
-    and comprehensions over literal tuples and the call sites of the function whose parameter it is."""
+    and comprehensions over literal tuples, enclosing functions and the call sites of the function whose parameter it
+    is."""
 
     def __init__(self, paths):
         self.trees = {Path(path): ast.parse(Path(path).read_text(), str(path)) for path in paths}
@@ -127,13 +128,16 @@ class Sources:
         raise Unresolved(ast.unparse(node))
 
     def resolve_name(self, node, depth):
+        # from the innermost function out through the functions that enclose it, then the module
         scope = self.scope(node)
-        found = list(self.bindings(node.id, scope))
-        if not found and isinstance(scope, ast.FunctionDef):
+        while True:
+            found = list(self.bindings(node.id, scope))
+            if found or not isinstance(scope, ast.FunctionDef):
+                break
             names = [argument.arg for argument in scope.args.args]
             if node.id in names:
                 return self.resolve_parameter(scope, names.index(node.id), node.id, depth)
-            found = list(self.bindings(node.id, self.trees[self.module[scope]]))
+            scope = self.scope(scope)
         if not found or None in found:
             raise Unresolved(node.id)
         return set().union(*(self.resolve(value, depth + 1) for value in found))
@@ -323,6 +327,21 @@ def test_comprehension_names_are_followed(tmp_path):
     assert missing_names([source], rules.load(), parameters.load()) == [
         "the rule Zz.d is not in sg13g2_rules.csv (generator.py:2)",
         "parameters.csv has no nope_length for osv_bias_1 (generator.py:2)"]
+
+
+def test_closure_names_are_followed(tmp_path):
+    source = table(tmp_path, "generator.py", [
+        "def spaced(name):",
+        "    def build():",
+        "        return rule(name)",
+        "    return build",
+        "",
+        "",
+        'spaced("Act.b")',
+        'spaced("Zz.e")'])
+    rule_names, _, problems = Sources([source]).requests()
+    assert not problems
+    assert {name for name, _ in rule_names} == {"Act.b", "Zz.e"}
 
 
 @pytest.mark.parametrize("call, complaint", [

@@ -19,6 +19,7 @@ Every cell and view that is not built yet is listed in `signoff/pending`.
 | `make` | draws every cell into build/gds and writes its LEF into build/lef |
 | `make test` | builds, runs the tests (pytest) and the sign-off, and prints the pending list |
 | `make views` | copies the rebuilt LEF into lef/, the committed views |
+| `make rules-doc` | copies the last paired rule-table run's report into doc/rules.rst |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/osvena.toml` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
 
@@ -39,12 +40,12 @@ The project needs these tools on the PATH, as the CI machine has them:
 
 | folder | holds |
 |---|---|
-| rules | the kit's rule values (sg13g2_rules.csv) and the npn13G2 device table |
+| rules | the kit's rule values (sg13g2_rules.csv), proved against the kit's DRC by osvena/rule_pairs.py, and the npn13G2 device table |
 | osvena | the generator: layers, rules, template, devices, cells, LEF writer, build |
 | cdl | schematics, written apart from the layout |
 | lef, verilog | committed views |
 | benches | sign-off benches |
 | signoff | sign-off configuration, the locked limits, the pending list |
 | tests | pytest, with cases (among them the decks behind figures in doc/), fixtures and planted faults |
-| doc | template, design review, CI budget |
+| doc | template, rule table, design review, CI budget |
 | tools | the stage timer of `make test` and the pin-access check (tools/pin_access.py) |
