@@ -40,7 +40,7 @@ The project needs these tools on the PATH, as the CI machine has them:
 
 | folder | holds |
 |---|---|
-| rules | the kit's rule values (sg13g2_rules.csv), proved against the kit's DRC by osvena/rule_pairs.py, and the npn13G2 device table |
+| rules | the kit's rule values (sg13g2_rules.csv), each row checked against the kit's DRC at its value and a grid step past it (osvena/rule_pairs.py), and the npn13G2 device table |
 | osvena | the generator: layers, rules, template, devices, cells, LEF writer, build |
 | cdl | schematics, written apart from the layout |
 | lef, verilog | committed views |
