@@ -2,8 +2,9 @@ Design review
 =============
 
 The review of the architecture before any work gave R1 to R12. The cases S1 to S4 came from a second reading of the
-plan and the specification, D1 to D5 from the work on the first cells, and D6 to D10 from a measurement of the
-first two drawn cells with klayout.db, OpenROAD and ngspice. Each row gives the failing case, its
+plan and the specification, D1 to D5 from the work on the first cells, D6 to D10 from a measurement of the
+first two drawn cells with klayout.db, OpenROAD and ngspice, and D11 to D14 from the bandgap bias cell. R16 and R18
+come from the same review as R1 to R12 and were taken up with the bias cell. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" names what will cover
 the row once the part exists; every such part stands in signoff/pending.
 
@@ -32,7 +33,8 @@ the row once the part exists; every such part stands in signoff/pending.
      - At one VBIAS a two-level tail carries 6 to 10% less than a buffer tail.
      - degrades
      - The spread is stated; each cell's swing rows hold it.
-     - buf_swing now; the bias bench's tail_error_pct is not built yet
+     - buf_swing and bias_tail_error: +5.2% (typ) and -7.8% (slow) on the replica tails, `signoff run` of the
+       bandgap commit
    * - R4
      - A 0.4 V floor on the transient VCE fails a correct latch at its clock edges.
      - blocks the first specification
@@ -60,7 +62,8 @@ the row once the part exists; every such part stands in signoff/pending.
      - degrades: a dead bias rail
      - The start-up bench starts from the dead state with a 1 ms ramp and 1 nA leaks. Our bias cell has no
        state without current (D4), which the bench must still show.
-     - not built yet: the bias bench and its fault
+     - bias_starts at typ and slow (benches/bias.sp), and the fault bias_no_startup, which sign-off's faults check
+       catches on bias_starts
    * - R9
      - Contacts spread evenly are not moved by a smaller Cnt.b, so the spacing fault is not caught.
      - not shown
@@ -99,7 +102,8 @@ the row once the part exists; every such part stands in signoff/pending.
      - degrades: a slow or dead bias
      - The bias bench takes VBIAS's final value from a separate operating point of the started cell and fails
        where VBIAS never reaches it.
-     - not built yet: the bias bench
+     - bias_starts and bias_settle (5.55 ns typ, 9.28 ns slow); a run that never settles prints no settle_ns, and
+       the row then fails
    * - S4
      - Metal1 takes 29% of a joined rail's current (38% at its sheet resistance's low end), not the 20% that the
        3 mA limit assumed, so 2.1 mA is the pair's real limit.
@@ -126,11 +130,11 @@ the row once the part exists; every such part stands in signoff/pending.
      - lvs and the buffer's bench
    * - D4
      - The bias cell's output follower and divider conduct as soon as VCC rises, so the cell has no state without
-       current and no separate start-up path; the planned bias_no_startup fault has nothing to remove.
+       current and no separate start-up device. The bandgap cell keeps this.
      - changes the architecture
-     - The start-up bench still runs from the dead state. What lifts VBIAS from the dead state here is the
-       follower's base pull-up R_C5, which a bias_no_startup fault would have to remove.
-     - not built yet: the bias bench and the bias_no_startup fault
+     - The start-up bench still runs from the dead state. What lifts VBIAS from the dead state is R_L, the load of
+       Q5 that pulls the follower's base up, and the fault bias_no_startup cuts it.
+     - bias_starts; the fault bias_no_startup, caught on bias_starts by `signoff run`
    * - D5
      - An rppd head holds one contact row only (Rppd.c is a minimum and a maximum), so a resistor's width, not its
        head, sets its contact count.
@@ -170,3 +174,43 @@ the row once the part exists; every such part stands in signoff/pending.
      - degrades lifetime
      - One via-stack generator sizes every stack for its current.
      - the generator's sizing; no own check of via counts yet
+   * - R16
+     - Unbiased thin-oxide tails see 2.0 to 2.2 V of VDS at 2.625 V until VBIAS comes up.
+     - degrades
+     - The follower's base pull-up lifts VBIAS with VCC, to 0.45 V (typ) and 0.50 V (slow) when VCC passes 1.6 V.
+     - the project's row bias_startup_vds: a buffer tail and a two-level tail on the rail see at most 1.03 V (typ)
+       and 1.10 V (slow) on the 1 ms ramp to 2.625 V
+   * - R18
+     - The replica's HBT at one fifth of the unit current leaves its tail 1.39 V less the R_E drop and a settled
+       VCE of 0.43 V at slow.
+     - minor
+     - No replica half circuit with an R_D remains. The replica tails hang from the core's emitters and the
+       amplifier's, two VBE below VCC.
+     - bias_vds_max (1.01 V typ, 1.20 V slow at 2.625 V) and bias_vce_min (0.66 V lowest, slow)
+   * - D11
+     - A bias cell that holds one VBE on its replica makes the swing follow VBE: 321 mV at typ and 286 mV at slow.
+     - degrades: the swing over temperature
+     - A bandgap core (Q_N of 8 emitters against Q1, R1 and R_C of one rppd) sets the replica tails' current, so
+       the loads drop a fixed fraction of a bandgap voltage.
+     - the project's row buf_swing_temperature: 303.5, 303.2 and 298.0 mV (typ) and 301.3, 298.7 and 290.3 mV
+       (slow) at -40, 25 and 125 C
+   * - D12
+     - While VCC rises the core is starved and the amplifier is off. With R_L from VCC and no clamp, Q1 and Q5
+       saw 1.44 and 1.51 V of VCE at VCC of 1.5 to 1.9 V, and the follower settled at 1.46 V (schematic runs whose
+       decks were not kept).
+     - blocks bias_vce_max
+     - R_X is 9 um, R_L hangs from its midpoint and the clamp R_Q holds C1 near CN.
+     - bias_vce_max: 1.20 V (typ) and 0.98 V (slow) at 2.625 V
+   * - D13
+     - The extracted regulation loop without a dominant pole had a phase margin of -7 to -74 degrees (runs whose
+       decks were not kept).
+     - blocks the bias cell
+     - R_I and the gate capacitor C_D on VBIAS set the dominant pole.
+     - bias_phase_margin (95.1 and 108.4 degrees) and bias_phase_margin_loaded, with the step response's
+       overshoot and rise time as a second computation (benches/bias_loop.py)
+   * - D14
+     - The first bias cell's VBIAS was not within 1% of its operating point 3 us after a 10 ns ramp at typ; the
+       cause was not found.
+     - degrades: a slow bias
+     - The bandgap cell replaced that cell, so the cause stays unknown.
+     - bias_settle: 5.55 ns (typ) and 9.28 ns (slow)

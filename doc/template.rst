@@ -92,6 +92,61 @@ long, so that it drops as much as the unit tail's R_E at one fifth of the curren
 the unit tail carried 4.92 times the replica's current at one gate voltage. With 0.6 um it carries 4.997 times
 (typical corner, tests/cases/replica_ratio.sp).
 
+Bias cell
+---------
+
+osv_bias_1 holds the swing, not the current. Its three tails (M1, M2 and M3) are replicas of one fifth of a unit
+tail on VBIAS, and a bandgap core on two of them sets their current. Q_D, a diode from VCC, sets CN one VBE below
+VCC. Q_N (8 emitters, diode-connected) and Q1 (1 emitter) hang from CN on the tails M2 and M1, joined at their
+emitters by R1. The amplifier (Q4 and Q5 on M3) holds Q1's collector C1 at CN, so the core load R_C drops one VBE
+of Q_D, and Q1 carries one fifth of a unit current less the ΔVBE term across R1. A tail then carries
+
+    I = (VBE + (R_C / R1) ΔVBE) / R_C
+
+and the loads, of the same rppd as R_C, drop a fixed fraction of the bandgap voltage. The amplifier's output C5
+drives the follower Q6, whose emitter F feeds VBIAS through the divider R_A and R_B and the isolation string R_I.
+The decoupling capacitor C_D on VBIAS sets the loop's dominant pole with R_I.
+
+=========  ====================================  ==========================================================
+device     value                                 role
+=========  ====================================  ==========================================================
+Q_D        npn13G2, 1 emitter                    diode from VCC to CN
+Q_N        npn13G2, 8 emitters                   diode-connected, CN to EN
+Q1         npn13G2, 1 emitter                    compares against Q_N, collector C1
+R_C        rppd 4 x 0.5 by 2.8 um                core load, VCC to C1
+R1         rppd 0.5 by 0.58 um                   ΔVBE resistor, EN to E1
+R_Q        rppd 6 x 0.5 by 3.05 um               clamp, C1 to CN
+Q4, Q5     npn13G2, 1 emitter each               amplifier on M3, bases C1 and CN
+Q_C        npn13G2, 1 emitter                    diode load of Q4
+R_L        rppd 3 x 0.5 by 3.19 um               load of Q5, from the midpoint XM of R_X
+R_X        rppd 2 x 0.5 by 4.5 um                follower's collector string
+Q6         npn13G2, 1 emitter                    follower, base C5, emitter F
+R_A, R_B   rppd 2 x 0.7 by 2.26 um, 4 x 0.7 by   divider from F to VEE, tap VD
+           3.355 um
+R_I        rppd 5 x 0.5 by 3 um                  isolation, VD to VBIAS
+C_D        sg13_lv_nmos 4 by 12 um               decoupling, gate on VBIAS
+M1 to M3   2 fingers of the unit tail's finger   replica tails, R_E 2.06 by 0.6 um each
+=========  ====================================  ==========================================================
+
+The cell has no state without current. At power-up the tails carry nothing, Q5 is off and R_L pulls the follower's
+base up, so VBIAS rises with VCC. It reads 0.45 V (typ) and 0.50 V (slow) when VCC passes 1.6 V on its 1 ms ramp,
+and the tails on the rail see at most 1.03 V and 1.10 V of VDS on the way up (benches/bias.sp through `make test`).
+R_L is therefore the start-up path as well as the amplifier's load, and the fault bias_no_startup cuts it.
+
+Three choices keep every HBT under 1.2 V while VCC rises, when the core is starved and the amplifier is off:
+
+* R_L hangs from the midpoint of R_X, so the follower's base sits below VCC by the drop across R_X's upper half.
+* R_X is 9 um of rppd, which keeps the follower's settled VCE below 1 V.
+* The clamp R_Q holds C1 near CN while the core is starved. At regulation C1 equals CN, so it carries no current.
+
+The bench benches/bias.sp runs the start-up (VCC over 1 ms from the dead state to the highest supply, with 1 nA from
+each reference node to VEE and a buffer and a two-level tail on the rail) and the settling (VCC in 10 ns). Both take
+VBIAS's final value from an operating point of the started cell at the same corner and supply. benches/bias_loop.py
+breaks the loop between F and R_A on the extracted netlist and reports the loop's phase margin and unity-gain
+frequency with VBIAS unloaded and with the unit tails of 32 buffers on it. The step response of the same broken loop
+checks both: its overshoot against the one that the phase margin predicts for a two-pole loop, and the bandwidth of
+its 10% to 90% rise time against the unity-gain frequency.
+
 Pins and inner nets
 -------------------
 
@@ -117,7 +172,8 @@ These numbers of the architecture did not work in a real layout. The rule was ke
 
 * Loads and the bias reference are rppd, not rsil. An rsil of 0.5 um holds one contact per head, 0.15 mA at 125 C,
   and a 300 ohm rsil wide enough for eight contacts would be about 90 um long. With rppd for both, the swing follows
-  VBE alone, and the tail current stays inside the bias_tail_error row, which full tracking of rsil cannot do.
+  the bandgap voltage alone, and the tail current stays inside the bias_tail_error row, which full tracking of rsil
+  cannot do.
 * R_D lies outside the tail's ring, as two rppd segments of 2.7 by 3.1 um, because a resistor wide enough for the
   tail's current does not fit inside a ring of the row's height.
 * R_E is about 22 ohm (9.1 by 0.5 um, by the kit's rppd model) rather than the resistor of about 100 ohm first
@@ -131,12 +187,12 @@ Cell sizes
 
 The areas are sign-off's CELL.area_um2 figures of `make test`.
 
-==========  ========  =======  =========
-cell        width     height   area
-==========  ========  =======  =========
-osv_buf_1   20.64 um  15.12 um 312.1 um2
-osv_bias_1  32.16 um  15.12 um 486.3 um2
-osv_fill_1  0.48 um   15.12 um 7.3 um2
-osv_fill_2  0.96 um   15.12 um 14.5 um2
-osv_fill_4  1.92 um   15.12 um 29.0 um2
-==========  ========  =======  =========
+==========  ========  ========  =========
+cell        width     height    area
+==========  ========  ========  =========
+osv_buf_1   20.64 um  15.12 um  312.1 um2
+osv_bias_1  63.36 um  15.12 um  958.0 um2
+osv_fill_1  0.48 um   15.12 um  7.3 um2
+osv_fill_2  0.96 um   15.12 um  14.5 um2
+osv_fill_4  1.92 um   15.12 um  29.0 um2
+==========  ========  ========  =========

@@ -278,6 +278,49 @@ def tail(layout, size, name, on_tie=True):
                   {"G": "Metal1", "D": "Metal2", "S": "Metal1", "VEE": "Metal1"})
 
 
+# DECOUPLING CAPACITOR
+
+def mos_capacitor(layout, width, length, height, name):
+    """A thin-oxide NMOS whose gate is the capacitor's top plate and whose source, drain and ring are VEE, inside an
+    unbroken ptap1 ring of this outer height (nm), its lower side on the row's substrate tie.
+
+    One finger of width (vertical) by length (horizontal). Its ports are G (the gate strap, Metal1) and VEE."""
+    canvas = Canvas(layout, name)
+    contact, enclosed, to_gate = cut_size("Cont"), rule("Cnt.c"), rule("Cnt.f")
+    end = enclosed + contact + to_gate
+    # n+ Activ keeps pSD.d from the ring's pSD, and the gate pSD.j
+    clear = max(rule("pSD.c1") + rule("pSD.d"), rule("Act.b"))
+    active_left = RING_WIDTH + max(clear, rule("pSD.c1") + rule("pSD.j") - end)
+    active_right = active_left + 2 * end + length
+    ring_right = active_right + (active_left - RING_WIDTH) + RING_WIDTH
+    active_bottom = snap_up(RING_WIDTH + max(clear, rule("Gat.c") + rule("Gat.d"), rule("pSD.c1") + rule("pSD.j")))
+    active_top = active_bottom + width
+    gate_contacts = active_top + rule("Cnt.e")
+    strap_height = contact + 2 * rule("M1.c1")
+    gate_strap = gate_contacts - rule("M1.c1")
+    if gate_strap + strap_height + rule("M1.e") + RING_WIDTH > height:
+        raise ValueError(f"{name}: a {width} nm finger and its gate strap do not fit a {height} nm ring")
+    ring(canvas, 0, 0, ring_right, height, bottom_contacts=False)
+
+    canvas.box("Activ", active_left, active_bottom, active_right, active_top)
+    gate = active_left + end
+    canvas.box("GatPoly", gate, active_bottom - rule("Gat.c"), gate + length, gate_contacts + contact + rule("Cnt.d"))
+    canvas.text("HeatTrans", "nmos", gate + length // 2, (active_bottom + active_top) // 2)
+    contacts(canvas, gate + rule("Cnt.d"), gate_contacts, gate + length - rule("Cnt.d"), gate_contacts + contact)
+    strap = db.Box(gate, gate_strap, gate + length, gate_strap + strap_height)
+    canvas.box("Metal1", strap.left, strap.bottom, strap.right, strap.top)
+
+    # source and drain columns, each down to the ring's lower side
+    rows_of_contacts = cut_row(active_bottom + enclosed, active_top - enclosed, contact, cut_pitch("Cont"))
+    column_top = rows_of_contacts[-1] + contact + rule("M1.c1")
+    for left in (active_left + enclosed, gate + length + to_gate):
+        for y in rows_of_contacts:
+            canvas.box("Cont", left, y, left + contact, y + contact)
+        canvas.box("Metal1", left - rule("M1.c1"), 0, left + contact + rule("M1.c1"), column_top)
+    ports = {"G": [strap], "VEE": [db.Box(0, 0, ring_right, RING_WIDTH)]}
+    return Device(canvas.cell, db.Box(0, 0, ring_right, height), ports, {"G": "Metal1", "VEE": "Metal1"})
+
+
 # HBT ROWS
 
 @dataclasses.dataclass
@@ -291,28 +334,31 @@ class HbtRow:
 
 
 def hbt_row(layout, canvas, nx, count, left, bottom):
-    """count npn13G2 side by side sharing tie sides, with the whole tie ring contacted and covered in Metal1."""
-    device = npn13g2(layout, nx)
-    pitch = device.width - device.shared
-    ports = []
-    for n in range(count):
-        x = left + n * pitch
+    """count npn13G2 side by side sharing tie sides, with the whole tie ring contacted and covered in Metal1. nx is
+    one emitter count for all, or a list of one for each."""
+    counts = list(nx) if isinstance(nx, (list, tuple)) else [nx] * count
+    if len(counts) != count:
+        raise ValueError(f"{count} npn13G2 need {count} emitter counts, not {len(counts)}")
+    devices = [npn13g2(layout, each) for each in counts]
+    ports, lefts = [], []
+    x = left
+    for device in devices:
         canvas.place(device.cell, x, bottom)
         ports.append(moved(device.ports, x, bottom))
-    right = left + (count - 1) * pitch + device.width
-    near, far = device.tie
+        lefts.append(x)
+        x += device.width - device.shared
+    right = lefts[-1] + devices[-1].width
+    near, far = devices[0].tie
     band = far - near
     size, enclosed = cut_size("Cont"), rule("Cnt.c")
-    top = bottom + device.height
+    top = bottom + devices[0].height
     for y in (bottom + near, top - far):
         strip = db.Box(left + near, y, right - near, y + band)
         canvas.box("Metal1", strip.left, strip.bottom, strip.right, strip.top)
         for cx in cut_row(strip.left + enclosed, strip.right - enclosed, size, cut_pitch("Cont")):
             canvas.box("Cont", cx, y + (band - size) // 2, cx + size, y + (band + size) // 2)
-    ties = []
-    for n in range(count + 1):
-        x = left + n * pitch + near
-        ties.append(x)
+    ties = [x + near for x in lefts] + [right - far]
+    for x in ties:
         strip = db.Box(x, bottom + far, x + band, top - far)
         canvas.box("Metal1", strip.left, strip.bottom, strip.right, strip.top)
         ys = cut_row(strip.bottom + rule("Cnt.b") - (band - size) // 2,

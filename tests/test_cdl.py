@@ -22,10 +22,9 @@ SCALE = {"": Decimal(10) ** 9, "m": Decimal(10) ** 6, "u": Decimal(1000), "n": D
 # label, prefix of its width, length and segments parameters, and the nets at its ends
 STRINGS = {
     "osv_buf_1": [("load", "load", "VCC", "Y"), ("load", "load", "VCC", "Y_N"), ("R_D", "rd", "D", "E")],
-    "osv_bias_1": [("R_D", "rd", "D1", "A"), ("R_D", "rd", "D2", "B")] + [
-        (part, part, start, end) for part, start, end in (
-            ("ref", "VCC", "A"), ("amp_load", "VCC", "C4"), ("amp_load", "VCC", "C5"), ("follower_collector", "VCC", "X"),
-            ("divider_top", "F", "VBIAS"), ("divider_bottom", "VBIAS", "VEE"))],
+    "osv_bias_1": [(part, part, start, end) for part, start, end in (
+        ("core_load", "VCC", "C1"), ("ptat", "EN", "E1"), ("clamp", "C1", "CN"), ("amp_load", "XM", "C5"), ("follower_collector", "VCC", "X"),
+        ("divider_top", "F", "VD"), ("divider_bottom", "VD", "VEE"), ("isolation", "VD", "VBIAS"))],
 }
 
 # kind of tail and the cell parameter that counts it
@@ -188,6 +187,13 @@ def tail_kinds(table, cell):
     return found
 
 
+def decoupling_size(table, cell):
+    """(w, l, ng) of the cell's decoupling capacitor, an NMOS with drain, source and body on VEE, or None."""
+    if "decoupling_width" not in table.of(cell):
+        return None
+    return (thousandths(table, cell, "decoupling_width"), thousandths(table, cell, "decoupling_length"), 1)
+
+
 def strings(table, cell):
     return [String(label, STRING_MODEL, thousandths(table, cell, f"{part}_width"),
                    thousandths(table, cell, f"{part}_length"), table(cell, f"{part}_segments"), start, end,
@@ -264,22 +270,33 @@ def differences(cell, subckt, table):
     problems, used = [], set()
 
     # HBTs
-    nx = table(cell, "nx")
+    # every HBT takes the cell's nx, but for the one wide device of a bandgap core (ptat_nx)
+    nx, wide = table(cell, "nx"), table.of(cell).get("ptat_nx")
     hbts = [each for each in subckt.devices if each.model == "npn13g2"]
     if not hbts:
         problems.append(f"{cell}: no npn13g2")
+    if wide is not None:
+        found = [each.name for each in hbts if each.values.get("nx") == wide]
+        if len(found) != 1:
+            problems.append(f"{cell}: {len(found)} npn13g2 with nx={wide}, where ptat_nx asks for one")
     for each in hbts:
-        if each.values.get("nx") != nx:
+        if each.values.get("nx") not in (nx, wide):
             problems.append(f"{cell}: {each.name} has nx={each.values.get('nx', '?')}, where the table's nx is {nx}")
 
     # TAILS AND THEIR R_E
     kinds = tail_kinds(table, cell)
     tails = {kind: [] for kind in kinds}
     drains = set()
+    decoupling = decoupling_size(table, cell)
     for each in subckt.devices:
         if each.model != "sg13_lv_nmos":
             continue
         size = each.values.get("w"), each.values.get("l"), each.values.get("ng")
+        if decoupling and each.nodes[0] == each.nodes[2] == each.nodes[3] == "VEE":
+            if size != decoupling:
+                problems.append(f"{cell}: the capacitor {each.name} is w={um(size[0])} l={um(size[1])} ng={size[2]}, "
+                                f"where the table gives w={um(decoupling[0])} l={um(decoupling[1])} ng=1")
+            continue
         tail = next((tail for tail in kinds.values() if (tail.width, tail.length, tail.fingers) == size), None)
         if tail is None:
             expected = "; ".join(f"{tail.kind} w={um(tail.width)} l={um(tail.length)} ng={tail.fingers}"
@@ -491,21 +508,23 @@ def test_wider_segment_fails(cell, label, part, start, end, tmp_path):
 
 def test_bias_faults_fail(tmp_path):
     table = parameters.load()
-    width, ref_length = (thousandths(table, "osv_bias_1", key) for key in ("ref_width", "ref_length"))
-    nx = table("osv_bias_1", "nx")
+    width, ref_length = (thousandths(table, "osv_bias_1", key) for key in ("core_load_width", "core_load_length"))
+    nx, wide = table("osv_bias_1", "nx"), table("osv_bias_1", "ptat_nx")
     replica = tail_kinds(table, "osv_bias_1")["replica_tail"]
-    ref = chain("osv_bias_1", "VCC", "A")
-    amplifier = chain("osv_bias_1", "VCC", "C5")
+    ref = chain("osv_bias_1", "VCC", "C1")
+    amplifier = chain("osv_bias_1", "XM", "C5")
     tail = first("osv_bias_1", "sg13_lv_nmos")
     source = chain("osv_bias_1", tail.nodes[2], "VEE")[0].name
     hbt = first("osv_bias_1", "npn13g2").name
     w, l = um(replica.width), um(replica.length)
     cases = [
-        (grown(ref[0].name, "l"), f"osv_bias_1: ref from VCC to A: {ref[0].name} is w={um(width)} "
+        (grown(ref[0].name, "l"), f"osv_bias_1: core_load from VCC to C1: {ref[0].name} is w={um(width)} "
                                   f"l={um(ref_length + 5)} um, where the table gives w={um(width)} l={um(ref_length)} um"),
-        (shortened("osv_bias_1", "VBIAS", "VEE"), "osv_bias_1: divider_bottom from VBIAS to VEE: "
+        (replaced(f" nx={wide}", f" nx={wide + 1}"), f"osv_bias_1: 0 npn13g2 with nx={wide}, where ptat_nx asks for one"),
+        (replaced(" nx=1\n", f" nx={wide}\n"), f"osv_bias_1: 2 npn13g2 with nx={wide}, where ptat_nx asks for one"),
+        (shortened("osv_bias_1", "VD", "VEE"), "osv_bias_1: divider_bottom from VD to VEE: "
                                                   f"{segments_text(table('osv_bias_1', 'divider_bottom_segments') - 1)}"),
-        (without(amplifier[0].name), "osv_bias_1: amp_load from VCC to C5: no rppd string"),
+        (without(amplifier[0].name), "osv_bias_1: amp_load from XM to C5: no rppd string"),
         (more_emitters(hbt), f"osv_bias_1: {hbt} has nx={nx + 1}"),
         (replaced(f" ng={replica.fingers}", f" ng={replica.fingers + 1}"),
          f"osv_bias_1: {tail.name} is w={w} l={l} ng={replica.fingers + 1},"),

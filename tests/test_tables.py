@@ -285,7 +285,7 @@ def draw(kind, layer, unit):
     rules().nm(WIDTHS[layer])
     size("replica_tail", "Cont")
     size("osv_nocell_1", "Via1")
-    for key, part in (("A", "ref"), ("B", "nope")):
+    for key, part in (("A", "amp_load"), ("B", "nope")):
         table.nm("osv_bias_1", f"{part}_length")
     table(unit, "current")
 '''
@@ -308,7 +308,7 @@ def test_names_are_followed(tmp_path):
     assert not problems
     assert {name for name, _ in rule_names} == {"Act.a", "Zz.b", "M1.a", "Zz.a", "Cnt.a", "Zz.c"}
     assert sorted((sorted(cells), name) for cells, name, _ in requested) == [
-        ([], "current"), (["osv_bias_1"], "nope_length"), (["osv_bias_1"], "ref_length"),
+        ([], "current"), (["osv_bias_1"], "amp_load_length"), (["osv_bias_1"], "nope_length"),
         (["osv_nocell_1", "replica_tail"], "fingers")]
 
 
@@ -316,14 +316,14 @@ def test_comprehension_names_are_followed(tmp_path):
     source = table(tmp_path, "generator.py", [
         "def margin(cell):",
         '    return max(rules().nm(name) for name in ("pSD.b", "Zz.d")) + sum(table(cell, f"{part}_length")',
-        '                                                                     for part in ["ref", "nope"])',
+        '                                                                     for part in ["amp_load", "nope"])',
         "",
         "",
         'margin("osv_bias_1")'])
     rule_names, requested, problems = Sources([source]).requests()
     assert not problems
     assert {name for name, _ in rule_names} == {"pSD.b", "Zz.d"}
-    assert sorted(name for _, name, _ in requested) == ["nope_length", "ref_length"]
+    assert sorted(name for _, name, _ in requested) == ["amp_load_length", "nope_length"]
     assert missing_names([source], rules.load(), parameters.load()) == [
         "the rule Zz.d is not in sg13g2_rules.csv (generator.py:2)",
         "parameters.csv has no nope_length for osv_bias_1 (generator.py:2)"]

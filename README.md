@@ -7,7 +7,7 @@ Osvena is a library of SiGe HBT current-mode logic (CML) cells for the IHP SG13G
 | cell | function | state |
 |---|---|---|
 | osv_buf_1 | differential buffer, one switching pair on a unit tail | drawn, extracted; swing, headroom, delay and supply rows met, fmax not |
-| osv_bias_1 | bias reference, drives VBIAS for a row segment | drawn, extracted, drives the buffer's bench; its own bench is not written yet |
+| osv_bias_1 | bandgap-held bias reference, drives VBIAS for a row segment | drawn, extracted; start-up, settling, tail current, supply, headroom and loop rows met |
 | osv_fill_1, osv_fill_2, osv_fill_4 | fillers carrying the rails and VBIAS (the wider two with a substrate tie) | drawn |
 
 Every cell and view that is not built yet is listed in `signoff/pending`.
@@ -32,9 +32,9 @@ The project needs these tools on the PATH, as the CI machine has them:
 - ngspice 45, Magic, netgen, Icarus Verilog and Yosys
 - OpenROAD, whose pin_access the pin-access test runs on every row cell
 - the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`
-- Python 3.11 with pytest
+- Python 3.11 with pytest and numpy
 
-`.ci/run` installs pytest and calls `make test`.
+`.ci/run` installs pytest and numpy and calls `make test`.
 
 ## Layout of the repository
 
@@ -44,8 +44,8 @@ The project needs these tools on the PATH, as the CI machine has them:
 | osvena | the generator: layers, rules, template, devices, cells, LEF writer, build |
 | cdl | schematics, written apart from the layout |
 | lef, verilog | committed views |
-| benches | sign-off benches |
+| benches | sign-off benches: the buffer's deck, the bias cell's start-up and settling deck, and its loop-gain script |
 | signoff | sign-off configuration, the locked limits, the pending list |
 | tests | pytest, with cases (among them the decks behind figures in doc/), fixtures and planted faults |
-| doc | template, rule table, design review, CI budget |
+| doc | template, rule table, design review, CI budget, and each cell's notes (doc/notes) |
 | tools | the stage timer of `make test` and the pin-access check (tools/pin_access.py) |
