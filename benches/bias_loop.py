@@ -2,12 +2,13 @@
 """Loop gain of osv_bias_1's regulation loop, broken between the follower's emitter F and the divider."""
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from osvena.spice import SpiceError, osdi_beside, read_wrdata, simulate, spiceinit  # noqa: E402
 
 CELL = "osv_bias_1"
 BREAK = ("f", "fm")
@@ -68,21 +69,6 @@ def load_lines(count):
     return lines
 
 
-def spiceinit(header):
-    """ngspice start-up file that loads the kit's compiled models beside the model files that the header names."""
-    for line in header.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".lib" and len(words) > 1:
-            osdi = Path(words[1]).parent.parent / "osdi"
-            break
-    else:
-        raise LoopError("the header names no model library")
-    models = sorted(osdi.glob("*.osdi"))
-    if not models:
-        raise LoopError(f"no compiled models in {osdi}")
-    return "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in models]) + "\n"
-
-
 def deck(header, netlist, buffer, loads, analysis):
     parts = [
         f"{CELL} loop, {loads} buffer loads",
@@ -114,27 +100,6 @@ TRAN = [
 
 
 # ANALYSIS
-
-def read_columns(path, count):
-    """Rows of a wrdata file; each vector brings its own abscissa column, which is dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path} was not written")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: unparsed line {line!r}")
-        if len(values) != 2 * count:
-            raise LoopError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
-        rows.append([values[0]] + values[1::2])
-    if len(rows) < 3:
-        raise LoopError(f"{path} holds {len(rows)} rows")
-    return numpy.array(rows)
-
 
 def margin(frequency, loop):
     """Least phase margin over the 0 dB crossings of the loop gain, and the frequency of that crossing."""
@@ -205,18 +170,6 @@ def predicted_overshoot(pm):
 
 # RUN
 
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise LoopError(f"ngspice failed on {path} (exit {done.returncode})")
-    errors = [line for line in done.stdout.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise LoopError(f"ngspice reported {errors[0]!r} on {path}")
-
-
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -227,13 +180,13 @@ def main():
         print(f"bias_loop: {missing}", file=sys.stderr)
         return 2
     try:
-        (folder / ".spiceinit").write_text(spiceinit(header))
+        (folder / ".spiceinit").write_text(spiceinit(osdi_beside(header)))
         broken = break_loop(netlist)
         for loads in LOADS:
             name = f"ac_{loads}"
             analysis = [line.replace("{out}", f"{name}.txt") for line in AC]
             simulate(folder, name, deck(header, broken, buffer, loads, analysis))
-            rows = read_columns(folder / f"{name}.txt", 2)
+            rows = read_wrdata(folder / f"{name}.txt", 2)
             pm, ugf = margin(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
             suffix = "" if loads == 0 else f"_{loads}"
             print(f"pm{suffix}_deg = {pm:.2f}")
@@ -243,7 +196,7 @@ def main():
 
         analysis = [line.replace("{out}", "step.txt") for line in TRAN]
         simulate(folder, "step", deck(header, broken, buffer, 0, analysis))
-        rows = read_columns(folder / "step.txt", 1)
+        rows = read_wrdata(folder / "step.txt", 1)
         fraction = overshoot(rows[:, 0], rows[:, 1], STEP_AT)
         predicted = predicted_overshoot(unloaded)
         ugf_step = 0.35 / rise_time(rows[:, 0], rows[:, 1], STEP_AT)
@@ -252,7 +205,7 @@ def main():
         print(f"overshoot_pct = {100 * fraction:.3f}")
         print(f"overshoot_predicted_pct = {100 * predicted:.3f}")
         print(f"overshoot_gap_pct = {100 * abs(fraction - predicted):.3f}")
-    except LoopError as error:
+    except (LoopError, SpiceError) as error:
         print(f"bias_loop: {error}", file=sys.stderr)
         return 1
     return 0

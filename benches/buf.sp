@@ -26,33 +26,33 @@ cy_n y_n 0 10f
 .control
 tran 1p 2.2n 0 0.5p
 
-let vce_qa = v(y_n) - v(xdut.e)
-let vce_qb = v(y) - v(xdut.e)
+let vce_qr = v(y_n) - v(xdut.e)
+let vce_ql = v(y) - v(xdut.e)
 let vds_tail = v(xdut.d) - v(xdut.s)
 let input_diff = v(a) - v(a_n)
 let output_diff = v(y) - v(y_n)
 
 * EXTREMES OVER THE RUN
-meas tran qa_peak max vce_qa
-meas tran qb_peak max vce_qb
+meas tran qr_peak max vce_qr
+meas tran ql_peak max vce_ql
 meas tran tail_peak max vds_tail
-meas tran qa_dip min vce_qa
-meas tran qb_dip min vce_qb
+meas tran qr_dip min vce_qr
+meas tran ql_dip min vce_ql
 
 * SETTLED SAMPLES
 * Each of the 11 bits is sampled 10 ps before the source starts its next edge, which the DUT has not yet seen.
-let qa_settled = 1e3
-let qb_settled = 1e3
+let qr_settled = 1e3
+let ql_settled = 1e3
 let bit = 0
 while bit < 11
   let sample_time = 200p * (bit + 1) - 10p
-  meas tran qa_sample find vce_qa at=$&sample_time
-  meas tran qb_sample find vce_qb at=$&sample_time
-  if qa_sample < qa_settled
-    let qa_settled = qa_sample
+  meas tran qr_sample find vce_qr at=$&sample_time
+  meas tran ql_sample find vce_ql at=$&sample_time
+  if qr_sample < qr_settled
+    let qr_settled = qr_sample
   end
-  if qb_sample < qb_settled
-    let qb_settled = qb_sample
+  if ql_sample < ql_settled
+    let ql_settled = ql_sample
   end
   let bit = bit + 1
 end
@@ -78,12 +78,12 @@ let rise_ps = rise_delay * 1e12
 let fall_ps = fall_delay * 1e12
 echo swing_mv = $&swing_y
 echo swing_mv = $&swing_y_n
-echo vce_max_v = $&qa_peak
-echo vce_max_v = $&qb_peak
-echo vce_min_v = $&qa_settled
-echo vce_min_v = $&qb_settled
-echo vce_min_transient_v = $&qa_dip
-echo vce_min_transient_v = $&qb_dip
+echo vce_max_v = $&qr_peak
+echo vce_max_v = $&ql_peak
+echo vce_min_v = $&qr_settled
+echo vce_min_v = $&ql_settled
+echo vce_min_transient_v = $&qr_dip
+echo vce_min_transient_v = $&ql_dip
 echo vds_max_v = $&tail_peak
 echo supply_ma = $&supply
 echo delay_ps = $&rise_ps

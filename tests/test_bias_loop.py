@@ -176,48 +176,7 @@ def test_predicted_overshoot_of_no_margin_fails():
         bias_loop.predicted_overshoot(0)
 
 
-# FILES
-
-def test_columns_read(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text(" 1e3 2.0 1e3 -0.5\n 2e3 1.0 2e3 -1.0\n\n 4e3 0.5 4e3 -1.5\n")
-    assert bias_loop.read_columns(path, 2).tolist() == [[1e3, 2.0, -0.5], [2e3, 1.0, -1.0], [4e3, 0.5, -1.5]]
-
-
-def test_columns_missing_fails(tmp_path):
-    with pytest.raises(LoopError, match="not written"):
-        bias_loop.read_columns(tmp_path / "ac.txt", 2)
-
-
-def test_columns_garbled_fails(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text(" 1e3 2.0 1e3 -0.5\n 2e3 nan? 2e3 -1.0\n 4e3 0.5 4e3 -1.5\n")
-    with pytest.raises(LoopError, match="unparsed"):
-        bias_loop.read_columns(path, 2)
-
-
-def test_columns_short_row_fails(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text(" 1e3 2.0 1e3 -0.5\n 2e3 1.0 2e3\n 4e3 0.5 4e3 -1.5\n")
-    with pytest.raises(LoopError, match="3 columns"):
-        bias_loop.read_columns(path, 2)
-
-
-def test_spiceinit_loads_the_models_beside_the_header(tmp_path):
-    (tmp_path / "osdi").mkdir()
-    (tmp_path / "models").mkdir()
-    (tmp_path / "osdi" / "psp103.osdi").write_text("")
-    header = f"* typ\n.lib {tmp_path / 'models' / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n"
-    assert f"osdi {tmp_path / 'osdi' / 'psp103.osdi'}" in bias_loop.spiceinit(header).splitlines()
-    assert "set num_threads=1" in bias_loop.spiceinit(header).splitlines()
-
-
-def test_spiceinit_without_models_fails(tmp_path):
-    with pytest.raises(LoopError, match="no model library"):
-        bias_loop.spiceinit("* typ\n.temp 25\n")
-    with pytest.raises(LoopError, match="no compiled models"):
-        bias_loop.spiceinit(f".lib {tmp_path / 'models' / 'cornerMOSlv.lib'} mos_tt\n")
-
+# RUNNING
 
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_NETLIST"):

@@ -12,7 +12,10 @@ sys.path.insert(0, str(ROOT))
 from osvena import parameters, rules  # noqa: E402
 from osvena.rules import RuleError  # noqa: E402
 
-SOURCES = sorted((ROOT / "osvena").rglob("*.py"))
+# the schematic reader and the datasheet check read the table by the names of their own lists, which
+# test_cdl.py and test_datasheet.py read in full on the real table
+READERS = {"schematic.py", "datasheet.py"}
+SOURCES = sorted(path for path in (ROOT / "osvena").rglob("*.py") if path.name not in READERS)
 GENERATOR = {"template.py", "devices.py", "wiring.py", "buf.py", "bias.py", "fill.py"}
 
 RULE_HEADER = "rule,layers,kind,value,section"

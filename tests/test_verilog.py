@@ -15,7 +15,8 @@ BENCH = ROOT / "tests" / "cases" / "buf_tb.v"
 CELLS = ["osv_buf_1", "osv_bias_1", "osv_fill_1", "osv_fill_2", "osv_fill_4"]
 COMPILERS = ["iverilog", "yosys"]
 RAILS = {"VCC", "VEE", "VBIAS"}
-SIGNALS = {"osv_buf_1": {"A": "input", "A_N": "input", "Y": "output", "Y_N": "output"}}
+SIGNALS = {"osv_buf_1": {"A": "input", "A_N": "input", "Y": "output", "Y_N": "output", "VBIAS": "input"},
+           "osv_bias_1": {"VBIAS": "output"}}
 
 
 class ModelError(Exception):
@@ -138,7 +139,8 @@ def test_ports_follow_schematic(cell, tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_model_begins_with_one_sentence(cell):
     lines = model(cell).read_text().splitlines()
-    assert lines and re.fullmatch(r"// [A-Z][^.]*\.", lines[0]), f"{cell}.v begins with {lines[:1]}"
+    # a period inside a file name does not end the sentence
+    assert lines and re.fullmatch(r"// [A-Z](?:[^.]|\.(?=\S))*\.", lines[0]), f"{cell}.v begins with {lines[:1]}"
     assert not lines[1].startswith("//"), f"{cell}.v begins with more than one comment line"
 
 

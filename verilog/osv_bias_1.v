@@ -4,7 +4,7 @@
 module osv_bias_1 (
     inout wire VCC,
     inout wire VEE,
-    inout wire VBIAS
+    output wire VBIAS
 );
 
     assign VBIAS = 1'b1;

@@ -1,0 +1,263 @@
+import argparse
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from osvena.spice import OSDI, SpiceError, read_wrdata, simulate, spiceinit
+
+from . import liberty
+from .measure import MeasureError, charge, edge, settled
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "osvena.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+LEF = ROOT / "build" / "lef"
+MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
+
+SLEWS_NS = (0.005, 0.015, 0.04)       # 20% to 80% of the input swing
+LOADS_PF = (0.005, 0.02, 0.05)
+THRESHOLDS = (50, 50, 20, 80)         # input, output, slew lower and upper, in percent of each net's levels
+INPUT_SWING = 0.3                     # inputs at the common levels, VCC - 0.3 V to VCC
+FIRST_EDGE = 300e-12
+SECOND_EDGE = 700e-12
+STOP = 1100e-12
+STEP = 0.2e-12
+CAPACITANCE_FREQUENCY = 1e6
+FILLERS = ("osv_fill_1", "osv_fill_2", "osv_fill_4")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# CORNERS AND MODELS
+
+def corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    found = {}
+    for corner in limits.get("corner", []):
+        try:
+            found[corner["name"]] = {"name": corner["name"], "process": corner["process"], "vdd": corner["vdd"],
+                                     "temp": corner["temp"], "res": corner.get("res", "typ"),
+                                     "cap": corner.get("cap", "typ"), "hbt": corner.get("hbt", "typ")}
+        except KeyError as missing:
+            raise CharacteriseError(f"{path}: a corner has no {missing}") from None
+    if not found:
+        raise CharacteriseError(f"{path} names no corner")
+    return found
+
+
+def header(corner, kit_root):
+    models = kit_root / MODELS
+    mos = "mos_" + corner["process"]
+    lines = [f"* {corner['name']}"]
+    for library, section in (("cornerMOSlv.lib", mos), ("cornerMOShv.lib", mos), ("cornerRES.lib", f"res_{corner['res']}"),
+                             ("cornerCAP.lib", f"cap_{corner['cap']}"), ("cornerHBT.lib", f"hbt_{corner['hbt']}"),
+                             ("cornerDIO.lib", "dio_" + corner["process"])):
+        if not (models / library).is_file():
+            raise CharacteriseError(f"the kit has no {models / library}")
+        lines.append(f".lib {models / library} {section}")
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ".option noinit"]
+    return "\n".join(lines) + "\n"
+
+
+# DECKS
+
+def full_ramp(slew):
+    """Seconds from 0% to 100% of a straight input ramp whose slew (ns) runs between the slew thresholds."""
+    return slew * 1e-9 / ((THRESHOLDS[3] - THRESHOLDS[2]) / 100)
+
+
+def buffer_deck(corner, netlists, slew, load, output):
+    """A transient of the buffer on the extracted bias cell: A rises (A_N falls) at the first edge and falls at the
+    second, both loaded with `load` pF."""
+    ramp = full_ramp(slew)
+    high, low = "{vdd}", f"{{vdd - {INPUT_SWING}}}"
+
+    def wave(start, end):
+        points = [(0, start), (FIRST_EDGE, start), (FIRST_EDGE + ramp, end), (SECOND_EDGE, end),
+                  (SECOND_EDGE + ramp, start)]
+        return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+    return "\n".join([
+        f"osv_buf_1 at {corner['name']}, slew {slew} ns, load {load} pF",
+        netlists,
+        "vcc vcc 0 {vdd}",
+        "vccdut vcc vccdut 0",
+        f"va a 0 {wave(low, high)}",
+        f"van a_n 0 {wave(high, low)}",
+        "xbias vcc 0 vbias osv_bias_1",
+        "xdut a a_n y y_n vccdut 0 vbias osv_buf_1",
+        f"cy y 0 {load}p",
+        f"cyn y_n 0 {load}p",
+        ".control",
+        f"tran {STEP:.3g} {STOP:.4g} 0 {STEP:.3g}",
+        f"wrdata {output} v(a) v(a_n) v(y) v(y_n) i(va) i(van) i(vccdut)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def vbias_deck(corner, netlists, output):
+    """Small-signal admittance of the buffer's VBIAS pin, with VBIAS held at the bias cell's value."""
+    return "\n".join([
+        f"osv_buf_1 VBIAS pin at {corner['name']}",
+        netlists,
+        "vcc vcc 0 {vdd}",
+        "va a 0 {vdd}",
+        f"van a_n 0 {{vdd - {INPUT_SWING}}}",
+        "vccbias vcc vccbias 0",
+        "xbias vccbias 0 vref osv_bias_1",
+        "ecopy vcopy 0 vref 0 1",
+        "vac vcopy vbias dc 0 ac 1",
+        "xdut a a_n y y_n vcc 0 vbias osv_buf_1",
+        ".control",
+        f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
+        f"let capacitance = -imag(i(vac)) / (2 * pi * {CAPACITANCE_FREQUENCY:g})",
+        f"wrdata {output} capacitance",
+        "op",
+        "let supply = i(vccbias)",
+        f"wrdata {output}.op supply",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# MEASUREMENTS
+
+def buffer_figures(data, vdd, ramp):
+    """Delays, transitions, input charges and supply currents of one transient whose input edges take ramp s."""
+    time, a, a_n, y, y_n, i_a, i_a_n, i_vcc = data
+    inputs = (vdd - INPUT_SWING, vdd)
+    before_first, before_second = FIRST_EDGE - 5e-12, SECOND_EDGE - 5e-12
+    y_levels = (settled(time, y, before_first), settled(time, y, before_second))
+    y_n_levels = (settled(time, y_n, before_second), settled(time, y_n, before_first))
+    figures = {}
+    for pin, output, stimulus, levels, rises_first in (("Y", y, a, y_levels, True),
+                                                       ("Y_N", y_n, a_n, y_n_levels, False)):
+        for start, rising in ((FIRST_EDGE, rises_first), (SECOND_EDGE, not rises_first)):
+            delay, transition = edge(time, stimulus, output, start - 1e-12, inputs, levels, rising, rising,
+                                     THRESHOLDS)
+            kind = "rise" if rising else "fall"
+            figures[pin, f"cell_{kind}"] = delay
+            figures[pin, f"{kind}_transition"] = transition
+    window = SECOND_EDGE - FIRST_EDGE - 10e-12
+    for pin, current in (("A", i_a), ("A_N", i_a_n)):
+        charges = [abs(charge(time, current, start, start + ramp / 2, start + window))
+                   for start in (FIRST_EDGE, SECOND_EDGE)]
+        figures[pin, "capacitance"] = sum(charges) / len(charges) / INPUT_SWING
+    figures["supply", "A"] = settled(time, i_vcc, before_second)
+    figures["supply", "!A"] = settled(time, i_vcc, before_first)
+    return figures
+
+
+# LIBRARY
+
+def cell_area(name):
+    path = LEF / f"{name}.lef"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharacteriseError(f"{path} is missing; run make gds first") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+            return float(words[1]) * float(words[3].rstrip(";"))
+    raise CharacteriseError(f"{path} has no SIZE")
+
+
+def run_corner(corner, kit_root, folder, workers):
+    netlist_paths = [EXTRACTED / "osv_buf_1.spice", EXTRACTED / "osv_bias_1.spice"]
+    for path in netlist_paths:
+        if not path.is_file():
+            raise CharacteriseError(f"{path} is missing; run signoff extract first")
+    netlists = header(corner, kit_root) + "".join(f".include {path}\n" for path in netlist_paths)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit_root / OSDI))
+    jobs = {}
+    for row, slew in enumerate(SLEWS_NS):
+        for column, load in enumerate(LOADS_PF):
+            name = f"tran_{row}_{column}"
+            jobs[name] = buffer_deck(corner, netlists, slew, load, f"{name}.txt")
+    jobs["vbias"] = vbias_deck(corner, netlists, "vbias.txt")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for future in [pool.submit(simulate, folder, name, text) for name, text in jobs.items()]:
+            future.result()
+
+    grid = {}
+    for row in range(len(SLEWS_NS)):
+        for column in range(len(LOADS_PF)):
+            data = read_wrdata(folder / f"tran_{row}_{column}.txt", 7).T
+            grid[row, column] = buffer_figures(data, corner["vdd"], full_ramp(SLEWS_NS[row]))
+    capacitance = read_wrdata(folder / "vbias.txt", 1, least=1)[0, 1]
+    bias_supply = read_wrdata(folder / "vbias.txt.op", 1, least=1)[0, 1]
+    return grid, float(capacitance), float(bias_supply)
+
+
+def library(corner, grid, vbias_capacitance, bias_supply):
+    vdd = corner["vdd"]
+    middle = (len(SLEWS_NS) // 2, len(LOADS_PF) // 2)
+
+    def tables(pin, kind):
+        return [[grid[row, column][pin, kind] * 1e9 for column in range(len(LOADS_PF))]
+                for row in range(len(SLEWS_NS))]
+
+    def arc(pin, related):
+        figures = {kind: tables(pin, kind) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        return {"related_pin": related, "sense": "positive_unate", **figures}
+
+    centre = grid[middle]
+    buffer = {
+        "name": "osv_buf_1",
+        "area": cell_area("osv_buf_1"),
+        "leakage": {"A & !A_N": centre["supply", "A"] * vdd * 1e9, "!A & A_N": centre["supply", "!A"] * vdd * 1e9},
+        "pins": [
+            {"name": "A", "direction": "input", "capacitance": centre["A", "capacitance"] * 1e12},
+            {"name": "A_N", "direction": "input", "capacitance": centre["A_N", "capacitance"] * 1e12},
+            {"name": "VBIAS", "direction": "input", "capacitance": vbias_capacitance * 1e12},
+            {"name": "Y", "direction": "output", "function": "A", "timing": [arc("Y", "A")]},
+            {"name": "Y_N", "direction": "output", "function": "A_N", "timing": [arc("Y_N", "A_N")]},
+        ],
+    }
+    bias = {"name": "osv_bias_1", "area": cell_area("osv_bias_1"), "leakage": {"": bias_supply * vdd * 1e9},
+            "pins": [{"name": "VBIAS", "direction": "output"}]}
+    fillers = [{"name": name, "area": cell_area(name), "attributes": {"dont_touch": "true"},
+                "pins": [{"name": "VBIAS", "direction": "inout"}]} for name in FILLERS]
+    return {"name": f"osvena_{corner['name']}", "corner": corner, "thresholds": THRESHOLDS, "slews_ns": SLEWS_NS,
+            "loads_pf": LOADS_PF, "cells": [buffer, bias] + fillers}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the row cells into one Liberty file per corner.")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits)")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "char")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    options = parser.parse_args(argv)
+    kit_root = os.environ.get("PDK_ROOT")
+    try:
+        if not kit_root:
+            raise CharacteriseError("PDK_ROOT is not set")
+        known = corners()
+        names = options.corner or list(known)
+        options.out.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            if name not in known:
+                raise CharacteriseError(f"no corner {name}; the limits name {', '.join(known)}")
+            corner = known[name]
+            grid, capacitance, bias_supply = run_corner(corner, Path(kit_root), options.runs / name, options.workers)
+            text = liberty.write(library(corner, grid, capacitance, bias_supply))
+            path = options.out / f"osvena_{name}.lib"
+            path.write_text(text)
+            print(f"wrote {path}")
+    except (CharacteriseError, MeasureError, SpiceError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOKEN = re.compile(r'\s*(?:(\\\n)|("(?:[^"\\]|\\.)*")|([A-Za-z0-9_.+\-!&|^*]+)|([{}():;,])|(/\*.*?\*/))', re.S)
+SUPPLIES = ("VCC", "VEE")
+RAILS = ("VBIAS",)                  # a bias rail, last among the ports as in the schematic
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+def tokens(text):
+    position, found = 0, []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip() == "":
+                break
+            line = text.count("\n", 0, position) + 1
+            raise LibertyError(f"line {line}: unexpected {text[position:position + 20]!r}")
+        position = match.end()
+        continuation, string, word, mark, _ = match.groups()
+        if string is not None:
+            found.append(("word", string[1:-1]))
+        elif word is not None:
+            found.append(("word", word))
+        elif mark is not None:
+            found.append((mark, mark))
+    return found
+
+
+def parse(text):
+    """The top group of a Liberty file: groups, simple attributes (name : value;) and complex ones (name (...);)."""
+    stream = tokens(text)
+    index = 0
+
+    def expect(kind):
+        nonlocal index
+        if index >= len(stream) or stream[index][0] != kind:
+            got = stream[index][1] if index < len(stream) else "the end"
+            raise LibertyError(f"expected {kind!r}, got {got!r}")
+        index += 1
+        return stream[index - 1][1]
+
+    def statement():
+        nonlocal index
+        name = expect("word")
+        if index < len(stream) and stream[index][0] == ":":
+            index += 1
+            value = expect("word")
+            expect(";")
+            return name, value
+        expect("(")
+        args = []
+        while stream[index][0] != ")":
+            args.append(expect("word"))
+            if stream[index][0] == ",":
+                index += 1
+        expect(")")
+        if index < len(stream) and stream[index][0] == "{":
+            index += 1
+            group = Group(name, args)
+            while index < len(stream) and stream[index][0] != "}":
+                key, value = statement()
+                if isinstance(value, Group):
+                    group.groups.append(value)
+                else:
+                    group.attributes.setdefault(key, value)
+            expect("}")
+            return name, group
+        expect(";")
+        return name, args
+
+    try:
+        _, top = statement()
+    except IndexError:
+        raise LibertyError("the file ends inside a statement") from None
+    if not isinstance(top, Group) or top.kind != "library":
+        raise LibertyError("the file holds no library group")
+    if index != len(stream):
+        raise LibertyError("text follows the library group")
+    return top
+
+
+def table_value(group, row, column):
+    values = group.attributes.get("values")
+    if values is None:
+        raise LibertyError(f"{group.kind} has no values")
+    rows = [[float(number) for number in line.split(",")] for line in values]
+    return rows[row][column]
+
+
+def delays(cell, row, column):
+    """(input, output, rise ps, fall ps) of every combinational arc, read at one point of its tables."""
+    arcs = []
+    for pin in cell.children("pin"):
+        for timing in pin.children("timing"):
+            related = timing.attributes.get("related_pin")
+            found = {group.kind: group for group in timing.groups}
+            missing = [kind for kind in ("cell_rise", "cell_fall") if kind not in found]
+            if related is None or missing:
+                raise LibertyError(f"{cell.args[0]} pin {pin.args[0]}: an arc lacks {missing or 'related_pin'}")
+            arcs.append((related, pin.args[0], table_value(found["cell_rise"], row, column) * 1000,
+                         table_value(found["cell_fall"], row, column) * 1000))
+    return arcs
+
+
+def module(cell, source, row, column):
+    name = cell.args[0]
+    pins = {pin.args[0]: pin for pin in cell.children("pin")}
+    signals = [(pin_name, pin.attributes.get("direction")) for pin_name, pin in pins.items() if pin_name not in RAILS]
+    unknown = [pin_name for pin_name, direction in signals if direction not in ("input", "output")]
+    if unknown:
+        raise LibertyError(f"{name}: pins without a direction of input or output: {', '.join(unknown)}")
+    ports = [f"    {direction:<6} wire {pin_name}" for wanted in ("input", "output")
+             for pin_name, direction in signals if direction == wanted]
+    ports += [f"    inout  wire {supply}" for supply in SUPPLIES]
+    ports += [f"    input  wire {rail}" for rail in RAILS if rail in pins]
+    lines = [f"// Model of {name} generated by char/verilog.py from {source}, with the delays at the middle slew and "
+             "load of its tables; do not edit.",
+             "`timescale 1ps/1ps", "", f"module {name} (", ",\n".join(ports), ");", ""]
+    for pin_name, pin in pins.items():
+        if "function" in pin.attributes:
+            expression = pin.attributes["function"].replace("!", "~")
+            lines.append(f"    assign {pin_name} = {expression};")
+    arcs = delays(cell, row, column)
+    if arcs:
+        lines += ["", "    specify"]
+        lines += [f"        ({related} => {output}) = ({rise:.2f}, {fall:.2f});" for related, output, rise, fall in arcs]
+        lines.append("    endspecify")
+    lines += ["", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Verilog models of the cells with timing arcs, delays from Liberty.")
+    parser.add_argument("liberty", type=Path)
+    parser.add_argument("--out", type=Path, required=True)
+    options = parser.parse_args(argv)
+    try:
+        library = parse(options.liberty.read_text())
+        index = next(group for group in library.groups if group.kind == "lu_table_template")
+        middle = [len(index.attributes.get(key, [""])[0].split(",")) // 2 for key in ("index_1", "index_2")]
+        options.out.mkdir(parents=True, exist_ok=True)
+        written = 0
+        for cell in library.children("cell"):
+            if any(pin.children("timing") for pin in cell.children("pin")):
+                path = options.out / f"{cell.args[0]}.v"
+                path.write_text(module(cell, options.liberty.name, *middle))
+                print(f"wrote {path}")
+                written += 1
+        if not written:
+            raise LibertyError(f"{options.liberty} has no cell with timing arcs")
+    except (OSError, LibertyError, StopIteration) as error:
+        print(f"verilog: {options.liberty}: {error or 'no lu_table_template'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

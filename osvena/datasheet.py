@@ -1,0 +1,307 @@
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
+from . import parameters
+from .schematic import STRING_MODEL, STRINGS, CdlError, schematic, series, tail_kinds, thousandths, um
+
+ROOT = Path(__file__).resolve().parent.parent
+SHEETS = ROOT / "doc" / "datasheets"
+LIMITS = ROOT / "signoff" / "osvena.limits.toml"
+VALUES = ROOT / "build" / "signoff" / "osvena" / "spec" / "values.csv"
+CELLS = ("osv_buf_1", "osv_bias_1")
+HEADING = "Parameters"
+
+# rppd at the typical corner, from the kit's model: sheet resistance, width gain and end resistance of each head
+RPPD_SHEET = Decimal(260)         # ohm per square
+RPPD_WIDTH_GAIN = Decimal("0.006")  # um
+RPPD_END = Decimal(35)            # ohm um
+
+NAMES = {"load": "load", "rd": "R_D", "core_load": "R_C", "ptat": "R1", "clamp": "R_Q", "amp_load": "R_L",
+         "follower_collector": "R_X", "divider_top": "R_A", "divider_bottom": "R_B", "isolation": "R_I"}
+TAIL_NAMES = {"unit_tail": ("unit tail", "tail current (sizing)", "R_E"),
+              "replica_tail": ("replica tails", "replica tail current (sizing)", "R_E of a replica")}
+WIDE_DEVICE = "XQN"               # the bandgap core's device of ptat_nx emitters
+TABLE_ONLY = {current for _, current, _ in TAIL_NAMES.values()}   # a schematic holds no current
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# STATED PARAMETERS
+
+def rppd_ohm(width_nm, length_nm, segments):
+    width, length = Decimal(width_nm) / 1000, Decimal(length_nm) / 1000
+    return segments * (RPPD_SHEET * length / (width + RPPD_WIDTH_GAIN) + 2 * RPPD_END / width)
+
+
+def string_text(width_nm, length_nm, segments):
+    plural = "segment" if segments == 1 else "segments"
+    ohm = rppd_ohm(width_nm, length_nm, segments).quantize(Decimal(1))
+    return f"{segments} {plural} of {um(width_nm)} by {um(length_nm)} um, {ohm} ohm"
+
+
+def tail_text(fingers, width_nm, length_nm, count=None):
+    text = f"{fingers} fingers of {um(Decimal(width_nm) / fingers)} by {um(length_nm)} um"
+    return text if count is None else f"{count} of {text}"
+
+
+def supply_text(limits=LIMITS):
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise DatasheetError(f"{limits} names no corner")
+    return ", ".join(f"{Decimal(str(corner['vdd'])).normalize():f} V ({corner['name']})" for corner in corners)
+
+
+def from_table(cell, table):
+    """The parameters that the datasheet of cell states, from the parameter table."""
+    rows = [("supply", supply_text()), ("Nx", str(table(cell, "nx")))]
+    if "ptat_nx" in table.of(cell):
+        rows.append(("Nx of Q_N", str(table(cell, "ptat_nx"))))
+    for kind, tail in tail_kinds(table, cell).items():
+        count = table(cell, tail.counted)
+        if count == 0:
+            continue
+        name, current, source = TAIL_NAMES[kind]
+        rows.append((name, tail_text(tail.fingers, tail.width, tail.length, None if kind == "unit_tail" else count)))
+        rows.append((current, f"{Decimal(repr(table(kind, 'current'))).normalize():f} mA"))
+        rows.append((source, string_text(*tail.source, 1)))
+    for _, part, _, _ in STRINGS[cell]:
+        rows.append((NAMES[part], string_text(thousandths(table, cell, f"{part}_width"),
+                                              thousandths(table, cell, f"{part}_length"),
+                                              table(cell, f"{part}_segments"))))
+    if "decoupling_width" in table.of(cell):
+        rows.append(("C_D", f"{um(thousandths(table, cell, 'decoupling_width'))} by "
+                            f"{um(thousandths(table, cell, 'decoupling_length'))} um"))
+    return dict(rows)
+
+
+def from_schematic(cell, subckt, table):
+    """The same parameters read from the schematic's devices, where it holds them."""
+    found = {"supply": supply_text()}
+    hbts = [each for each in subckt.devices if each.model == "npn13g2"]
+    wide = [each for each in hbts if each.name == WIDE_DEVICE]
+    counts = sorted({each.values.get("nx") for each in hbts if each not in wide})
+    if len(counts) == 1:
+        found["Nx"] = str(counts[0])
+    if wide:
+        found["Nx of Q_N"] = str(wide[0].values.get("nx"))
+    tails = {}
+    for each in subckt.devices:
+        if each.model == "sg13_lv_nmos" and each.nodes[1] == "VBIAS" and not each.nodes[0] == each.nodes[2] == "VEE":
+            tails.setdefault((each.values.get("w"), each.values.get("l"), each.values.get("ng")), []).append(each)
+    for kind, tail in tail_kinds(table, cell).items():
+        devices = tails.get((tail.width, tail.length, tail.fingers), [])
+        if not devices:
+            continue
+        name, _, source = TAIL_NAMES[kind]
+        found[name] = tail_text(tail.fingers, tail.width, tail.length, None if kind == "unit_tail" else len(devices))
+        chains = series(subckt, STRING_MODEL, devices[0].nodes[2], "VEE")
+        if len(chains) == 1 and len(chains[0]) == 1:
+            found[source] = string_text(chains[0][0].values.get("w"), chains[0][0].values.get("l"), 1)
+    readings = {}
+    for _, part, start, end in STRINGS[cell]:
+        chains = series(subckt, STRING_MODEL, start, end)
+        sizes = {(each.values.get("w"), each.values.get("l")) for each in chains[0]} if len(chains) == 1 else set()
+        reading = string_text(*sizes.pop(), len(chains[0])) if len(sizes) == 1 else None
+        readings.setdefault(NAMES[part], set()).add(reading)
+    found.update({name: texts.pop() for name, texts in readings.items() if len(texts) == 1 and None not in texts})
+    capacitors = [each for each in subckt.devices if each.model == "sg13_lv_nmos" and each.nodes[1] == "VBIAS"
+                  and each.nodes[0] == each.nodes[2] == "VEE"]
+    if len(capacitors) == 1:
+        found["C_D"] = f"{um(capacitors[0].values.get('w'))} by {um(capacitors[0].values.get('l'))} um"
+    return found
+
+
+# CHECK
+
+def stated(path):
+    """The rows of the Parameters table of a datasheet, as (parameter, value) in their order."""
+    if not path.is_file():
+        raise DatasheetError(f"the datasheet {path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        start = lines.index(HEADING)
+    except ValueError:
+        raise DatasheetError(f"{path.name} has no section {HEADING}") from None
+    rules = [index for index in range(start, len(lines)) if re.fullmatch(r"=+( +=+)+", lines[index])]
+    if len(rules) < 3:
+        raise DatasheetError(f"{path.name}: the {HEADING} section holds no table")
+    split = [match.start() for match in re.finditer(r" +", lines[rules[0]])][0]
+    rows = []
+    for line in lines[rules[1] + 1:rules[2]]:
+        name, value = line[:split].strip(), line[split:].strip()
+        if not name or not value:
+            raise DatasheetError(f"{path.name}: the row {line!r} lacks its parameter or value")
+        rows.append((name, value))
+    return rows
+
+
+def check(cell, directory=SHEETS, cdl=None, table=None):
+    """Every way in which the datasheet of cell disagrees with the parameter table and the schematic."""
+    table = table or parameters.load()
+    subckt = schematic(cell) if cdl is None else schematic(cell, cdl)
+    expected, drawn = from_table(cell, table), from_schematic(cell, subckt, table)
+    rows = stated(Path(directory) / f"{cell}.rst")
+    problems = []
+    names = [name for name, _ in rows]
+    for name in sorted({name for name in names if names.count(name) > 1}):
+        problems.append(f"{cell}: the datasheet states {name} twice")
+    for name, value in rows:
+        if name not in expected:
+            problems.append(f"{cell}: the datasheet states {name}, which the table does not give")
+            continue
+        if value != expected[name]:
+            problems.append(f"{cell}: the datasheet gives {name} as {value}, the table as {expected[name]}")
+        if name in drawn and value != drawn[name]:
+            problems.append(f"{cell}: the datasheet gives {name} as {value}, the schematic as {drawn[name]}")
+        if name not in drawn and name not in TABLE_ONLY:
+            problems.append(f"{cell}: the schematic does not give {name} in one reading")
+    for name in expected:
+        if name not in names:
+            problems.append(f"{cell}: the datasheet does not state {name}")
+    return problems
+
+
+# FIGURES
+
+def read_values(path=VALUES):
+    """Sign-off's figures of its last run, as {(row, where): [values in printed order]}."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path} is missing; run make test first")
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                found.setdefault((record["row"], record["where"]), []).append(float(record["value"]))
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{path}: unparsed record {record}") from None
+    return found
+
+
+def figure(values, row, where, count=1):
+    found = values.get((row, where))
+    if found is None or len(found) != count:
+        raise DatasheetError(f"sign-off's figures hold {0 if found is None else len(found)} values of {row} at "
+                             f"{where}, expected {count}")
+    return found
+
+
+def table_text(rows):
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    return "\n".join(lines + [rule])
+
+
+def figure_rows(values, entries):
+    """Rows of (figure, typ, slow) from (label, row, where suffix, count, index, format) entries."""
+    rows = [("figure", "typ", "slow")]
+    for label, row, suffix, count, index, form in entries:
+        rows.append((label, *(form.format(figure(values, row, f"{corner}{suffix}", count)[index])
+                              for corner in ("typ", "slow"))))
+    return rows
+
+
+BUFFER_FIGURES = [
+    ("swing of Y (mV)", "buf_swing", "", 2, 0, "{:.1f}"),
+    ("swing of Y_N (mV)", "buf_swing", "", 2, 1, "{:.1f}"),
+    ("swing of Y at -40 C (mV)", "buf_swing_temperature", " temp=-40", 2, 0, "{:.1f}"),
+    ("swing of Y at 125 C (mV)", "buf_swing_temperature", " temp=125", 2, 0, "{:.1f}"),
+    ("delay A to Y, rising (ps)", "buf_delay", "", 2, 0, "{:.2f}"),
+    ("delay A to Y, falling (ps)", "buf_delay", "", 2, 1, "{:.2f}"),
+    ("fmax (GHz)", "buf_fmax", "", 1, 0, "{:.1f}"),
+    ("supply current, the unit tail's (mA)", "buf_supply", "", 1, 0, "{:.3f}"),
+    ("largest VCE of QR at 2.625 V (V)", "buf_vce_max", " vdd=2.625", 2, 0, "{:.3f}"),
+    ("largest VCE of QL at 2.625 V (V)", "buf_vce_max", " vdd=2.625", 2, 1, "{:.3f}"),
+    ("settled VCE of QR (V)", "buf_vce_min", "", 2, 0, "{:.3f}"),
+    ("settled VCE of QL (V)", "buf_vce_min", "", 2, 1, "{:.3f}"),
+    ("largest VDS of the tail at 2.625 V (V)", "buf_vds_max", " vdd=2.625", 1, 0, "{:.3f}"),
+]
+BIAS_DEVICES = ("Q_D", "Q_N", "Q1", "Q4", "Q5", "Q_C", "Q6")
+BIAS_FIGURES = [
+    ("supply current (mA)", "bias_supply", "", 1, 0, "{:.3f}"),
+    ("unit tail current against 1 mA (%)", "bias_tail_error", "", 1, 0, "{:+.2f}"),
+    ("starts from the dead state", "bias_starts", "", 1, 0, "{:.0f}"),
+    ("settling after a 10 ns ramp (ns)", "bias_settle", "", 1, 0, "{:.2f}"),
+    ("phase margin, VBIAS unloaded (deg)", "bias_phase_margin", "", 1, 0, "{:.1f}"),
+    ("phase margin, 32 buffers' tails (deg)", "bias_phase_margin_loaded", "", 1, 0, "{:.1f}"),
+    *[(f"largest VCE of {name} at 2.625 V (V)", "bias_vce_max", " vdd=2.625", 7, index, "{:.3f}")
+      for index, name in enumerate(BIAS_DEVICES)],
+    *[(f"settled VCE of {name} (V)", "bias_vce_min", "", 7, index, "{:.3f}") for index, name in enumerate(BIAS_DEVICES)],
+    *[(f"largest VDS of M{index + 1} at 2.625 V (V)", "bias_vds_max", " vdd=2.625", 3, index, "{:.3f}")
+      for index in range(3)],
+    ("largest VDS of a buffer's tail during start-up (V)", "bias_startup_vds", " vdd=2.625", 2, 0, "{:.3f}"),
+    ("largest VDS of a two-level tail during start-up (V)", "bias_startup_vds", " vdd=2.625", 2, 1, "{:.3f}"),
+]
+ABOUT = {
+    "osv_buf_1": ("Buffer", "A differential CML buffer: one npn13G2 pair on a unit tail, with rppd loads. Y follows A "
+                  "and Y_N follows A_N.", BUFFER_FIGURES),
+    "osv_bias_1": ("Bias reference", "The bias reference of a row segment. A bandgap core on one-fifth replica "
+                   "tails regulates VBIAS, so that each unit tail's load drops a fixed fraction of a bandgap voltage.",
+                   BIAS_FIGURES),
+}
+
+
+def write(cell, values, run, table=None):
+    table = table or parameters.load()
+    title, description, entries = ABOUT[cell]
+    heading = f"{cell}: {title}"
+    parts = [
+        f".. generated by python3 -m osvena.datasheet write from the parameter table and {run}; do not edit",
+        "", heading, "=" * len(heading), "", description, "",
+        HEADING, "-" * len(HEADING), "",
+        table_text([("parameter", "value"), *from_table(cell, table).items()]), "",
+        "Resistances are those of the kit's rppd model at the typical corner.", "",
+        "Figures", "-------", "",
+        f"On the extracted cell, from {run}. The slow corner runs at 125 C.", "",
+        table_text(figure_rows(values, entries)), "",
+    ]
+    return "\n".join(parts)
+
+
+def clean_commit():
+    """The short hash of HEAD, where no tracked file but the datasheets differs from it."""
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.splitlines()
+    changed = [line for line in changed if not line[3:].startswith("doc/datasheets/")]
+    if changed:
+        raise DatasheetError(f"the working tree differs from HEAD ({len(changed)} files), so no run can be named")
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write or check the datasheets of the characterised cells.")
+    parser.add_argument("action", choices=["write", "check"])
+    parser.add_argument("--values", type=Path, default=VALUES)
+    options = parser.parse_args(argv)
+    try:
+        if options.action == "write":
+            values = read_values(options.values)
+            run = f"`make test` at commit {clean_commit()}"
+            SHEETS.mkdir(parents=True, exist_ok=True)
+            for cell in CELLS:
+                (SHEETS / f"{cell}.rst").write_text(write(cell, values, run))
+                print(f"wrote {SHEETS / cell}.rst")
+            return 0
+        problems = [problem for cell in CELLS for problem in check(cell)]
+    except (DatasheetError, CdlError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(problem)
+    print(f"datasheet check: {len(problems)} problems in {len(CELLS)} datasheets")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

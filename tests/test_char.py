@@ -1,0 +1,206 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from char import characterise, liberty, verilog  # noqa: E402
+from char.measure import MeasureError, charge, crossing, edge, settled  # noqa: E402
+from char.verilog import LibertyError  # noqa: E402
+
+LIB = ROOT / "lib"
+
+
+# WAVEFORMS
+
+def ramp(start, stop, low, high, step=1e-13, before=0.0, after=100e-12):
+    """A straight ramp from low to high between start and stop, sampled every step."""
+    time = numpy.arange(before, stop + after, step)
+    value = numpy.interp(time, [start, stop], [low, high])
+    return time, value
+
+
+def test_crossing_interpolates():
+    time, value = ramp(10e-12, 30e-12, 2.2, 2.5)
+    assert crossing(time, value, 2.35, 0, True) == pytest.approx(20e-12, abs=1e-16)
+
+
+def test_crossing_in_the_wrong_direction_fails():
+    time, value = ramp(10e-12, 30e-12, 2.2, 2.5)
+    with pytest.raises(MeasureError, match="never falls"):
+        crossing(time, value, 2.35, 0, False)
+
+
+def test_crossing_before_the_window_is_not_taken():
+    time, value = ramp(10e-12, 30e-12, 2.2, 2.5)
+    with pytest.raises(MeasureError, match="never rises"):
+        crossing(time, value, 2.35, 25e-12, True)
+
+
+def test_settled_outside_the_run_fails():
+    time, value = ramp(10e-12, 30e-12, 2.2, 2.5)
+    with pytest.raises(MeasureError, match="outside"):
+        settled(time, value, 1e-9)
+
+
+def test_edge_of_a_delayed_slower_ramp():
+    time, stimulus = ramp(100e-12, 120e-12, 2.2, 2.5)
+    _, response = ramp(105e-12, 145e-12, 2.3, 2.45)
+    delay, transition = edge(time, stimulus, response, 50e-12, (2.2, 2.5), (2.3, 2.45), True, True, (50, 50, 20, 80))
+    assert delay == pytest.approx(15e-12, abs=1e-15)
+    assert transition == pytest.approx(24e-12, abs=1e-15)
+
+
+def test_edge_falling_measures_upper_to_lower():
+    time, stimulus = ramp(100e-12, 120e-12, 2.5, 2.2)
+    _, response = ramp(110e-12, 130e-12, 2.45, 2.3)
+    delay, transition = edge(time, stimulus, response, 50e-12, (2.2, 2.5), (2.3, 2.45), False, False,
+                             (50, 50, 20, 80))
+    assert delay == pytest.approx(10e-12, abs=1e-15)
+    assert transition == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_edge_without_swing_fails():
+    time, stimulus = ramp(100e-12, 120e-12, 2.2, 2.5)
+    with pytest.raises(MeasureError, match="no swing"):
+        edge(time, stimulus, stimulus, 50e-12, (2.2, 2.5), (2.4, 2.4), True, True, (50, 50, 20, 80))
+
+
+def test_charge_of_a_capacitor_with_a_current_step():
+    """A 10 fF capacitor charged by 0.3 V over 20 ps, with 5 uA more DC after the edge than before."""
+    step = 1e-14
+    time = numpy.arange(0, 400e-12, step)
+    charging = numpy.where((time >= 100e-12) & (time < 120e-12), 10e-15 * 0.3 / 20e-12, 0.0)
+    current = 1e-6 + numpy.where(time >= 110e-12, 5e-6, 0.0) + charging
+    assert charge(time, current, 100e-12, 110e-12, 390e-12) == pytest.approx(3e-15, rel=1e-3)
+
+
+def test_charge_window_without_samples_fails():
+    time = numpy.array([0.0, 1e-9])
+    with pytest.raises(MeasureError, match="fewer than two"):
+        charge(time, numpy.zeros(2), 0.2e-9, 0.3e-9, 0.4e-9)
+
+
+# LIBERTY
+
+def small_library():
+    corner = {"name": "typ", "vdd": 2.5, "temp": 25}
+    arc = {"related_pin": "A", "sense": "positive_unate"}
+    for kind, base in (("cell_rise", 0.005), ("rise_transition", 0.01), ("cell_fall", 0.006), ("fall_transition", 0.011)):
+        arc[kind] = [[base + row * 0.001 + column * 0.002 for column in range(2)] for row in range(2)]
+    cell = {"name": "osv_buf_1", "area": 312.0768, "leakage": {"A & !A_N": 2.6e6, "!A & A_N": 2.7e6},
+            "pins": [{"name": "A", "direction": "input", "capacitance": 0.0088},
+                     {"name": "VBIAS", "direction": "input", "capacitance": 0.158},
+                     {"name": "Y", "direction": "output", "function": "A", "timing": [arc]}]}
+    return {"name": "osvena_typ", "corner": corner, "thresholds": (50, 50, 20, 80), "slews_ns": (0.005, 0.04),
+            "loads_pf": (0.005, 0.05), "cells": [cell]}
+
+
+def test_written_library_reads_back():
+    parsed = verilog.parse(liberty.write(small_library()))
+    cell = parsed.children("cell")[0]
+    assert cell.args == ["osv_buf_1"]
+    assert cell.attributes["cell_leakage_power"] == "2.65e+06"
+    timing = next(pin for pin in cell.children("pin") if pin.args == ["Y"]).children("timing")[0]
+    rise = next(group for group in timing.groups if group.kind == "cell_rise")
+    assert verilog.table_value(rise, 1, 1) == pytest.approx(0.008)
+
+
+def test_verilog_takes_the_middle_point_of_the_tables():
+    parsed = verilog.parse(liberty.write(small_library()))
+    text = verilog.module(parsed.children("cell")[0], "osvena_typ.lib", 1, 1)
+    assert "(A => Y) = (8.00, 9.00);" in text
+    assert "input  wire VBIAS" in text and text.index("wire Y") < text.index("wire VCC") < text.index("wire VBIAS")
+    assert "generated by char/verilog.py from osvena_typ.lib" in text.splitlines()[0]
+
+
+def test_committed_verilog_is_the_one_generated(tmp_path):
+    assert verilog.main([str(LIB / "osvena_typ.lib"), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "osv_buf_1.v").read_text() == (ROOT / "verilog" / "osv_buf_1.v").read_text()
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("library (x) { cell (a) { area : 1; }", "expected '}'"),
+    ("library (x) { cell (a) { area 1; } }", "expected '\\('"),
+    ("cell (a) { area : 1; }", "no library group"),
+    ("library (x) { } }", "text follows"),
+    ("library (x) { a : 1 ; ? }", "unexpected"),
+])
+def test_garbled_liberty_fails(text, complaint):
+    with pytest.raises(LibertyError, match=complaint):
+        verilog.parse(text)
+
+
+def test_arc_without_a_table_fails():
+    library = small_library()
+    del library["cells"][0]["pins"][2]["timing"][0]["cell_fall"]
+    with pytest.raises(KeyError):
+        liberty.write(library)
+    text = liberty.write(small_library()).replace("cell_fall", "cell_fell")
+    cell = verilog.parse(text).children("cell")[0]
+    with pytest.raises(LibertyError, match="lacks"):
+        verilog.delays(cell, 0, 0)
+
+
+def test_garbled_liberty_file_fails_the_generator(tmp_path, capsys):
+    path = tmp_path / "broken.lib"
+    path.write_text("library (x) { cell (a) {")
+    assert verilog.main([str(path), "--out", str(tmp_path / "out")]) == 1
+    assert "expected '}', got 'the end'" in capsys.readouterr().err
+
+
+def test_missing_liberty_file_fails_the_generator(tmp_path):
+    assert verilog.main([str(tmp_path / "none.lib"), "--out", str(tmp_path / "out")]) == 1
+
+
+# CHARACTERISATION
+
+def test_ramp_spans_the_slew_thresholds():
+    assert characterise.full_ramp(0.015) == pytest.approx(25e-12)
+
+
+def test_corners_come_from_the_limits():
+    corners = characterise.corners()
+    assert corners["typ"]["vdd"] == 2.5 and corners["typ"]["hbt"] == "typ"
+    assert corners["slow"]["process"] == "ss" and corners["slow"]["res"] == "wcs" and corners["slow"]["temp"] == 125
+
+
+def test_corner_without_a_supply_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(characterise.CharacteriseError, match="no 'vdd'"):
+        characterise.corners(path)
+
+
+def test_header_names_each_model_section(tmp_path):
+    corner = characterise.corners()["slow"]
+    models = tmp_path / characterise.MODELS
+    models.mkdir(parents=True)
+    for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"):
+        (models / name).write_text("")
+    text = characterise.header(corner, tmp_path)
+    for section in ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"):
+        assert f" {section}\n" in text
+    assert ".temp 125" in text and ".param vdd=2.375" in text
+    (models / "cornerHBT.lib").unlink()
+    with pytest.raises(characterise.CharacteriseError, match="cornerHBT.lib"):
+        characterise.header(corner, tmp_path)
+
+
+def test_vbias_capacitance_against_a_hand_figure():
+    """Sign-off does not simulate the VBIAS pin's capacitance, so it is held against the tail's gate in saturation:
+    two thirds of W L Cox plus the two overlaps W lov Cox, with the kit's oxide (toxo 2.2404 nm, relative
+    permittivity 3.9) and overlap (lov 29.4 nm less 9 nm after layout) for 26.5 by 0.5 um. That is about 153 fF."""
+    cox = 3.9 * 8.854e-12 / 2.2404e-9                       # F per m2
+    width, length, overlap = 26.5e-6, 0.5e-6, 29.423e-9 - 9e-9
+    hand = (2 / 3 * width * length + 2 * width * overlap) * cox * 1e12   # pF
+    assert hand == pytest.approx(0.153, abs=0.002)
+    for name in ("typ", "slow"):
+        cell = next(cell for cell in verilog.parse((LIB / f"osvena_{name}.lib").read_text()).children("cell")
+                    if cell.args == ["osv_buf_1"])
+        pin = next(pin for pin in cell.children("pin") if pin.args == ["VBIAS"])
+        assert float(pin.attributes["capacitance"]) == pytest.approx(hand, rel=0.3), name

@@ -1,0 +1,159 @@
+import os
+import shutil
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from osvena import datasheet, parameters  # noqa: E402
+from osvena.datasheet import DatasheetError  # noqa: E402
+from osvena.spice import OSDI, read_wrdata, simulate, spiceinit  # noqa: E402
+
+SHEETS = ROOT / "doc" / "datasheets"
+
+
+def copied(tmp_path, cell, old=None, new=None):
+    """A copy of the committed datasheet of cell in tmp_path, with old replaced by new once."""
+    text = (SHEETS / f"{cell}.rst").read_text()
+    if old is not None:
+        assert old in text, f"{old!r} is not in the datasheet of {cell}"
+        text = text.replace(old, new, 1)
+    (tmp_path / f"{cell}.rst").write_text(text)
+    return tmp_path
+
+
+def row(cell, name):
+    return dict(datasheet.stated(SHEETS / f"{cell}.rst"))[name]
+
+
+# COMMITTED DATASHEETS
+
+@pytest.mark.parametrize("cell", datasheet.CELLS)
+def test_committed_datasheet_agrees(cell):
+    problems = datasheet.check(cell)
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("cell", datasheet.CELLS)
+def test_stated_rows_are_the_tables(cell):
+    assert dict(datasheet.stated(SHEETS / f"{cell}.rst")) == datasheet.from_table(cell, parameters.load())
+
+
+# FAULTS
+
+def test_tail_current_a_step_high_fails(tmp_path):
+    value = row("osv_buf_1", "tail current (sizing)")
+    current = Decimal(value.split()[0])
+    directory = copied(tmp_path, "osv_buf_1", value, f"{current + Decimal('0.05')} mA")
+    problems = datasheet.check("osv_buf_1", directory)
+    assert problems == [f"osv_buf_1: the datasheet gives tail current (sizing) as {current + Decimal('0.05')} mA, "
+                        f"the table as {value}"], problems
+
+
+def test_load_an_ohm_low_fails(tmp_path):
+    value = row("osv_buf_1", "load")
+    ohm = int(value.split(", ")[1].split()[0])
+    changed = value.replace(f"{ohm} ohm", f"{ohm - 1} ohm")
+    problems = datasheet.check("osv_buf_1", copied(tmp_path, "osv_buf_1", value, changed))
+    assert len(problems) == 2 and all(f"as {changed}" in problem for problem in problems), problems
+
+
+def test_one_segment_more_fails(tmp_path):
+    value = row("osv_bias_1", "R_I")
+    segments = int(value.split()[0])
+    changed = value.replace(f"{segments} segments", f"{segments + 1} segments", 1)
+    problems = datasheet.check("osv_bias_1", copied(tmp_path, "osv_bias_1", value, changed))
+    assert any("R_I" in problem for problem in problems), problems
+
+
+def test_missing_row_fails(tmp_path):
+    value = row("osv_buf_1", "R_D")
+    text = (SHEETS / "osv_buf_1.rst").read_text()
+    line = next(line for line in text.splitlines() if line.endswith(value) and line.startswith("R_D"))
+    directory = copied(tmp_path, "osv_buf_1", line + "\n", "")
+    assert datasheet.check("osv_buf_1", directory) == ["osv_buf_1: the datasheet does not state R_D"]
+
+
+def test_unknown_and_repeated_rows_fail(tmp_path):
+    value = row("osv_buf_1", "Nx")
+    text = (SHEETS / "osv_buf_1.rst").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Nx "))
+    directory = copied(tmp_path, "osv_buf_1", line, f"{line}\n{line}\n{line.replace('Nx', 'Ny', 1)}")
+    problems = datasheet.check("osv_buf_1", directory)
+    assert "osv_buf_1: the datasheet states Nx twice" in problems
+    assert "osv_buf_1: the datasheet states Ny, which the table does not give" in problems
+    assert value == "1"
+
+
+def test_schematic_that_differs_from_the_table_fails(tmp_path):
+    cdl = tmp_path / "cdl"
+    cdl.mkdir()
+    text = (ROOT / "cdl" / "osv_buf_1.cdl").read_text()
+    (cdl / "osv_buf_1.cdl").write_text(text.replace("XRY VCC Y VEE rppd w=3u l=3.08u",
+                                                    "XRY VCC Y VEE rppd w=3u l=3.085u"))
+    problems = datasheet.check("osv_buf_1", cdl=cdl)
+    assert problems == ["osv_buf_1: the schematic does not give load in one reading"], problems
+
+
+def test_missing_or_garbled_datasheet_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.check("osv_buf_1", tmp_path)
+    directory = copied(tmp_path, "osv_buf_1", "\nParameters\n", "\nParameter list\n")
+    with pytest.raises(DatasheetError, match="no section Parameters"):
+        datasheet.check("osv_buf_1", directory)
+    value = row("osv_buf_1", "R_D")
+    directory = copied(tmp_path, "osv_buf_1", value, "")
+    with pytest.raises(DatasheetError, match="lacks its parameter or value"):
+        datasheet.check("osv_buf_1", directory)
+
+
+# FIGURES
+
+def test_figures_with_a_value_missing_fail():
+    values = {("buf_swing", "typ"): [303.2]}
+    with pytest.raises(DatasheetError, match="1 values of buf_swing at typ, expected 2"):
+        datasheet.figure(values, "buf_swing", "typ", 2)
+    with pytest.raises(DatasheetError, match="0 values of buf_fmax"):
+        datasheet.figure(values, "buf_fmax", "typ")
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nbuf_swing,typ,high,mV,layout\n")
+    with pytest.raises(DatasheetError, match="unparsed"):
+        datasheet.read_values(path)
+
+
+def test_written_sheet_reads_back(tmp_path):
+    values = {(row, where): [1.0] * count for _, row, suffix, count, _, _ in datasheet.BUFFER_FIGURES
+              for where in (f"typ{suffix}", f"slow{suffix}")}
+    (tmp_path / "osv_buf_1.rst").write_text(datasheet.write("osv_buf_1", values, "a test run"))
+    assert datasheet.check("osv_buf_1", tmp_path) == []
+
+
+# SECOND COMPUTATION
+
+def test_rppd_formula_against_ngspice(tmp_path):
+    """The datasheets' resistances come from the kit's sheet and end resistance; ngspice's rppd model at the typical
+    corner and 25 C must give the same for the buffer's load and R_D within 2%."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+    models = kit / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    assert (models / "cornerRES.lib").is_file(), f"no kit models in {models}"
+    (tmp_path / ".spiceinit").write_text(spiceinit(kit / OSDI))
+    deck = "\n".join([
+        "rppd check", f".lib {models / 'cornerRES.lib'} res_typ", ".temp 25",
+        "v1 a 0 0.1", "xload a 0 0 rppd w=3u l=3.08u", "v2 b 0 0.1", "xrd b m 0 rppd w=2.7u l=3.1u",
+        "xrd2 m 0 0 rppd w=2.7u l=3.1u",
+        ".control", "op", "let load = 0.1 / -i(v1)", "let drain = 0.1 / -i(v2)", "wrdata rppd.txt load drain",
+        ".endc", ".end"]) + "\n"
+    simulate(tmp_path, "rppd", deck)
+    _, load, drain = read_wrdata(tmp_path / "rppd.txt", 2, least=1)[0]
+    assert float(datasheet.rppd_ohm(3000, 3080, 1)) == pytest.approx(load, rel=0.02)
+    assert float(datasheet.rppd_ohm(2700, 3100, 2)) == pytest.approx(drain, rel=0.02)
+    shutil.rmtree(tmp_path)
