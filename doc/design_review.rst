@@ -3,7 +3,7 @@ Design review
 
 The review of the architecture before any work gave R1 to R12. The cases S1 to S4 came from a second reading of the
 plan and the specification, D1 to D5 from the work on the first cells, D6 to D10 from a measurement of the
-first two drawn cells with klayout.db, OpenROAD and ngspice, and D11 to D14 from the bandgap bias cell. R16 and R18
+first two drawn cells with klayout.db, OpenROAD and ngspice, D11 to D14 from the bandgap bias cell, and D15 and D16 from characterisation. R16 and R18
 come from the same review as R1 to R12 and were taken up with the bias cell. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" names what will cover
 the row once the part exists; every such part stands in signoff/pending.
@@ -28,18 +28,19 @@ the row once the part exists; every such part stands in signoff/pending.
      - blocks vds_max_v
      - Followers inside cells pull down through rppd; the buffer's R_D is
        sized at 2.625 V and 125 C (two segments of 2.7 by 3.1 um of rppd, 648 ohm).
-     - buf_vds_max at both corners: 0.99 V (typ) and 1.11 V (slow) at 2.625 V, `make test`
+     - buf_vds_max at both corners: 1.03 V (typ) and 1.10 V (slow) at 2.625 V, and the datasheet of osv_buf_1
    * - R3
      - At one VBIAS a two-level tail carries 6 to 10% less than a buffer tail.
      - degrades
      - The spread is stated; each cell's swing rows hold it.
      - buf_swing and bias_tail_error: +5.2% (typ) and -7.8% (slow) on the replica tails, `signoff run` of the
-       bandgap commit
+       bandgap commit; both datasheets state the measured currents
    * - R4
      - A 0.4 V floor on the transient VCE fails a correct latch at its clock edges.
      - blocks the first specification
      - vce_min_v is judged on settled samples; vce_min_transient_v is printed and gates nothing.
-     - buf_vce_min (benches/buf.sp prints both); the latch benches are not built yet
+     - buf_vce_min (benches/buf.sp prints both); the datasheet of osv_buf_1 gives each HBT's settled VCE; the
+       latch benches are not built yet
    * - R5
      - Shared rails carry more than their rating; the slice had no straps.
      - degrades lifetime and supply
@@ -56,7 +57,8 @@ the row once the part exists; every such part stands in signoff/pending.
      - A datasheet check against sign-off's run figures fails in every fault copy.
      - blocks CI
      - The table check compares the datasheet's stated parameters with the CDL and the parameter table only.
-     - tests/test_cdl.py (CDL against the table); the datasheet check is not built yet
+     - tests/test_cdl.py (CDL against the table) and tests/test_datasheet.py (each stated parameter against both);
+       the fault datasheet_tail, caught by `make check-datasheets` in sign-off's faults check
    * - R8
      - A self-biased reference starts from an ideal zero state and proves nothing about its start-up path.
      - degrades: a dead bias rail
@@ -82,8 +84,9 @@ the row once the part exists; every such part stands in signoff/pending.
    * - R12
      - The unit current was open.
      - minor
-     - 1 mA, at 91% of the peak fT.
-     - not built yet: the fT bench
+     - 1 mA, at 92% of the peak fT at typ.
+     - benches/ft.py: 292.5 GHz at 1 mA and 319 GHz at 2 mA (typ), 193 GHz at 1 mA and 200.5 GHz at 1.5 mA
+       (slow), with gm over the input capacitance within 0.6% (row ft_agreement)
    * - S1
      - With full tracking of rsil the unit current falls 24% at slow, outside bias_tail_error; a reference flattened
        to pass it lets the swing reach 354 mV, and no row saw the real bias cell.
@@ -214,3 +217,17 @@ the row once the part exists; every such part stands in signoff/pending.
      - degrades: a slow bias
      - The bandgap cell replaced that cell, so the cause stays unknown.
      - bias_settle: 5.55 ns (typ) and 9.28 ns (slow)
+   * - D15
+     - Sign-off's leakage check reads the power of every voltage source of the run, so the buffer's leakage came
+       out as 4.50 mW at typ, its own 2.62 mW and the fixture's bias cell's 1.87 mW.
+     - blocks arcs
+     - The fixture's bias cell runs from a controlled copy of VCC, which is no voltage source, and the buffer's
+       own supply current is its Liberty leakage.
+     - arcs: leakage of both states at typ and slow; tests/test_datasheet.py holds it to the buffer bench's supply
+       current that the datasheet states
+   * - D16
+     - A differential input is two Liberty pins, and STA times each net of the pair apart.
+     - minor
+     - Y = A and Y_N = A_N, each arc positive unate from its own input, and `legal = "A ^ A_N"` makes sign-off
+       switch the pair together.
+     - liberty and arcs at typ and slow; logic

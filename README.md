@@ -51,5 +51,5 @@ The project needs these tools on the PATH, as the CI machine has them:
 | benches | sign-off benches: the buffer's deck, the bias cell's start-up and settling deck, its loop-gain script, and the unit HBT's fT script |
 | signoff | sign-off configuration, the locked limits, the pending list |
 | tests | pytest, with cases (among them the decks behind figures in doc/), fixtures and planted faults |
-| doc | template, rule table, design review, CI budget, each cell's notes (doc/notes) and datasheets (doc/datasheets) |
+| doc | template, rule table, characterisation, design review, CI budget, each cell's notes (doc/notes) and datasheets (doc/datasheets) |
 | tools | the stage timer of `make test` and the pin-access check (tools/pin_access.py) |
