@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/osvena.toml
+TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+CELL_LEFS = $(filter-out build/lef/osvena_site.lef,$(wildcard build/lef/*.lef))
 
-.PHONY: all gds extract lib views datasheets check-datasheets rules-doc test pytest signoff pending clean
+.PHONY: all gds extract lib block views datasheets check-datasheets rules-doc test pytest signoff pending clean
 
 all: gds
 
@@ -19,6 +21,20 @@ extract: gds
 lib: extract
 	$(PYTHON) -m char.characterise
 	$(PYTHON) -m char.verilog build/lib/osvena_typ.lib --out build/verilog
+
+# the routed block of row cells, placed and routed by OpenROAD and streamed to GDS with the cells' own layouts
+block: gds
+	@test -f "$(TECH_LEF)" || { echo "the kit's technology LEF $(TECH_LEF) is missing"; exit 1; }
+	rm -rf build/block && mkdir -p build/block
+	cd build/block && TECH_LEF="$(TECH_LEF)" LEFS="$(abspath build/lef/osvena_site.lef $(CELL_LEFS))" \
+	  LIBS="$(abspath lib/osvena_typ.lib)" VERILOG="$(abspath flow/block/osv_block.v)" \
+	  openroad -exit -no_init $(abspath flow/block/block.tcl) > openroad.log 2>&1 \
+	  || { tail -20 openroad.log; exit 1; }
+	$(PYTHON) flow/block/stream.py build/block/osv_block.def --top osv_block --out build/block/osv_block.gds \
+	  --lef "$(TECH_LEF)" $(foreach lef,build/lef/osvena_site.lef $(CELL_LEFS),--lef $(lef)) \
+	  $(foreach gds,$(wildcard build/gds/osv_*.gds),--gds $(gds))
+	$(PYTHON) tools/rail_current.py build/block/osv_block.def > build/block/rail_current.txt; \
+	  status=$$?; tail -1 build/block/rail_current.txt; exit $$status
 
 # refresh the committed views from the last build
 views: lib
@@ -39,6 +55,7 @@ test:
 	@status=0; \
 	$(PYTHON) tools/stage.py build $(MAKE) --no-print-directory gds || status=1; \
 	$(PYTHON) tools/stage.py characterise $(MAKE) --no-print-directory lib || status=1; \
+	$(PYTHON) tools/stage.py block $(MAKE) --no-print-directory block || status=1; \
 	$(PYTHON) tools/stage.py pytest $(PYTHON) -m pytest -q tests || status=1; \
 	$(PYTHON) tools/stage.py signoff $(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; \

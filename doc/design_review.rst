@@ -3,7 +3,7 @@ Design review
 
 The review of the architecture before any work gave R1 to R12. The cases S1 to S4 came from a second reading of the
 plan and the specification, D1 to D5 from the work on the first cells, D6 to D10 from a measurement of the
-first two drawn cells with klayout.db, OpenROAD and ngspice, D11 to D14 from the bandgap bias cell, and D15 and D16 from characterisation. R16 and R18
+first two drawn cells with klayout.db, OpenROAD and ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, and D17 from the routed block. R16 and R18
 come from the same review as R1 to R12 and were taken up with the bias cell. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" names what will cover
 the row once the part exists; every such part stands in signoff/pending.
@@ -45,7 +45,8 @@ the row once the part exists; every such part stands in signoff/pending.
      - Shared rails carry more than their rating; the slice had no straps.
      - degrades lifetime and supply
      - Metal1 and Metal5 rails, ratings halved for 125 C, straps at most 10 um apart, a rail-current check.
-     - not built yet: the rail-current check and the slice's rc bench
+     - tools/rail_current.py on the routed block in `make block` (worst segment 1.02 mA, 0.385 mA in Metal1) and
+       tests/test_rail_current.py; the slice's rc bench is not built yet
    * - R6
      - The paired rule-table test cannot flag the npn13G2 rows; npn13G2.a cannot fire.
      - blocks part of the rule table's proof
@@ -80,7 +81,7 @@ the row once the part exists; every such part stands in signoff/pending.
      - The flow platform's tracks swap the Metal2 and Metal3 pitches; its fill comes after routing.
      - minor
      - Our own OpenROAD script makes tracks from the technology LEF and fills before routing.
-     - not built yet: the routed check
+     - sign-off's routed check on flow/block: every row cell used, the kit's DRC clean, 97 devices matched by LVS
    * - R12
      - The unit current was open.
      - minor
@@ -112,7 +113,7 @@ the row once the part exists; every such part stands in signoff/pending.
        3 mA limit assumed, so 2.1 mA is the pair's real limit.
      - degrades lifetime
      - The rail-current check splits each segment's current by width over sheet resistance and judges each metal.
-     - not built yet: the rail-current check and its tests
+     - tests/test_rail_current.py, with cases just inside and past 1.59 mA, where Metal1 reaches its rating
    * - D1
      - An rsil load of 0.5 um holds one contact per head, 0.15 mA at 125 C, against a 1.1 mA branch; a wide enough
        rsil would be about 90 um long. Single vias on the emitter and collector wires carried the whole branch.
@@ -231,3 +232,10 @@ the row once the part exists; every such part stands in signoff/pending.
      - Y = A and Y_N = A_N, each arc positive unate from its own input, and `legal = "A ^ A_N"` makes sign-off
        switch the pair together.
      - liberty and arcs at typ and slow; logic
+   * - D17
+     - The detailed router stops with DRT-0206 on VBIAS pins that abut one another, so it cannot join the rows'
+       VBIAS rails as the architecture planned.
+     - changes the architecture
+     - VBIAS is a special net. A fixed osv_fill_2 at the left end of each row carries a Metal4 strap with a Via3
+       onto each row's rail. osv_fill_4 there shorted VCC to VEE through its rail stacks' Metal4.
+     - sign-off's routed check (LVS of the block)

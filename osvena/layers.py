@@ -35,6 +35,8 @@ LAYERS = {
     "Metal5.text": (67, 25),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
     "prBoundary": (189, 4),

@@ -17,8 +17,9 @@ Every cell and view that is not built yet is listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | draws every cell into build/gds and writes its LEF into build/lef |
-| `make test` | builds, characterises, runs the tests (pytest) and the sign-off, and prints the pending list |
+| `make test` | builds, characterises, routes the block, runs the tests (pytest) and the sign-off, and prints the pending list |
 | `make lib` | extracts the buffer and the bias cell with `signoff extract`, characterises them into build/lib (one Liberty file per corner) and writes the Verilog delays into build/verilog |
+| `make block` | places and routes the block flow/block/osv_block.v with OpenROAD, streams its GDS and runs the rail-current check on it |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, the committed views |
 | `make datasheets` | writes doc/datasheets from the last sign-off run's figures, on a tree equal to its commit |
 | `make check-datasheets` | compares every parameter that a datasheet states with the CDL and the parameter table |
@@ -52,4 +53,5 @@ The project needs these tools on the PATH, as the CI machine has them:
 | signoff | sign-off configuration, the locked limits, the pending list |
 | tests | pytest, with cases (among them the decks behind figures in doc/), fixtures and planted faults |
 | doc | template, rule table, characterisation, design review, CI budget, each cell's notes (doc/notes) and datasheets (doc/datasheets) |
-| tools | the stage timer of `make test` and the pin-access check (tools/pin_access.py) |
+| flow/block | the routed block: its netlist, our OpenROAD script and the KLayout script that streams its GDS |
+| tools | the stage timer of `make test`, the pin-access check (tools/pin_access.py) and the rail-current check (tools/rail_current.py) |
