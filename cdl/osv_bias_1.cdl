@@ -1,5 +1,5 @@
 .subckt osv_bias_1 VCC VEE VBIAS
-* bandgap core on one-fifth replica tails: Q_N is diode-connected under Q_D, Q1 compares against it
+* BANDGAP CORE ON REPLICA TAILS
 XQD VCC VCC CN VEE npn13g2 nx=1
 XQN CN CN EN VEE npn13g2 nx=8
 XQ1 C1 CN E1 VEE npn13g2 nx=1
@@ -12,14 +12,16 @@ XM1 E1 VBIAS S1 VEE sg13_lv_nmos w=5.3u l=0.5u ng=2
 XRE1 S1 VEE VEE rppd w=2.06u l=0.6u
 XM2 EN VBIAS S2 VEE sg13_lv_nmos w=5.3u l=0.5u ng=2
 XRE2 S2 VEE VEE rppd w=2.06u l=0.6u
-* C1 clamped towards CN, so that Q1's collector stays near CN while the core is starved at power-up
+* CLAMP
+* C1 is held near CN while the core is starved at power-up, which keeps Q1's VCE down.
 XRQ1 C1 QM1 VEE rppd w=0.5u l=3.05u
 XRQ2 QM1 QM2 VEE rppd w=0.5u l=3.05u
 XRQ3 QM2 QM3 VEE rppd w=0.5u l=3.05u
 XRQ4 QM3 QM4 VEE rppd w=0.5u l=3.05u
 XRQ5 QM4 QM5 VEE rppd w=0.5u l=3.05u
 XRQ6 QM5 CN VEE rppd w=0.5u l=3.05u
-* error amplifier, C1 against CN; Q_C is Q4's load and R_L hangs from the follower's collector string
+* ERROR AMPLIFIER
+* R_L hangs from the midpoint of the follower's collector string, and it is the start-up path.
 XQ4 C4 C1 P VEE npn13g2 nx=1
 XQ5 C5 CN P VEE npn13g2 nx=1
 XQC VCC VCC C4 VEE npn13g2 nx=1
@@ -28,7 +30,8 @@ XRL2 LM1 LM2 VEE rppd w=0.5u l=3.19u
 XRL3 LM2 C5 VEE rppd w=0.5u l=3.19u
 XM3 P VBIAS S3 VEE sg13_lv_nmos w=5.3u l=0.5u ng=2
 XRE3 S3 VEE VEE rppd w=2.06u l=0.6u
-* follower, divider and an rppd string onto VBIAS, whose capacitor sets the loop's dominant pole
+* FOLLOWER, DIVIDER AND ISOLATION
+* R_I and the capacitor on VBIAS set the loop's dominant pole.
 XRX1 VCC XM VEE rppd w=0.5u l=4.5u
 XRX2 XM X VEE rppd w=0.5u l=4.5u
 XQ6 X C5 F VEE npn13g2 nx=1

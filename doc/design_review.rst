@@ -1,12 +1,12 @@
 Design review
 =============
 
-The review of the architecture before any work gave R1 to R12. The cases S1 to S4 came from a second reading of the
-plan and the specification, D1 to D5 from the work on the first cells, D6 to D10 from a measurement of the
-first two drawn cells with klayout.db, OpenROAD and ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, and D17 from the routed block. R16 and R18
-come from the same review as R1 to R12 and were taken up with the bias cell. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. "Not built yet" names what will cover
-the row once the part exists; every such part stands in signoff/pending.
+The review of the architecture before any work gave R1 to R12, and R16 and R18 from the same review were taken up
+with the bias cell. The cases S1 to S4 came from a second reading of the plan and the specification, D1 to D5 from
+the work on the first cells, D6 to D10 from a measurement of the first two drawn cells with klayout.db, OpenROAD and
+ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, and D17 from the routed block.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+"Not built yet" names what will cover the row once the part exists, and every such part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +50,9 @@ the row once the part exists; every such part stands in signoff/pending.
    * - R6
      - The paired rule-table test cannot flag the npn13G2 rows; npn13G2.a cannot fire.
      - blocks part of the rule table's proof
-     - A separate device table, compared shape by shape with the kit's device for Nx = 1 to 10 and read back by
-       `signoff extract`.
-     - tests/test_npn.py; tests/test_rule_pairs.py, where 109 of 112 past structures draw their own marker and
+     - A separate device table, compared shape by shape with the kit's device for Nx = 1 to 10.
+     - tests/test_npn.py (the comparison and the table's own checks); sign-off's lvs reads every drawn npn13G2 back;
+       tests/test_rule_pairs.py, where 109 of 112 past structures draw their own marker and
        npn13G2.a, Cnt.b1 and Rsil.c are listed misses (doc/rules.rst)
    * - R7
      - A datasheet check against sign-off's run figures fails in every fault copy.
@@ -71,7 +71,8 @@ the row once the part exists; every such part stands in signoff/pending.
      - Contacts spread evenly are not moved by a smaller Cnt.b, so the spacing fault is not caught.
      - not shown
      - Contact and via rows are drawn at exactly the table's pitch, group centred.
-     - the rule_grid_step fault: caught by drc in `make test`
+     - the rule_grid_step fault, caught by drc in every `make test`; tests/test_template.py measures every drawn
+       row of cuts against the table's pitch, and again with each space rule a grid step smaller
    * - R10
      - Metal1 over the ring shorts a gate to VEE.
      - minor
@@ -89,15 +90,18 @@ the row once the part exists; every such part stands in signoff/pending.
      - benches/ft.py: 292.5 GHz at 1 mA and 319 GHz at 2 mA (typ), 193 GHz at 1 mA and 200.5 GHz at 1.5 mA
        (slow), with gm over the input capacitance within 0.6% (row ft_agreement)
    * - S1
-     - With full tracking of rsil the unit current falls 24% at slow, outside bias_tail_error; a reference flattened
-       to pass it lets the swing reach 354 mV, and no row saw the real bias cell.
+     - An rsil load is 1.50 times larger at slow than at typ (449.8 against 300.6 ohm for 2 by 86 um,
+       tests/cases/rsil_ratio_typ.sp and rsil_ratio_slow.sp). With full tracking of rsil the unit current falls 33%
+       at slow, outside bias_tail_error, and a reference that holds the current lets the swing grow to 450 mV.
+       The 24% and 354 mV first given here came from runs whose decks were not kept and could not be reproduced.
      - blocks the swing rows at slow
-     - Loads and reference are both rppd, so the swing follows VBE only; the buffer's bench takes VBIAS from the
-       extracted osv_bias_1 at the same corner. The tail current is 1.11 mA (typ) and 0.91 mA (slow).
-     - buf_swing (321 and 286 mV) and the project's row buf_tail_current, `make test`
+     - Loads and reference are both rppd, so the swing follows the bandgap voltage only; the buffer's bench takes
+       VBIAS from the extracted osv_bias_1 at the same corner.
+     - buf_swing (303 and 290 mV) and the project's row buf_tail_current (1.052 and 0.924 mA), `make test` at
+       a8f171f
    * - S2
-     - Two constant 1 mA sinks give 99 mV (typ) and 96 mV (slow) across a 100 ohm termination, not 250 mV, found by
-       a schematic run of two followers into 100 ohm.
+     - Two constant 1 mA sinks give 99.2 mV (typ) and 95.7 mV (slow) across a 100 ohm termination, not 250 mV
+       (two npn13G2 followers into 100 ohm, tests/cases/ef_two_sinks_typ.sp and ef_two_sinks_slow.sp).
      - blocks ef_swing
      - One sink of about 2.7 mA steered to the falling output by a lower pair.
      - not built yet: the emitter-follower stage's bench
@@ -158,7 +162,7 @@ the row once the part exists; every such part stands in signoff/pending.
        by side on two metals, each over the other's pin.
      - degrades: a systematic offset
      - The bar is tapped on the pair's axis and the inputs neither cross nor pass over each other's pin.
-     - lvs; buf_swing gives 318.6 and 319.4 mV on the two outputs at typ (`make test`)
+     - lvs; buf_swing gives 318.6 and 319.4 mV on the two outputs at typ (`make test` at 2bca68e)
    * - D8
      - Inner nets carried no labels, so the extracted netlist named them by position and a bench under a layout
        fault could not probe them.
@@ -170,7 +174,7 @@ the row once the part exists; every such part stands in signoff/pending.
      - minor: area
      - 10 fingers, the fewest that the halved Metal1 rating (8) and a one-fifth replica of the same finger allow.
        The replica has 2 fingers on an R_E of 0.6 um, which gives 4.997 times its current in the unit tail.
-     - buf_tail_current (1.106 mA typ, 0.891 mA slow, `make test`); tests/cases/replica_ratio.sp and
+     - buf_tail_current (1.106 mA typ, 0.891 mA slow, `make test` at 2bca68e); tests/cases/replica_ratio.sp and
        tail_saturation.sp; the buffer is 20.64 um wide
    * - D10
      - Q_D's collector and R_REF's head in the bias cell took 0.24 mA from VCC through one Via2 and one Via3,

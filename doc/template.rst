@@ -47,8 +47,9 @@ Current ratings
 
 The process specification rates metal, contacts and vias for 11 years at 105 C (section Maximum Current Densities)
 and rppd for the same life (section Rppd). We halve every figure for 125 C and size each connection for the largest
-current it carries, 1.2 mA in a unit branch (the buffer's tail carries 1.13 mA at typ and 2.625 V, `signoff sim`
-of the extracted buffer).
+current it carries, 1.2 mA in a unit branch. The buffer's tail carries 1.065 mA at typ and 2.625 V (`signoff sim` of
+the extracted buffer and bias cell with the layouts of commit fd4b8a0), and 1.13 mA with the bias cell that held one
+VBE.
 
 =================  ================================================  ==============================
 item               rating at 125 C                                   unit branch (1.2 mA) needs
@@ -78,7 +79,7 @@ The finger count follows from the current rating, the operating point and the re
   1.2 mA the halved Metal1 rating needs at least 8 fingers (0.3 mA and 0.6 um per column); 7 fingers need 0.69 um
   columns, which with M1.e no longer fit the pitch. The generator refuses a count that does not fit.
 * Saturation sets no bound. At the slow corner, with the gate set for 1.2 mA at the buffer tail's VDS of 0.91 V
-  (its vds_max_v at the slow corner and 2.375 V, `signoff sim` of the extracted buffer), 6, 8 and 10 fingers keep
+  (its vds_max_v at the slow corner and 2.375 V, `signoff sim` of the extracted buffer at 2bca68e), 6, 8 and 10 fingers keep
   94.8, 95.2 and 95.2% of the current when VDS falls by 0.3 V (tests/cases/tail_saturation.sp). The loss is the
   output conductance, not the triode region.
 * The bias cell's replica is one fifth of a unit tail and must be made of the same finger, so the count is a
@@ -130,7 +131,8 @@ M1 to M3   2 fingers of the unit tail's finger   replica tails, R_E 2.06 by 0.6 
 
 The cell has no state without current. At power-up the tails carry nothing, Q5 is off and R_L pulls the follower's
 base up, so VBIAS rises with VCC. It reads 0.45 V (typ) and 0.50 V (slow) when VCC passes 1.6 V on its 1 ms ramp,
-and the tails on the rail see at most 1.03 V and 1.10 V of VDS on the way up (benches/bias.sp through `make test`).
+and the tails on the rail see at most 1.03 V and 1.10 V of VDS on the way up (benches/bias.sp, `make test` at
+a8f171f).
 R_L is therefore the start-up path as well as the amplifier's load, and the fault bias_no_startup cuts it.
 
 Three choices keep every HBT under 1.2 V while VCC rises, when the core is starved and the amplifier is off:
@@ -185,7 +187,7 @@ These numbers of the architecture did not work in a real layout. The rule was ke
 Cell sizes
 ----------
 
-The areas are sign-off's CELL.area_um2 figures of `make test`.
+The areas are sign-off's CELL.area_um2 figures of `make test` at a8f171f.
 
 ==========  ========  ========  =========
 cell        width     height    area

@@ -4,17 +4,14 @@ import klayout.db as db
 
 from .geometry import Canvas, cut_row, snap_up
 from .npn import npn13g2
-from .template import ARRAY_LIMIT, RING_WIDTH, cut_pitch, cut_size, cuts_for, rule, via_stack, width_for
+from .template import RING_WIDTH, cut_line, cut_pitch, cut_size, cuts_for, rule, via_stack, width_for
 
 
 @dataclasses.dataclass
 class Device:
-    """A drawn device cell and its terminals: {name: [db.Box in the cell's coordinates, on the layer named]}."""
-
     cell: db.Cell
     box: db.Box
-    ports: dict
-    layers: dict
+    ports: dict            # terminal name to its boxes in the cell's coordinates
 
 
 def moved(ports, x, y):
@@ -23,16 +20,10 @@ def moved(ports, x, y):
 
 # CUTS
 
-def contacts(canvas, left, bottom, right, top):
-    """Contacts at the minimum pitch filling a box (their own extent), group centred."""
+def contact_row(canvas, left, right, bottom):
     size = cut_size("Cont")
-    columns, rows = cut_row(left, right, size, cut_pitch("Cont")), cut_row(bottom, top, size, cut_pitch("Cont"))
-    if len(columns) > ARRAY_LIMIT["Cont"] and len(rows) > ARRAY_LIMIT["Cont"]:
-        rows = cut_row(bottom, top, size, cut_pitch("Cont", wide=True))
-    for x in columns:
-        for y in rows:
-            canvas.box("Cont", x, y, x + size, y + size)
-    return len(columns) * len(rows)
+    for x in cut_line("Cont", left, right):
+        canvas.box("Cont", x, bottom, x + size, bottom + size)
 
 
 # RESISTORS
@@ -49,7 +40,8 @@ def resistor_margin():
 
 
 def resistor(layout, kind, width, length, name=None):
-    """A straight rsil or rppd along y: body from y = 0 to length, contact heads below and above, x from 0 to width."""
+    """A straight rsil or rppd along y. Its body spans x = 0 to width and y = 0 to length, with a contact head below
+    and above."""
     if kind not in ("rsil", "rppd"):
         raise ValueError(f"no generator for a {kind} resistor")
     minimum = rule("Rsil.a" if kind == "rsil" else "Rppd.a")
@@ -83,7 +75,7 @@ def resistor(layout, kind, width, length, name=None):
         canvas.box("Metal1", metal.left, metal.bottom, metal.right, metal.top)
         ports[end] = [metal]
     box = canvas.cell.bbox()
-    return Device(canvas.cell, box, ports, {"1": "Metal1", "2": "Metal1"})
+    return Device(canvas.cell, box, ports)
 
 
 def head_contacts(width):
@@ -92,19 +84,17 @@ def head_contacts(width):
 
 @dataclasses.dataclass
 class String:
-    """A series string of resistor segments: its two free heads, the Metal1 joins between segments and its poly
-    extent, as boxes in the cell."""
-
-    first: db.Box
-    last: db.Box
-    joins: list
-    extent: db.Box
+    first: db.Box          # free head at the start
+    last: db.Box           # free head at the end
+    joins: list            # Metal1 between segments
+    extent: db.Box         # poly
 
 
 def resistor_string(layout, canvas, kind, width, length, segments, left, bottom, name, start_top=False):
     """Resistor segments side by side from left, bodies from bottom, joined in series by Metal1 at alternate ends.
-
-    The string starts at the first segment's lower head, or its upper head with start_top."""
+    The string starts at the first segment's lower head, or at its upper head with start_top."""
+    if segments < 1:
+        raise ValueError(f"{name}: a resistor string needs one segment at least, not {segments}")
     pitch = width + max(rule("Gat.b"), rule("M1.e"))
     unit = resistor(layout, kind, width, length, f"{name}_segment")
     heads = []
@@ -145,10 +135,9 @@ class TailSize:
     source_length: int     # nm, of R_E
 
 
-def ring(canvas, left, bottom, right, top, bottom_contacts=True):
-    """A closed ptap1 ring (Activ in pSD) between these outer Activ edges, with one contact row and Metal1 over all of it.
-
-    Without bottom_contacts the lower side takes the contacts of the row's substrate tie, which it overlies."""
+def ring(canvas, left, bottom, right, top):
+    """A closed ptap1 ring between these outer Activ edges, with Metal1 over all of it. Its lower side lies on the
+    row's substrate tie and takes the tie's contacts, so only the other three sides carry their own."""
     inset = rule("pSD.c1")
     canvas.box("pSD", left - inset, bottom - inset, right + inset, bottom + RING_WIDTH + inset)
     canvas.box("pSD", left - inset, top - RING_WIDTH - inset, right + inset, top + inset)
@@ -158,39 +147,30 @@ def ring(canvas, left, bottom, right, top, bottom_contacts=True):
              db.Box(left, bottom + RING_WIDTH, left + RING_WIDTH, top - RING_WIDTH),
              db.Box(right - RING_WIDTH, bottom + RING_WIDTH, right, top - RING_WIDTH)]
     enclosed, size = rule("Cnt.c"), cut_size("Cont")
-    for n, side in enumerate(sides):
+    for side in sides:
         canvas.box("Activ", side.left, side.bottom, side.right, side.top)
         canvas.box("Metal1", side.left, side.bottom, side.right, side.top)
-        if n == 0 and not bottom_contacts:
-            continue
-        if n < 2:
-            xs = cut_row(left + enclosed, right - enclosed, size, cut_pitch("Cont"))
-            ys = [side.bottom + (RING_WIDTH - size) // 2]
-        else:
-            # the side rows keep Cnt.b from the corner contacts of the top and bottom rows
-            xs = [side.left + (RING_WIDTH - size) // 2]
-            ys = cut_row(side.bottom + rule("Cnt.b") - (RING_WIDTH - size) // 2,
-                         side.top - rule("Cnt.b") + (RING_WIDTH - size) // 2, size, cut_pitch("Cont"))
-        for x in xs:
-            for y in ys:
-                canvas.box("Cont", x, y, x + size, y + size)
+    offset = (RING_WIDTH - size) // 2
+    contact_row(canvas, left + enclosed, right - enclosed, top - RING_WIDTH + offset)
+
+    # the side columns keep Cnt.b from the corner contacts of the top row and the tie
+    for side in sides[2:]:
+        for y in cut_line("Cont", side.bottom + rule("Cnt.b") - offset, side.top - rule("Cnt.b") + offset):
+            canvas.box("Cont", side.left + offset, y, side.left + offset + size, y + size)
 
 
 def source_resistor(size):
-    """R_E of a tail: (width, length) in nm of the rppd that spans its fingers."""
+    """Width and length (nm) of a tail's R_E, the rppd that spans its fingers."""
     contact, enclosed, to_gate = cut_size("Cont"), rule("Cnt.c"), rule("Cnt.f")
     column = contact + 2 * to_gate
     end = enclosed + contact + to_gate
     return 2 * end + size.fingers * size.length + (size.fingers - 1) * column, size.source_length
 
 
-def tail(layout, size, name, on_tie=True):
-    """The unit tail: straight-gate thin-oxide NMOS fingers over a source resistor R_E as wide as they are, inside an
-    unbroken ptap1 ring.
-
+def tail(layout, size, name):
+    """Straight-gate NMOS fingers over their source resistor R_E, inside a ptap1 ring whose lower outer edge is y = 0.
     R_E lies between the ring's lower side and the fingers, so that every source column drops straight into it. The
-    gate strap lies above the fingers, and the drains rise on Metal2 over it to a strap across the ring's top side.
-    The ring's lower outer edge is y = 0; on_tie lays it over the row's substrate tie."""
+    drains rise on Metal2 over the gate strap to a strap across the ring's top side."""
     canvas = Canvas(layout, name)
     fingers, width, length = size.fingers, size.finger_width, size.length
     contact, enclosed, to_gate = cut_size("Cont"), rule("Cnt.c"), rule("Cnt.f")
@@ -206,7 +186,7 @@ def tail(layout, size, name, on_tie=True):
         raise ValueError(f"{name}: source and drain columns for {size.current} uA do not fit the {gate_pitch} nm gate pitch")
     strap = width_for(size.current, "Metal2")
 
-    # horizontal plan: R_E spans the Activ, both inset from the ring for EXTB.c
+    # horizontal plan
     active_left = RING_WIDTH + rule("pSD.c1") + rule("EXTB.c") + salicide
     source_width, source_length = source_resistor(size)
     active_right = active_left + source_width
@@ -228,9 +208,9 @@ def tail(layout, size, name, on_tie=True):
     bar = (gate_contacts - rule("Cnt.d"), gate_contacts + contact + rule("Cnt.d"))
     ring_top = snap_up(max(gate_strap + strap_height + rule("M1.e") + RING_WIDTH,
                            active_top + rule("pSD.j") + rule("pSD.c1") + RING_WIDTH))
-    ring(canvas, 0, 0, ring_right, ring_top, bottom_contacts=not on_tie)
+    ring(canvas, 0, 0, ring_right, ring_top)
 
-    # R_E, its lower head on the ring's lower side
+    # R_E from the ring's lower side
     source = resistor(layout, "rppd", source_width, source_length, f"{name}_re")
     canvas.place(source.cell, active_left, resistor_bottom)
     low, high = (box.moved(db.Vector(active_left, resistor_bottom)) for box in (source.ports["1"][0], source.ports["2"][0]))
@@ -245,11 +225,10 @@ def tail(layout, size, name, on_tie=True):
     # the bar runs on to the ring's left side, where the gate is tapped clear of the drain strap
     tap = RING_WIDTH + rule("M1.e")
     canvas.box("GatPoly", RING_WIDTH + rule("Gat.d"), bar[0], gates[-1] + length, bar[1])
-    contacts(canvas, tap + rule("M1.c1"), gate_strap + rule("M1.c1"), gates[-1] + length - rule("Cnt.d"),
-             gate_strap + rule("M1.c1") + contact)
+    contact_row(canvas, tap + rule("M1.c1"), gates[-1] + length - rule("Cnt.d"), gate_strap + rule("M1.c1"))
     canvas.box("Metal1", tap, gate_strap, gates[-1] + length, gate_strap + strap_height)
 
-    # source and drain columns; sources drop onto R_E's upper head, drains rise on Metal2
+    # source and drain columns
     drain_vias = max(2, cuts_for(per_finger * 2, "Via1"))
     lane = max(width_for(2 * per_finger, "Metal2"), via + 2 * rule("Mn.c"))
     drains = []
@@ -274,17 +253,14 @@ def tail(layout, size, name, on_tie=True):
     canvas.box("Metal2", strap_box.left, strap_box.bottom, strap_box.right, strap_box.top)
     ports = {"G": [db.Box(tap, gate_strap, gates[-1] + length, gate_strap + strap_height)],
              "D": [strap_box], "S": [high], "VEE": [db.Box(0, 0, ring_right, RING_WIDTH)]}
-    return Device(canvas.cell, db.Box(0, 0, ring_right, ring_top), ports,
-                  {"G": "Metal1", "D": "Metal2", "S": "Metal1", "VEE": "Metal1"})
+    return Device(canvas.cell, db.Box(0, 0, ring_right, ring_top), ports)
 
 
 # DECOUPLING CAPACITOR
 
 def mos_capacitor(layout, width, length, height, name):
-    """A thin-oxide NMOS whose gate is the capacitor's top plate and whose source, drain and ring are VEE, inside an
-    unbroken ptap1 ring of this outer height (nm), its lower side on the row's substrate tie.
-
-    One finger of width (vertical) by length (horizontal). Its ports are G (the gate strap, Metal1) and VEE."""
+    """One NMOS finger of width (along y) by length, its gate the top plate and its source, drain and ring on VEE,
+    inside a ptap1 ring of this outer height (nm)."""
     canvas = Canvas(layout, name)
     contact, enclosed, to_gate = cut_size("Cont"), rule("Cnt.c"), rule("Cnt.f")
     end = enclosed + contact + to_gate
@@ -300,13 +276,13 @@ def mos_capacitor(layout, width, length, height, name):
     gate_strap = gate_contacts - rule("M1.c1")
     if gate_strap + strap_height + rule("M1.e") + RING_WIDTH > height:
         raise ValueError(f"{name}: a {width} nm finger and its gate strap do not fit a {height} nm ring")
-    ring(canvas, 0, 0, ring_right, height, bottom_contacts=False)
+    ring(canvas, 0, 0, ring_right, height)
 
     canvas.box("Activ", active_left, active_bottom, active_right, active_top)
     gate = active_left + end
     canvas.box("GatPoly", gate, active_bottom - rule("Gat.c"), gate + length, gate_contacts + contact + rule("Cnt.d"))
     canvas.text("HeatTrans", "nmos", gate + length // 2, (active_bottom + active_top) // 2)
-    contacts(canvas, gate + rule("Cnt.d"), gate_contacts, gate + length - rule("Cnt.d"), gate_contacts + contact)
+    contact_row(canvas, gate + rule("Cnt.d"), gate + length - rule("Cnt.d"), gate_contacts)
     strap = db.Box(gate, gate_strap, gate + length, gate_strap + strap_height)
     canvas.box("Metal1", strap.left, strap.bottom, strap.right, strap.top)
 
@@ -318,24 +294,21 @@ def mos_capacitor(layout, width, length, height, name):
             canvas.box("Cont", left, y, left + contact, y + contact)
         canvas.box("Metal1", left - rule("M1.c1"), 0, left + contact + rule("M1.c1"), column_top)
     ports = {"G": [strap], "VEE": [db.Box(0, 0, ring_right, RING_WIDTH)]}
-    return Device(canvas.cell, db.Box(0, 0, ring_right, height), ports, {"G": "Metal1", "VEE": "Metal1"})
+    return Device(canvas.cell, db.Box(0, 0, ring_right, height), ports)
 
 
 # HBT ROWS
 
 @dataclasses.dataclass
 class HbtRow:
-    """npn13G2 side by side: each device's ports in the cell, the row's outer pSD box and the x of each tie side's
-    Activ band, from left to right."""
-
-    ports: list
-    box: db.Box
-    ties: list
+    ports: list            # of each device, in the cell's coordinates
+    box: db.Box            # outer pSD
+    ties: list             # left x of each tie side's Activ band
 
 
 def hbt_row(layout, canvas, nx, count, left, bottom):
-    """count npn13G2 side by side sharing tie sides, with the whole tie ring contacted and covered in Metal1. nx is
-    one emitter count for all, or a list of one for each."""
+    """count npn13G2 side by side on shared tie sides, the whole tie ring contacted and covered in Metal1. nx is one
+    emitter count for all or a list with one for each."""
     counts = list(nx) if isinstance(nx, (list, tuple)) else [nx] * count
     if len(counts) != count:
         raise ValueError(f"{count} npn13G2 need {count} emitter counts, not {len(counts)}")

@@ -3,15 +3,12 @@ import klayout.db as db
 from .layers import number
 from .rules import GRID_NM
 
-DBU = 0.001  # um; every coordinate here is an integer nm
-
 
 def nm(microns):
     return round(microns * 1000)
 
 
 def snap(value, grid=GRID_NM):
-    """Round a length in nm to the kit's grid."""
     return grid * round(value / grid)
 
 
@@ -43,17 +40,16 @@ class Canvas:
     def text(self, name, string, x, y):
         self.cell.shapes(self.layer(name)).insert(db.Text(string, x, y))
 
-    def place(self, child, x, y, mirror_x=False):
-        """Place a child cell with its origin at (x, y); mirror_x flips it about the x axis first."""
-        turn = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, db.Vector(x, y))
-        self.cell.insert(db.CellInstArray(child.cell_index(), turn))
+    def place(self, child, x, y):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(x, y))))
 
     def shapes_of(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
 
 
 def cut_row(start, end, size, pitch, grid=GRID_NM):
-    """Lower edges of as many cuts of this size as fit in [start, end] at exactly this pitch, the group centred on the grid."""
+    """Lower edges of as many cuts of this size as fit between start and end at exactly this pitch, the group centred
+    on the grid."""
     count = (end - start - size) // pitch + 1
     if count < 1:
         return []

@@ -83,16 +83,16 @@ class DrawnCell:
         shapes = [] if index is None else list(cell.shapes(index).each())
         if not shapes:
             raise LefError(f"{self.name} has no prBoundary box")
-        if len(shapes) > 1 or not (shapes[0].is_box() or shapes[0].polygon.is_box()):
+        outline = shapes[0].polygon if len(shapes) == 1 else None
+        if outline is None or not outline.is_box():
             raise LefError(f"{self.name}: its prBoundary must be a single box")
-        box = shapes[0].bbox()
+        box = outline.bbox()
         if (box.left, box.bottom) != (0, 0):
             raise LefError(f"{self.name}: its prBoundary starts at ({box.left}, {box.bottom}), not at the origin")
         return box
 
     @staticmethod
     def _labels(layout, cell):
-        """(name, metal, point) for each text of the cell's own on a metal's text layer."""
         # Labels in subcells name their own nets, so only the top cell's count.
         labels = []
         for metal in METALS:
@@ -227,7 +227,6 @@ def site_block():
 
 
 def library(macros, site=True):
-    """A whole LEF file: the site if asked for, then the macros."""
     macros = list(macros)
     names = []
     for text in macros:
@@ -248,5 +247,4 @@ def library(macros, site=True):
 
 
 def site():
-    """The site's own LEF file."""
     return library([], site=True)

@@ -1,13 +1,12 @@
-import csv
 import dataclasses
 import math
 from pathlib import Path
 
 import klayout.db as db
 
+from . import layers
 from .geometry import Canvas, nm
-from .layers import number
-from .rules import GRID_NM
+from .rules import RuleError, length, number, read_csv
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE_CSV = ROOT / "rules" / "npn13g2_device.csv"
@@ -69,23 +68,31 @@ class Npn:
 
 # TABLE
 
-def _number(text, where, what):
+def _parsed(parse, text, where, what):
     try:
-        value = float(text)
-    except ValueError:
-        raise NpnTableError(f"{where}: '{text}' in {what} is not a number") from None
+        return parse(text, where)
+    except RuleError as error:
+        raise NpnTableError(f"{error} in the {what}") from None
+
+
+def _grid_nm(text, where, what):
+    return nm(_parsed(length, text, where, what))
+
+
+def _whole_nm(text, where, what):
+    value = _parsed(number, text, where, what)
     if not math.isfinite(value):
-        raise NpnTableError(f"{where}: '{text}' in {what} is not a number")
+        raise NpnTableError(f"{where}: '{text}' is not a number in the {what}")
     if abs(value * 1000 - round(value * 1000)) > 1e-6:
-        raise NpnTableError(f"{where}: {text} um in {what} is not a whole nm")
+        raise NpnTableError(f"{where}: {text} um is no whole number of nm in the {what}")
     return nm(value)
 
 
 def _nx_range(text, where):
-    low, _, high = text.partition("-")
+    low, dash, high = text.partition("-")
     try:
         first = int(low)
-        last = int(high) if high else first
+        last = int(high) if dash else first
     except ValueError:
         raise NpnTableError(f"{where}: nx '{text}' is not a range such as 1-10 or 1") from None
     if first > last or first < NX_RANGE.start or last > NX_RANGE.stop - 1:
@@ -98,21 +105,24 @@ def _row(line, fields, where):
     if not shape:
         raise NpnTableError(f"{where}: the row has no shape name")
     try:
-        number(fields["layer"])
+        layers.number(fields["layer"])
     except KeyError as error:
         raise NpnTableError(f"{where}: {error.args[0]}") from None
 
     growth = fields["growth"]
     if growth not in GROWTHS:
         raise NpnTableError(f"{where}: the growth '{growth}' is none of {', '.join(sorted(GROWTHS))}")
-    step = _number(fields["step"], where, "step")
-    if (growth == "fixed") != (step == 0) or step < 0:
-        raise NpnTableError(f"{where}: a {growth} shape needs a step {'of 0' if growth == 'fixed' else 'above 0'}")
-
     form = fields["form"]
     if form not in FORMS:
         raise NpnTableError(f"{where}: the form '{form}' is none of {', '.join(sorted(FORMS))}")
-    coordinates = tuple(_number(part, where, "coordinates") for part in fields["coordinates"].split())
+
+    # The kit places its texts off the 5 nm grid, so a text only needs whole nm.
+    parse = _whole_nm if form in TEXT_FORMS else _grid_nm
+    step = parse(fields["step"], where, f"step of {shape}")
+    if (growth == "fixed") != (step == 0) or step < 0:
+        raise NpnTableError(f"{where}: a {growth} shape needs a step {'of 0' if growth == 'fixed' else 'above 0'}")
+
+    coordinates = tuple(parse(part, where, f"coordinates of {shape}") for part in fields["coordinates"].split())
     count = FORMS[form]
     if count is not None and len(coordinates) != count:
         raise NpnTableError(f"{where}: a {form} needs {count} coordinates, not {len(coordinates)}")
@@ -122,7 +132,7 @@ def _row(line, fields, where):
     if form in TEXT_FORMS:
         if not fields["text"]:
             raise NpnTableError(f"{where}: the text row {shape} has no text")
-        size = _number(fields["size"], where, "size")
+        size = _whole_nm(fields["size"], where, f"size of {shape}")
         if size <= 0:
             raise NpnTableError(f"{where}: the text {shape} needs a size above 0")
         if growth == "stretch":
@@ -131,12 +141,12 @@ def _row(line, fields, where):
         if fields["text"] or fields["size"]:
             raise NpnTableError(f"{where}: the {form} {shape} takes no text or size")
         size = 0
-        if any(value % GRID_NM for value in coordinates) or step % GRID_NM:
-            raise NpnTableError(f"{where}: {shape} is off the {GRID_NM} nm grid")
         if form in ("box", "ring"):
             boxes = [coordinates[:4]] + ([coordinates[4:]] if form == "ring" else [])
             if any(right <= left or top <= bottom for left, bottom, right, top in boxes):
                 raise NpnTableError(f"{where}: {shape} has an empty box")
+
+            # An inner box that meets the outer edge would leave the ring open on that side.
             if form == "ring":
                 outer, inner = boxes
                 if not (outer[0] < inner[0] and outer[1] < inner[1] and inner[2] < outer[2] and inner[3] < outer[3]):
@@ -145,7 +155,8 @@ def _row(line, fields, where):
     port = fields["port"]
     if port:
         if port not in PORT_LAYERS or form != "box" or fields["layer"] != PORT_LAYERS[port]:
-            raise NpnTableError(f"{where}: a port is C or B on a Metal1 box or E on a Metal2 box, not {port} on {fields['layer']} {form}")
+            raise NpnTableError(f"{where}: a port is C or B on a Metal1 box or E on a Metal2 box, "
+                                f"not {port} on {fields['layer']} {form}")
 
     return Row(shape, fields["layer"], _nx_range(fields["nx"], where), growth, step, form,
                coordinates, fields["text"], size, port, line)
@@ -153,30 +164,11 @@ def _row(line, fields, where):
 
 def load(path=DEVICE_CSV):
     """The rows of the device table, checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise NpnTableError(f"the npn13G2 device table {path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = [name.strip() for name in next(reader, [])]
-        missing = [name for name in COLUMNS if name not in header]
-        if missing:
-            raise NpnTableError(f"{path}: the header lacks the column{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
-        unknown = [name for name in header if name not in COLUMNS]
-        if unknown or len(header) != len(COLUMNS):
-            raise NpnTableError(f"{path}: the header must name exactly the columns {','.join(COLUMNS)}")
-
-        rows = []
-        for line, values in enumerate(reader, start=2):
-            if not values or all(not value.strip() for value in values):
-                continue
-            where = f"{path}:{line}"
-            if len(values) != len(header):
-                raise NpnTableError(f"{where}: {len(values)} fields where {len(header)} are expected")
-            fields = dict(zip(header, (value.strip() for value in values)))
-            rows.append(_row(line, fields, where))
-    if not rows:
-        raise NpnTableError(f"{path} holds no rows")
+    try:
+        lines = read_csv(path, COLUMNS)
+    except RuleError as error:
+        raise NpnTableError(str(error)) from None
+    rows = [_row(line, fields, f"{path}:{line}") for line, fields in lines]
     _check(rows, path)
     return rows
 
@@ -196,18 +188,26 @@ def _check(rows, path):
                 raise NpnTableError(f"{where}: {row.shape} repeats the row {other.shape} (line {other.line})")
         drawn.setdefault(key, []).append(row)
 
-    # every port once, and the outer extent at the origin
+    # tie rings
+    for layer, shape in TIE_RINGS.items():
+        found = [row for row in rows if row.shape == shape and row.layer == layer and row.form == "ring"]
+        if not found or found[0].nx != NX_RANGE:
+            raise NpnTableError(f"{path}: {shape} must be a ring on {layer} for every Nx")
+
+    # ports and extent per Nx
     for nx in NX_RANGE:
         for port in PORT_LAYERS:
             count = sum(1 for row in rows if row.port == port and nx in row.nx)
             if count != 1:
                 raise NpnTableError(f"{path}: the port {port} has {count} rows for Nx = {nx}, not one")
-    outer = _extent(rows, 1, OUTER_LAYER)
-    if outer is None or outer.left != 0 or outer.bottom != 0:
-        raise NpnTableError(f"{path}: the {OUTER_LAYER} must start at the device origin (0, 0), not {outer}")
-    everything = _extent(rows, 1)
-    if not outer.contains(everything.p1) or not outer.contains(everything.p2):
-        raise NpnTableError(f"{path}: shapes reach past the {OUTER_LAYER} extent {outer}")
+
+        outer = _extent(rows, nx, OUTER_LAYER)
+        if outer.left != 0 or outer.bottom != 0:
+            raise NpnTableError(f"{path}: for Nx = {nx} the {OUTER_LAYER} must start at the device origin (0, 0), "
+                                f"not {outer}")
+        everything = _extent(rows, nx)
+        if not outer.contains(everything.p1) or not outer.contains(everything.p2):
+            raise NpnTableError(f"{path}: for Nx = {nx} shapes reach past the {OUTER_LAYER} extent {outer}")
 
 
 def _extent(rows, nx, layer=None):
@@ -229,13 +229,15 @@ def _draw(canvas, row, nx):
             canvas.box(row.layer, left, bottom, right, top)
         elif row.form == "ring":
             (left, bottom), (right, top), (inner_left, inner_bottom), (inner_right, inner_top) = points
-            ring = db.Region(db.Box(left, bottom, right, top)) - db.Region(db.Box(inner_left, inner_bottom, inner_right, inner_top))
+            ring = db.Region(db.Box(left, bottom, right, top))
+            ring -= db.Region(db.Box(inner_left, inner_bottom, inner_right, inner_top))
             canvas.region(row.layer, ring)
         elif row.form == "polygon":
             canvas.polygon(row.layer, points)
         else:
             (x, y), = points
-            text = db.Text(row.text.replace("{nx}", str(nx)), db.Trans(db.Trans.R90 if row.form == "text_r90" else db.Trans.R0, db.Vector(x, y)))
+            rotation = db.Trans.R90 if row.form == "text_r90" else db.Trans.R0
+            text = db.Text(row.text.replace("{nx}", str(nx)), db.Trans(rotation, db.Vector(x, y)))
             text.size = row.size
             if row.form == "text_r90":
                 text.halign, text.valign = db.HAlign.HAlignLeft, db.VAlign.VAlignBottom
@@ -272,7 +274,5 @@ def npn13g2(layout, nx):
 
 def _ring_side(rows, shape):
     """The left side of a ring row, as (outer, inner) x from the device origin."""
-    row = next((row for row in rows if row.shape == shape and row.form == "ring"), None)
-    if row is None:
-        raise NpnTableError(f"the device table has no ring {shape}")
+    row = next(row for row in rows if row.shape == shape)
     return row.coordinates[0], row.coordinates[4]

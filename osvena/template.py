@@ -38,7 +38,7 @@ def cut_size(cut):
 
 
 def cut_pitch(cut, wide=False):
-    """Centre to centre of two cuts; wide gives the spacing of a large array."""
+    """Centre to centre of two cuts, at the spacing of a large array if wide."""
     if wide:
         space = {"Cont": "Cnt.b1", "Via1": "V1.b1"}.get(cut, "Vn.b1")
     else:
@@ -51,11 +51,10 @@ ARRAY_LIMIT = {"Cont": 4, "Via1": 3, "Via2": 3, "Via3": 3, "Via4": 3}
 
 
 def cut_line(cut, start, end):
-    """Lower edges of a single row of cuts between start and end at the table's minimum pitch, centred."""
     return cut_row(start, end, cut_size(cut), cut_pitch(cut))
 
 
-ENCLOSURES = {  # metal and the cut below or above it: (side rule, endcap rule)
+ENCLOSURES = {  # side and endcap rules of a metal around the cut below or above it
     ("Metal1", "Cont"): ("M1.c", "M1.c1"),
     ("Metal1", "Via1"): ("V1.c", "V1.c1"),
     ("Metal2", "Via1"): ("Mn.c", "Mn.c1"), ("Metal2", "Via2"): ("Vn.c", "Vn.c1"),
@@ -66,7 +65,6 @@ ENCLOSURES = {  # metal and the cut below or above it: (side rule, endcap rule)
 
 
 def enclosure(metal, cut, end=False):
-    """Metal enclosure of a cut: the side value, or the endcap value."""
     return rules().nm(ENCLOSURES[metal, cut][end])
 
 
@@ -84,12 +82,12 @@ LEVELS = [(low, CUTS[high], high) for low, high in zip(METALS, METALS[1:])]
 
 
 def via_plan(lower, upper, current=0, columns=None, rows=None, along="y", wired=(), pads=None):
-    """The shapes of a via stack centred at the origin, from metal lower up to metal upper: [(layer, box)].
+    """The (layer, box) shapes of a via stack centred at the origin, from metal lower up to metal upper.
 
-    Each level holds enough cuts for current (uA) in columns (at most four) and rows, or exactly columns by rows. A
-    metal's pad takes the endcap enclosure at both ends of its direction (along, "x" or "y", or a dictionary by metal)
-    and the side enclosure across it. It is lengthened along its direction to the least area unless it is in wired,
-    where a wire that the caller draws completes it. pads names the metals that get a pad (default all)."""
+    Each level holds enough cuts for current (uA) in at most four columns, or exactly columns by rows. A pad takes the
+    endcap enclosure at both ends of its direction (along, "x" or "y" or one of them per metal) and the side enclosure
+    across it. A pad is lengthened to the least area unless its metal is in wired, because the caller's wire then
+    completes it. Only the metals in pads get a pad (all by default)."""
     if METALS.index(lower) >= METALS.index(upper):
         raise ValueError(f"a via stack runs upwards, not from {lower} to {upper}")
     shapes = []
@@ -126,7 +124,7 @@ def via_plan(lower, upper, current=0, columns=None, rows=None, along="y", wired=
 
 
 def via_stack(canvas, x, y, lower, upper, **options):
-    """Draw a via stack (see via_plan) centred at (x, y), on the grid. Returns {metal: its pad}, the last of each."""
+    """Draw via_plan's stack at (x, y) snapped to the grid, and return the last pad drawn on each metal."""
     x, y = snap(x), snap(y)
     pads = {}
     for layer, box in via_plan(lower, upper, **options):
@@ -138,7 +136,6 @@ def via_stack(canvas, x, y, lower, upper, **options):
 
 
 def via_reach(lower, upper, **options):
-    """The box that a via stack's shapes cover around its centre."""
     reach = db.Box()
     for _, box in via_plan(lower, upper, **options):
         reach += box
@@ -160,14 +157,12 @@ def vbias_band():
 
 
 def tie_band():
-    """The substrate tie's Activ under the VEE rail, in the cell's half of the rail."""
-    # The mirrored row's strip lies as far below the edge, so the two stay Act.b apart.
+    # The flipped row's tie lies as far below the edge, so the two stay Act.b apart.
     bottom = snap_up(rules().nm("Act.b") // 2)
     return bottom, bottom + cut_size("Cont") + 2 * rules().nm("Cnt.c")
 
 
 def track_x(index):
-    """Centre of the index-th Metal2 pin track from the cell's left edge."""
     return index * TRACK
 
 
@@ -175,15 +170,14 @@ STACK_INSET = 2        # tracks from a cell's side to its outermost rail stack
 
 
 def rail_stack_tracks(width):
-    """x of the rail stacks of a cell this wide: on the first and last track STACK_INSET in, and in the middle."""
     sites = width // SITE_WIDTH
     tracks = {STACK_INSET, sites // 2, sites - STACK_INSET}
     return [track_x(n) for n in sorted(tracks) if STACK_INSET <= n <= sites - STACK_INSET]
 
 
-def across_track(y, up=True):
-    """The nearest Metal3 track at or above y (below with up False), from the cell's bottom edge."""
-    return (-(-y // ACROSS_PITCH) if up else y // ACROSS_PITCH) * ACROSS_PITCH
+def across_track(y):
+    """The lowest Metal3 track at or above y."""
+    return -(-y // ACROSS_PITCH) * ACROSS_PITCH
 
 
 # RAILS
@@ -196,13 +190,12 @@ def rail_stack_rows():
 
 
 def rail_stack(canvas, x, middle):
-    """A column of vias from Metal1 to Metal5 on a rail, with pads on the metals between."""
     via_stack(canvas, x, middle, "Metal1", "Metal5", columns=1, rows=rail_stack_rows(), pads=METALS[1:-1])
 
 
 def rail_keepout():
-    """How far a cell's inner Metal2 to Metal4 must stay from its top and bottom edges, because a flipped neighbour
-    row's rail stacks may stand anywhere along the shared rail."""
+    """How far inner Metal2 to Metal4 stays from a cell's top and bottom edges, because a flipped neighbour row's rail
+    stacks may stand anywhere along the shared rail."""
     reach = via_reach("Metal1", "Metal5", columns=1, rows=rail_stack_rows(), pads=METALS[1:-1])
     return reach.top + rules().nm("Mn.b")
 
@@ -221,14 +214,14 @@ def inner_metal_near_rails(cell, layout, stacks):
 
 
 def tie_inset():
-    """How far the tie's Activ stops short of the cell's sides: pSD.c1 at a row's end, Act.b between abutted cells."""
+    """How far the tie's Activ stops short of the cell's sides, for pSD.c1 at a row's end and Act.b between abutted
+    cells."""
     return snap_up(max(rules().nm("pSD.c1"), (rules().nm("Act.b") + 1) // 2))
 
 
 def rails(canvas, width, stacks=(), tie=True):
-    """The rails, the VBIAS rail, the substrate tie and the boundary of a row cell of this width (nm).
-
-    stacks are the x centres of the Metal1 to Metal5 via columns on both rails, on interior pin tracks."""
+    """The rails, the VBIAS rail, the substrate tie and the boundary of a row cell of this width (nm), with a rail
+    stack on both rails at each x in stacks."""
     for name, (bottom, top) in (("VEE", vee_band()), ("VCC", vcc_band())):
         canvas.box("Metal1", 0, bottom, width, top)
         middle = (bottom + top) // 2
@@ -248,7 +241,6 @@ def rails(canvas, width, stacks=(), tie=True):
 
 
 def substrate_tie(canvas, width):
-    """A contacted Activ strip in pSD under the VEE rail."""
     low, high = tie_band()
     inset, size, enclosed = tie_inset(), cut_size("Cont"), rules().nm("Cnt.c")
     columns = cut_line("Cont", inset + enclosed, width - inset - enclosed)
@@ -262,7 +254,7 @@ def substrate_tie(canvas, width):
 
 # CURRENT RATINGS
 # The process specification's figures for 11 years at 105 C (section Maximum Current Densities), halved for 125 C.
-# A narrow line has a fixed rating; a wider one is rated per um of width.
+# A narrow line has a fixed rating, and a wider one is rated per um of width.
 
 CONTACT_UA = 150
 VIA_UA = 200
@@ -271,13 +263,12 @@ METALN_NARROW_UA, METALN_NARROW_NM, METALN_UA_PER_UM = 300, 300, 1000
 
 
 def cuts_for(current_ua, cut):
-    """How many contacts or vias carry this current."""
     each = CONTACT_UA if cut == "Cont" else VIA_UA
     return max(1, -(-current_ua // each))
 
 
 def width_for(current_ua, metal):
-    """The least width in nm of a wire of this metal carrying this current, on the grid."""
+    """The least width (nm) of a wire of this metal for this current, on the grid."""
     if metal == "Metal1":
         narrow, narrow_width, per_um = METAL1_NARROW_UA, METAL1_NARROW_NM, METAL1_UA_PER_UM
     else:

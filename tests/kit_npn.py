@@ -1,4 +1,3 @@
-# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tests/kit_npn.py -rd out=FILE.gds [-rd nx=1,2]
 import pya
 
 if "out" not in globals():

@@ -48,12 +48,12 @@ def line_of(text, name):
     return next(line for line in text.splitlines() if line.split()[:1] == [name])
 
 
-def grown(name, key):
-    """The named device's w or l made a grid step (5 nm) larger."""
+def grown(name, key, step=5):
+    """The named device's w or l changed by step nm, a grid step larger by default."""
     def change(text):
         line = line_of(text, name)
         value = quantity(re.search(rf"\b{key}=(\S+)", line).group(1), line)
-        return text.replace(line, re.sub(rf"\b{key}=\S+", f"{key}={um(value + 5)}u", line), 1)
+        return text.replace(line, re.sub(rf"\b{key}=\S+", f"{key}={um(value + step)}u", line), 1)
     return change
 
 
@@ -105,11 +105,12 @@ def new_problems(cell, tmp_path):
     return [problem for problem in report(cell, tmp_path) if problem not in report(cell)]
 
 
-def test_longer_load_fails(tmp_path):
+@pytest.mark.parametrize("step", [5, -5])
+def test_load_a_step_off_fails(step, tmp_path):
     name = chain("osv_buf_1", "VCC", "Y")[0].name
     width, load = (thousandths(parameters.load(), "osv_buf_1", key) for key in ("load_width", "load_length"))
-    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", grown(name, "l")))
-    assert problems == [f"osv_buf_1: load from VCC to Y: {name} is w={um(width)} l={um(load + 5)} um, "
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", grown(name, "l", step)))
+    assert problems == [f"osv_buf_1: load from VCC to Y: {name} is w={um(width)} l={um(load + step)} um, "
                         f"where the table gives w={um(width)} l={um(load)} um"], problems
 
 
@@ -164,25 +165,27 @@ def test_missing_tail_fails(tmp_path):
                                        f"osv_buf_1: {source} (rppd) is in no string that the table sizes"]), problems
 
 
+@pytest.mark.parametrize("step", [5, -5])
 @pytest.mark.parametrize("key", ["w", "l"])
-def test_wrong_source_resistor_fails(key, tmp_path):
+def test_wrong_source_resistor_fails(key, step, tmp_path):
     table = parameters.load()
     tail = first("osv_buf_1", "sg13_lv_nmos")
     source = chain("osv_buf_1", tail.nodes[2], "VEE")[0].name
     width, length = tail_kinds(table, "osv_buf_1")["unit_tail"].source
-    drawn = (width + 5, length) if key == "w" else (width, length + 5)
-    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", grown(source, key)))
+    drawn = (width + step, length) if key == "w" else (width, length + step)
+    problems = new_problems("osv_buf_1", edited(tmp_path, "osv_buf_1", grown(source, key, step)))
     assert problems == [f"osv_buf_1: R_E of {tail.name} from {tail.nodes[2]} to VEE: {source} is w={um(drawn[0])} "
                         f"l={um(drawn[1])} um, where source_resistor gives w={um(width)} l={um(length)} um"], problems
 
 
+@pytest.mark.parametrize("step", [5, -5])
 @pytest.mark.parametrize("cell, label, part, start, end",
                          [(cell, *string) for cell, listed in STRINGS.items() for string in listed])
-def test_wider_segment_fails(cell, label, part, start, end, tmp_path):
+def test_segment_a_step_off_fails(cell, label, part, start, end, step, tmp_path):
     name = chain(cell, start, end)[0].name
     width, length = (thousandths(parameters.load(), cell, f"{part}_{key}") for key in ("width", "length"))
-    problems = new_problems(cell, edited(tmp_path, cell, grown(name, "w")))
-    assert problems == [f"{cell}: {label} from {start} to {end}: {name} is w={um(width + 5)} l={um(length)} um, "
+    problems = new_problems(cell, edited(tmp_path, cell, grown(name, "w", step)))
+    assert problems == [f"{cell}: {label} from {start} to {end}: {name} is w={um(width + step)} l={um(length)} um, "
                         f"where the table gives w={um(width)} l={um(length)} um"], problems
 
 

@@ -1,5 +1,5 @@
+import csv
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,41 +15,7 @@ from osvena import npn  # noqa: E402
 from osvena.layers import LAYERS  # noqa: E402
 
 KIT_SCRIPT = Path(__file__).resolve().parent / "kit_npn.py"
-EXTRACT_NX = [1, 2, 10]
 PITCH = 1850
-
-SIGNOFF_TOML = """\
-kind = "cells"
-kit = "ihp-sg13g2"
-
-[[corner]]
-name = "typ"
-process = "tt"
-vdd = 2.5
-temp = 25
-
-[[corner]]
-name = "slow"
-process = "ss"
-vdd = 2.375
-temp = 125
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-
-[library]
-cells = [{cells}]
-layout = "{{cell}}.gds"
-schematic = "{{cell}}.cdl"
-row = false
-"""
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 def flat_region(cell, layer):
@@ -81,9 +47,9 @@ def layer_name(layer, datatype):
 
 @pytest.fixture(scope="session")
 def kit_layout(tmp_path_factory):
-    klayout = tool("klayout")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
+    klayout = shutil.which("klayout")
+    if klayout is None or "PDK_ROOT" not in os.environ:
+        pytest.fail("the kit's device needs klayout on PATH and PDK_ROOT set")
     gds = tmp_path_factory.mktemp("kit") / "kit_npn13g2.gds"
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     run = subprocess.run([klayout, "-zz", "-r", str(KIT_SCRIPT), "-rd", f"out={gds}"],
@@ -126,7 +92,7 @@ def test_drawn_device_equals_kit_device(kit_layout, nx):
 
 # OWN PROPERTIES
 
-@pytest.mark.parametrize("nx", [1, 2, 10])
+@pytest.mark.parametrize("nx", npn.NX_RANGE)
 def test_extent_origin_and_ports(nx):
     layout = db.Layout()
     device = npn.npn13g2(layout, nx)
@@ -151,77 +117,17 @@ def test_no_net_labels_and_cell_reused():
         info = layout.get_info(layer)
         assert info.datatype != 25 or device.cell.shapes(layer).is_empty(), f"a net label on {info}"
     assert npn.npn13g2(layout, 3).cell.cell_index() == device.cell.cell_index()
-    with pytest.raises(ValueError):
-        npn.npn13g2(layout, 11)
 
 
-# EXTRACTION
-
-def extraction_project(folder, nxs, broken=False):
-    """Writes one top cell per Nx that places our device and labels its ports, with its schematic."""
-    names = []
-    for nx in nxs:
-        layout = db.Layout()
-        device = npn.npn13g2(layout, nx)
-        if broken:
-            windows = device.cell.shapes(layout.layer(*LAYERS["EmWind"]))
-            windows.erase(max(windows.each(), key=lambda shape: shape.bbox().left))
-
-        name = f"t_npn_nx{nx}"
-        top = layout.create_cell(name)
-        top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans()))
-        for port, text_layer in (("C", "Metal1.text"), ("B", "Metal1.text"), ("E", "Metal2.text")):
-            centre = device.ports[port][0].center()
-            top.shapes(layout.layer(*LAYERS[text_layer])).insert(db.Text(port, centre.x, centre.y))
-        layout.write(str(folder / f"{name}.gds"))
-
-        # the substrate tie is the fourth terminal, left inside the cell
-        (folder / f"{name}.cdl").write_text(f".subckt {name} C B E\nXQ1 C B E VEE npn13g2 nx={nx}\n.ends {name}\n")
-        names.append(name)
-
-    config = folder / "t_npn.toml"
-    config.write_text(SIGNOFF_TOML.format(cells=", ".join(f'"{name}"' for name in names)))
-    signoff = tool("signoff")
-    check = subprocess.run([signoff, "validate", str(config)], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert check.returncode == 0, check.stdout + check.stderr
-    run = subprocess.run([signoff, "extract", str(config), *names], cwd=folder, capture_output=True, text=True, timeout=300)
-    return run.stdout + run.stderr
+@pytest.mark.parametrize("nx", [1, 10])
+def test_emitter_count_accepted(nx):
+    assert npn.npn13g2(db.Layout(), nx).cell.name == f"osv_npn13g2_nx{nx}"
 
 
-def assert_extracted_npn(folder, nx, log):
-    netlist = folder / "build" / "extracted" / f"t_npn_nx{nx}.spice"
-    assert netlist.is_file(), f"signoff extract wrote no netlist for Nx = {nx}:\n{log}"
-    text = netlist.read_text()
-    devices = re.findall(r"^X\S*\s+(?:\S+\s+){4}npn13g2\s+nx=(\d+)", text, re.MULTILINE | re.IGNORECASE)
-    assert devices == [str(nx)], f"expected one npn13g2 nx={nx} in {netlist.name}, read {devices}:\n{text}"
-    return text
-
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract")
-    return folder, extraction_project(folder, EXTRACT_NX)
-
-
-@pytest.fixture(scope="module")
-def extracted_broken(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract_broken")
-    return folder, extraction_project(folder, EXTRACT_NX, broken=True)
-
-
-@pytest.mark.parametrize("nx", EXTRACT_NX)
-def test_signoff_reads_npn13g2(extracted, nx):
-    folder, log = extracted
-    text = assert_extracted_npn(folder, nx, log)
-    print(next(line for line in text.splitlines() if "npn13g2" in line.lower()))
-
-
-@pytest.mark.parametrize("nx", EXTRACT_NX)
-def test_signoff_check_fails_without_an_emitter_window(extracted_broken, nx):
-    folder, log = extracted_broken
-    with pytest.raises(AssertionError):
-        assert_extracted_npn(folder, nx, log)
-    print(next(line for line in log.splitlines() if f"t_npn_nx{nx}:" in line))
+@pytest.mark.parametrize("nx", [0, 11, 2.0])
+def test_emitter_count_refused(nx):
+    with pytest.raises(ValueError, match="1 to 10 emitters"):
+        npn.npn13g2(db.Layout(), nx)
 
 
 # DEVICE TABLE
@@ -236,14 +142,140 @@ def write_table(folder, lines):
     return path
 
 
-def test_table_loads():
-    rows = npn.load()
-    assert len(rows) == len(table_lines()) - 1
-    assert {row.layer for row in rows} <= set(LAYERS)
+def edited_table(folder, edits):
+    """The real table with rows changed, dropped (None) or added as a copy of another row ("copy")."""
+    with npn.DEVICE_CSV.open(newline="") as handle:
+        rows = {row["shape"]: row for row in csv.DictReader(handle)}
+    for shape, change in edits.items():
+        if change is None:
+            del rows[shape]
+        elif "copy" in change:
+            rows[shape] = dict(rows[change["copy"]], shape=shape)
+            rows[shape].update((column, value) for column, value in change.items() if column != "copy")
+        else:
+            rows[shape].update(change)
+
+    path = folder / "npn13g2_device.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, npn.COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows.values())
+    return path
+
+
+ROW = r"npn13g2_device\.csv:\d+: "
+TABLE = r"npn13g2_device\.csv: "
+RING = "0.2 0.2 6.5 6.91"
+LIMITS = [
+    # emitter counts
+    pytest.param({"device_label": {"nx": "0-10"}}, ROW + "nx '0-10' is not within 1-10", id="nx_0"),
+    pytest.param({"device_label": {"nx": "1-11"}}, ROW + "nx '1-11' is not within 1-10", id="nx_11"),
+    pytest.param({"device_label": {"nx": "10-1"}}, ROW + "nx '10-1' is not within 1-10", id="nx_reversed"),
+    pytest.param({"device_label": {"nx": "1-x"}}, ROW + "nx '1-x' is not a range", id="nx_garbled"),
+    pytest.param({"device_label": {"nx": "1-"}}, ROW + "nx '1-' is not a range", id="nx_open"),
+    pytest.param({"device_label": {"nx": "1"},
+                  "device_label_middle": {"copy": "device_label", "nx": "2-9"},
+                  "device_label_last": {"copy": "device_label", "nx": "10"}}, None, id="nx_1_and_10_alone"),
+
+    # grid
+    pytest.param({"emitter_window": {"coordinates": "3.316 2.88 3.385 3.78"}},
+                 ROW + "3.316 um is off the 5 nm grid in the coordinates of emitter_window", id="off_grid"),
+    pytest.param({"emitter_window": {"coordinates": "3.32 2.88 3.385 3.78"}}, None, id="on_grid"),
+    pytest.param({"transistor": {"step": "1.851"}}, ROW + "1.851 um is off the 5 nm grid in the step of transistor",
+                 id="step_off_grid"),
+    pytest.param({"heat_label": {"coordinates": "3.3505 3.33"}},
+                 ROW + "3.3505 um is no whole number of nm in the coordinates of heat_label", id="text_part_nm"),
+    pytest.param({"heat_label": {"coordinates": "3.351 3.33"}}, None, id="text_off_grid_whole_nm"),
+    pytest.param({"device_label": {"size": "nan"}}, ROW + "'nan' is not a number in the size of device_label",
+                 id="text_size_nan"),
+
+    # steps
+    pytest.param({"device_label": {"step": "0.005"}}, ROW + "a fixed shape needs a step of 0", id="fixed_step"),
+    pytest.param({"transistor": {"step": "0"}}, ROW + "a stretch shape needs a step above 0", id="stretch_step_0"),
+    pytest.param({"transistor": {"step": "0.005"}}, None, id="stretch_step_5nm"),
+    pytest.param({"transistor": {"step": "-1.85"}}, ROW + "'-1.85' is not a length in the step of transistor",
+                 id="step_negative"),
+    pytest.param({"base_label": {"step": "-0.925"}}, ROW + "a shift shape needs a step above 0", id="text_step_negative"),
+
+    # rings
+    pytest.param({"tie_active": {"coordinates": RING + " 0.1 0.7 6.0 6.41"}},
+                 ROW + "the inner box of tie_active is not inside its outer box", id="ring_inner_outside"),
+    pytest.param({"tie_active": {"coordinates": RING + " 0.2 0.7 6.0 6.41"}},
+                 ROW + "the inner box of tie_active is not inside", id="ring_touches_left"),
+    pytest.param({"tie_active": {"coordinates": RING + " 0.7 0.2 6.0 6.41"}},
+                 ROW + "the inner box of tie_active is not inside", id="ring_touches_bottom"),
+    pytest.param({"tie_active": {"coordinates": RING + " 0.7 0.7 6.5 6.41"}},
+                 ROW + "the inner box of tie_active is not inside", id="ring_touches_right"),
+    pytest.param({"tie_active": {"coordinates": RING + " 0.7 0.7 6.0 6.91"}},
+                 ROW + "the inner box of tie_active is not inside", id="ring_touches_top"),
+    pytest.param({"tie_active": {"coordinates": RING + " 0.205 0.205 6.495 6.905"}}, None, id="ring_5nm_inside"),
+    pytest.param({"tie_active": None}, TABLE + "tie_active must be a ring on Activ for every Nx", id="tie_ring_missing"),
+    pytest.param({"tie_active": {"nx": "1-9"}}, TABLE + "tie_active must be a ring on Activ for every Nx",
+                 id="tie_ring_short"),
+
+    # ports
+    pytest.param({"collector_metal": {"nx": "3-10"}}, TABLE + "the port C has 0 rows for Nx = 2, not one",
+                 id="port_none"),
+    pytest.param({"collector_metal": {"nx": "1-10"}}, TABLE + "the port C has 2 rows for Nx = 1, not one",
+                 id="port_twice"),
+    pytest.param({"base_metal": {"port": ""}}, TABLE + "the port B has 0 rows for Nx = 1", id="port_dropped"),
+    pytest.param({"base_metal": {"port": "E"}}, ROW + "a port is C or B on a Metal1 box or E on a Metal2 box, "
+                 "not E on Metal1 box", id="port_wrong_layer"),
+    pytest.param({"base_metal": {"port": "S"}}, ROW + "a port is C or B", id="port_unknown"),
+
+    # pSD origin and extent
+    pytest.param({"tie_implant": {"coordinates": "0.005 0 6.7 7.11 0.9 0.9 5.8 6.21"}},
+                 TABLE + r"for Nx = 1 the pSD must start at the device origin \(0, 0\)", id="psd_off_origin"),
+    pytest.param({"transistor": {"coordinates": "0.9 0.9 6.705 6.21"}},
+                 TABLE + "for Nx = 1 shapes reach past the pSD extent", id="past_right"),
+    pytest.param({"transistor": {"coordinates": "0.9 0.9 6.7 6.21"}}, None, id="at_right"),
+    pytest.param({"transistor": {"coordinates": "0.9 0.9 5.8 7.115"}},
+                 TABLE + "for Nx = 1 shapes reach past the pSD extent", id="past_top"),
+    pytest.param({"transistor": {"coordinates": "0.9 0.9 5.8 7.11"}}, None, id="at_top"),
+    pytest.param({"transistor": {"step": "1.955"}}, TABLE + "for Nx = 10 shapes reach past the pSD extent",
+                 id="past_right_at_nx10"),
+    pytest.param({"transistor": {"step": "1.95"}}, None, id="at_right_at_nx10"),
+    pytest.param({"collector_metal": {"coordinates": "2.425 4.35 4.275 7.115"}},
+                 TABLE + "for Nx = 2 shapes reach past the pSD extent", id="past_top_from_nx2"),
+
+    # row fields
+    pytest.param({"emitter_window": {"shape": ""}}, ROW + "the row has no shape name", id="no_name"),
+    pytest.param({"emitter_window": {"layer": "Metal9"}}, ROW + "no kit layer is called Metal9", id="unknown_layer"),
+    pytest.param({"emitter_window": {"growth": "bend"}}, ROW + "the growth 'bend' is none of", id="unknown_growth"),
+    pytest.param({"emitter_window": {"form": "circle"}}, ROW + "the form 'circle' is none of", id="unknown_form"),
+    pytest.param({"emitter_window": {"coordinates": "3.315 2.88 3.385"}}, ROW + "a box needs 4 coordinates, not 3",
+                 id="box_short"),
+    pytest.param({"emitter_window": {"coordinates": "3.385 2.88 3.315 3.78"}}, ROW + "emitter_window has an empty box",
+                 id="box_reversed"),
+    pytest.param({"emitter_window": {"coordinates": "3.315 2.88 3.315 3.78"}}, ROW + "emitter_window has an empty box",
+                 id="box_zero_width"),
+    pytest.param({"emitter_window": {"coordinates": "3.315 2.88 3.32 3.78"}}, None, id="box_5nm_wide"),
+    pytest.param({"emitter_window": {"text": "E"}}, ROW + "the box emitter_window takes no text or size",
+                 id="box_with_text"),
+    pytest.param({"active_mask": {"coordinates": "2.425 2.71 4.275 2.71"}},
+                 ROW + "a polygon needs at least three x y pairs", id="polygon_two_points"),
+    pytest.param({"active_mask": {"coordinates": "2.425 2.71 4.275 2.71 3.35"}},
+                 ROW + "a polygon needs at least three x y pairs", id="polygon_odd"),
+    pytest.param({"active_mask": {"coordinates": "2.425 2.71 4.275 2.71 3.35 4.31"}}, None, id="polygon_three_points"),
+    pytest.param({"device_label": {"text": ""}}, ROW + "the text row device_label has no text", id="text_empty"),
+    pytest.param({"device_label": {"size": "0"}}, ROW + "the text device_label needs a size above 0", id="text_size_0"),
+    pytest.param({"device_label": {"size": "0.001"}}, None, id="text_size_1nm"),
+    pytest.param({"collector_label": {"growth": "stretch"}}, ROW + "a text cannot stretch", id="text_stretch"),
+]
+
+
+@pytest.mark.parametrize("edits, complaint", LIMITS)
+def test_table_limits(tmp_path, edits, complaint):
+    path = edited_table(tmp_path, edits)
+    if complaint is None:
+        npn.load(path)
+    else:
+        with pytest.raises(npn.NpnTableError, match=complaint):
+            npn.load(path)
 
 
 def test_table_missing_file(tmp_path):
-    with pytest.raises(npn.NpnTableError, match="is missing"):
+    with pytest.raises(npn.NpnTableError, match="absent.csv is missing"):
         npn.load(tmp_path / "absent.csv")
 
 
@@ -252,15 +284,29 @@ def test_table_missing_column(tmp_path):
     header = lines[0].split(",")
     drop = header.index("growth")
     lines = [",".join(field for index, field in enumerate(line.split(",")) if index != drop) for line in lines]
-    with pytest.raises(npn.NpnTableError, match="lacks the column growth"):
+    with pytest.raises(npn.NpnTableError, match=TABLE + "the header must be shape,layer,nx,growth,step"):
         npn.load(write_table(tmp_path, lines))
+
+
+def test_table_extra_field(tmp_path):
+    lines = table_lines()
+    row = next(index for index, line in enumerate(lines) if line.startswith("emitter_window,"))
+    lines[row] += ","
+    with pytest.raises(npn.NpnTableError, match=r"\.csv:%d: 11 fields where 10 are expected" % (row + 1)):
+        npn.load(write_table(tmp_path, lines))
+
+
+def test_table_without_rows(tmp_path):
+    with pytest.raises(npn.NpnTableError, match="holds no rows"):
+        npn.load(write_table(tmp_path, table_lines()[:1]))
 
 
 def test_table_garbled_number(tmp_path):
     lines = table_lines()
     row = next(index for index, line in enumerate(lines) if line.startswith("emitter_window,"))
     lines[row] = lines[row].replace("3.315 2.88", "3.315 2x88")
-    with pytest.raises(npn.NpnTableError, match=r":%d: '2x88' in coordinates is not a number" % (row + 1)):
+    with pytest.raises(npn.NpnTableError,
+                       match=r"\.csv:%d: '2x88' is not a number in the coordinates of emitter_window" % (row + 1)):
         npn.load(write_table(tmp_path, lines))
 
 

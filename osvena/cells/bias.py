@@ -16,12 +16,11 @@ SIDEWAYS = {"along": "x", "wired": ("Metal1", "Metal2")}
 
 
 def draw(layout):
-    """osv_bias_1: a bandgap core on one-fifth replica tails, an error amplifier and a follower with a divider onto
-    VBIAS.
+    """A bandgap core on one-fifth replica tails, an error amplifier, and a follower with a divider onto VBIAS.
 
-    Q_N (ptat_nx emitters) hangs diode-connected under the diode Q_D; Q1 shares its base and carries the other tail.
-    R1 between their emitters takes the difference of their VBE, so that the loop, which holds Q1's collector at
-    Q_N's, sets the tails' current to one VBE plus a multiple of that difference over the core load."""
+    Q_N hangs diode-connected under the diode Q_D, and Q1 shares its base and carries the other tail. R1 between their
+    emitters takes the difference of their VBE. The loop holds Q1's collector at Q_N's, so a tail carries one VBE plus a
+    multiple of that difference over the core load."""
     table = parameters()
     name = "osv_bias_1"
     canvas = Canvas(layout, name)
@@ -36,7 +35,7 @@ def draw(layout):
         return resistor_string(layout, canvas, "rppd", table.nm(name, f"{key}_width"), table.nm(name, f"{key}_length"),
                                table(name, f"{key}_segments"), x, bottom, f"{name}_{key}", start_top=start_top)
 
-    # TOP ROW: R_X, R_L, THEN Q6, Q_C, Q4, Q5, Q_D, Q_N, Q1, THEN R_C
+    # TOP ROW
     replica = tail(layout, tail_size(table, "replica_tail"), f"{name}_replica")
     ring_top = tie + replica.box.height()
     row_bottom = snap_up(ring_top + rule("pSD.c1") + rule("pSD.b"))
@@ -44,7 +43,7 @@ def draw(layout):
     strings = {}
 
     def hanging(key, node, x):
-        """A string from VCC down to node, its first head joined to the VCC rail."""
+        """A string from the VCC rail down to node."""
         even = table(name, f"{key}_segments") % 2 == 0
         built = string(key, x, top_bottom, start_top=even)
         start, end = (built.first, built.last) if even else (built.last, built.first)
@@ -53,9 +52,11 @@ def draw(layout):
         return built.extent
 
     # R_L hangs from the midpoint of R_X, so that at power-up, with the amplifier starved, it holds Q5's collector
-    # below VCC by the follower's drop across R_X's upper half
+    # below VCC by the follower's drop across R_X's upper half.
     x = side + margin
     x = hanging("follower_collector", "X", x).right + string_gap()
+    if not strings["X"][1]:
+        raise ValueError(f"{name}: R_X needs two segments at least, because R_L hangs from its middle join")
     amplifier = string("amp_load", x, top_bottom)
     middle_join = strings["X"][1][0]
     canvas.box("Metal1", middle_join.left, middle_join.bottom, amplifier.first.right, middle_join.top)
@@ -68,7 +69,8 @@ def draw(layout):
     band = single.tie[1] - single.tie[0]
     ties = row.ties
 
-    # DIODES FROM VCC: Q_D AND Q_C, THEIR COLLECTORS FED ON METAL4 FROM RAIL STACKS
+    # DIODES FROM VCC
+    # The collectors of Q_D and Q_C are fed on Metal4 from rail stacks above them.
     feeds = []
     feed_reach = -via_reach("Metal1", "Metal4", current=branch, **TAP).left
     for device in (q_d, q_c):
@@ -82,16 +84,18 @@ def draw(layout):
     base, collector = q_n["B"][0], q_n["C"][0]
     canvas.box("Metal1", collector.left, base.bottom, collector.left + least_width("Metal1"), collector.top)
 
-    # BOTTOM ROW: R_A, R_I AND R_B UNDER Q6, THE TAILS UNDER THEIR EMITTERS, C_D, R1 BETWEEN M2 AND M1
+    # BOTTOM ROW
     low_bottom = snap_up(template.tie_band()[1] + rule("pSD.c1") + rule("EXTB.c") + rule("Rppd.d")
                          + resistor_head("rppd"))
     x = side + margin
     top_string = string("divider_top", x, low_bottom)
+    if not top_string.joins:
+        raise ValueError(f"{name}: R_A needs two segments at least, because F lands below its first join")
     isolation = string("isolation", top_string.extent.right + string_gap(), low_bottom)
     bottom_string = string("divider_bottom", isolation.extent.right + string_gap(), low_bottom)
     vee_end = bottom_string.last
     canvas.box("Metal1", vee_end.left, template.vee_band()[1] - least_width("Metal1"), vee_end.right, vee_end.top)
-    # VD: R_A's end joins R_I's start on Metal1 beside it and R_B's start on Metal2 across R_I
+    # R_A's end joins R_I's start on Metal1 beside it, and R_B's start on Metal2 across R_I (VD).
     near, far = top_string.last, isolation.first
     canvas.box("Metal1", near.left, near.bottom, far.right, near.top)
     link = [via_stack(canvas, head.center().x, head.center().y, "Metal1", "Metal2", along="x")["Metal2"]
@@ -119,11 +123,11 @@ def draw(layout):
         ports[key] = moved(replica.ports, x, tie)
         vbias_tap(canvas, ports[key]["G"][0])
         least = x + replica.box.width() + rings_apart
-    # R_Q from C1 to CN beside M1
+    # R_Q beside M1
     clamp = string("clamp", least - rings_apart + beside, low_bottom, start_top=True)
     width = snap_up(max(core_extent.right, clamp.extent.right) + margin + side, template.SITE_WIDTH)
 
-    # R1 between M2's and M1's drains, its heads level with their straps
+    # R1 between the drains of M2 and M1
     strap_2, strap_1 = ports["M2"]["D"][0], ports["M1"]["D"][0]
     ptat_x = snap((ports["M2"]["VEE"][0].right + ports["M1"]["VEE"][0].left) // 2 - table.nm(name, "ptat_width") // 2)
     if ptat_x - beside < ports["M2"]["VEE"][0].right or ptat_x + table.nm(name, "ptat_width") + beside > \
@@ -133,7 +137,7 @@ def draw(layout):
     ptat_bottom = snap_up(max(low_bottom, template.rail_keepout()
                               - via_reach("Metal1", "Metal2", current=branch).bottom + head_centre))
     ptat = string("ptat", ptat_x, ptat_bottom, start_top=True)
-    # its upper head joins M2's strap on Metal2; its lower head joins E1's drop on Metal4, below that strap
+    # The upper head joins M2's strap on Metal2, and the lower head joins E1's drop on Metal4 below that strap.
     landing = via_stack(canvas, ptat.first.center().x, ptat.first.center().y, "Metal1", "Metal2",
                         current=branch)["Metal2"]
     canvas.box("Metal2", min(strap_2.left, landing.left), strap_2.bottom, max(strap_2.right, landing.right),
@@ -151,7 +155,7 @@ def draw(layout):
         if any(left <= x and x + band <= right for left, right in rings):
             canvas.box("Metal1", x, ring_top - RING_WIDTH, x + band, row_bottom + single.tie[1])
 
-    # EMITTERS DOWN ON METAL4 TO THE TAILS' DRAINS, AND F TO R_A
+    # EMITTERS DOWN TO THE TAILS AND R_A
     left, right = q_4["E"][0], q_5["E"][0]
     canvas.box("Metal2", left.left, left.bottom, right.right, left.top)
     middle = snap(left.center().y)
@@ -180,7 +184,7 @@ def draw(layout):
     wire(canvas, "Metal4", (target, jog), (target, landing), m4)
     via_stack(canvas, target, landing, "Metal1", "Metal4")
 
-    # LOW CHANNEL ON METAL2: CN TO Q_D'S EMITTER AND THE BASES OF Q_N, Q1 AND Q5
+    # CN ON A LOW METAL2 CHANNEL
     low = row_bottom + single.tie[1] + rule("Mn.b") + lane // 2
     base_tap = -via_reach("Metal1", "Metal2", **SIDEWAYS).left
     taps = [(q_d["E"][0].center().x, q_d["E"][0].bottom)]
@@ -197,7 +201,8 @@ def draw(layout):
     for x, y in taps:
         wire(canvas, "Metal2", (x, low), (x, y), lane)
 
-    # HIGH CHANNELS ON METAL3, DROPS ON METAL4: X, C4 AND C1 ON THE LOWER; C5 ON THE UPPER
+    # X, C4, C1 AND C5 ON METAL3 CHANNELS
+    # C5 takes the upper channel and the others the lower one, each reached by Metal4 drops.
     tap_reach = via_reach("Metal1", "Metal4", **TAP)
     collector_tap = -tap_reach.left
     highest = max([end.center().y for end, _ in strings.values()]

@@ -7,14 +7,14 @@ from ..npn import npn13g2
 from ..template import ACROSS_PITCH, RING_WIDTH, TRACK, least_width, rule, via_reach, via_stack, width_for
 from .wiring import Cell, label, parameters, path, rail_pins, signal_pins, tail_size, vbias_tap, wire
 
-# Via2 at an input pin: the Metal2 pad runs along the pin, the Metal3 pad along its route
+# Via2 at an input pin, its Metal2 pad along the pin and its Metal3 pad along the route
 PIN_VIA = {"along": {"Metal2": "y", "Metal3": "x"}, "wired": ("Metal2", "Metal3")}
 # Via1 onto a base, whose Metal1 runs across the device
 BASE_VIA = {"along": "x", "wired": ("Metal1", "Metal2")}
 
 
 def draw(layout):
-    """osv_buf_1: one switching pair on a unit tail, R_D beside the tail's ring, rppd loads beside the pair.
+    """One switching pair on a unit tail, with R_D beside the tail's ring and the rppd loads beside the pair.
 
     The pair is centred between the two input tracks, and each input reaches the far transistor's base on its own
     Metal3 track, so the inputs neither cross nor pass over each other's pin."""
@@ -41,7 +41,7 @@ def draw(layout):
     rd = resistor_string(layout, canvas, "rppd", rd_width, rd_length, table(name, "rd_segments"), rd_left, rd_bottom,
                          f"{name}_rd", start_top=True)
 
-    # PAIR AND LOADS, THE PAIR'S AXIS HALFWAY BETWEEN TWO TRACKS
+    # PAIR AND LOADS
     load_width, load_length = table.nm(name, "load_width"), table.nm(name, "load_length")
     if head_contacts(load_width) < template.cuts_for(current, "Cont"):
         raise ValueError(f"{name}: a load of {load_width} nm holds too few contacts across its head for {current} uA")
@@ -84,7 +84,7 @@ def draw(layout):
              wide2)
         pins[key] = (template.track_x(round(drop.center().x / TRACK)), above)
 
-    # EMITTERS TAPPED ON THE PAIR'S AXIS, DOWN ON METAL4 TO R_D'S FREE HEAD
+    # EMITTERS DOWN TO R_D
     e_left, e_right = q_l["E"][0], q_r["E"][0]
     bar = db.Box(e_left.left, e_left.bottom, e_right.right, e_left.top)
     canvas.box("Metal2", bar.left, bar.bottom, bar.right, bar.top)
@@ -100,8 +100,8 @@ def draw(layout):
     canvas.box("Metal2", landing.left, landing.bottom, landing.right, strap.top)
 
     # INPUTS
-    # A lies on the track left of the axis and drives Q_R; its route takes the lower Metal3 track and A_N's the upper
-    # one, three tracks apart, so that each pin holds the two tracks between them for its own access.
+    # A lies on the track left of the axis and drives Q_R. Its route takes the lower Metal3 track and A_N's the upper
+    # one, three tracks apart, so that each pin keeps the two tracks between them for its own access.
     reach = via_reach("Metal2", "Metal3", **PIN_VIA).top
     low_track = template.across_track(strap.top + rule("Mn.e") + reach)
     high_track = low_track + 3 * ACROSS_PITCH

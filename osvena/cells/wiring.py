@@ -24,7 +24,7 @@ def parameters():
 
 
 def tail_size(table, kind):
-    """The size of a unit or replica tail from the parameter table; both share the unit tail's finger."""
+    """A unit or replica tail, which both take the unit tail's finger."""
     return TailSize(table(kind, "fingers"), table.nm("unit_tail", "finger_width"), table.nm("unit_tail", "length"),
                     round(table(kind, "current") * 1000), table.nm(kind, "source_length"))
 
@@ -42,7 +42,7 @@ def signal_pins(inputs, outputs):
 # WIRES
 
 def wire(canvas, layer, start, end, width):
-    """A straight wire of this width on a centre line from start to end (x, y), with square ends on the points."""
+    """A horizontal or vertical wire on a centre line, with square ends on the points."""
     (x1, y1), (x2, y2) = start, end
     half = width // 2
     if y1 == y2:
@@ -59,15 +59,14 @@ def path(canvas, layer, points, width):
 
 
 def label(canvas, metal, name, box):
-    """Name the net of a metal box at the box's centre, so that extraction and probes know it."""
     centre = box.center()
     canvas.text(f"{metal}.text", name, centre.x, centre.y)
 
 
 def vbias_tap(canvas, strap, x=None, low=False):
-    """Join a gate strap or a resistor head (Metal1) to the VBIAS rail: a via stack up to Metal3 and a Metal3 stub
-    to the rail. Without x the stack stands at the strap's left end. A low strap, near the rail keep-out, keeps every
-    pad along x."""
+    """Join a Metal1 gate strap or resistor head to the VBIAS rail by a via stack and a Metal3 stub. Without x the
+    stack stands at the strap's left end. A low strap lies near the rail keep-out, so every pad of its stack runs
+    along x."""
     along = "x" if low else {"Metal1": "x", "Metal2": "y", "Metal3": "y"}
     options = {"along": along, "wired": ("Metal1", "Metal3")}
     if x is None:

@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/osvena.toml` is sig
 
 ## Tools
 
-The project needs these tools on the PATH, as the CI machine has them:
+The project needs these tools on the PATH. The CI machine comes with all of them but pytest and numpy:
 
 - `signoff`, the sign-off command, which runs the kit's KLayout DRC deck, Magic and netgen for LVS and extraction, ngspice for the benches, OpenSTA and Yosys for the Liberty checks
 - KLayout 0.30 and its Python module (klayout.db) for the generator
