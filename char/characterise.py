@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -7,11 +8,12 @@ from pathlib import Path
 
 from osvena.spice import OSDI, SpiceError, read_wrdata, simulate, spiceinit
 
-from . import liberty
+from . import latch, liberty
 from .measure import MeasureError, charge, edge, settled
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "osvena.limits.toml"
+CONFIG = ROOT / "signoff" / "osvena.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "build" / "lef"
 MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
@@ -33,6 +35,31 @@ class CharacteriseError(Exception):
 
 
 # CORNERS AND MODELS
+
+def level(text, vdd):
+    """A level of the sign-off configuration: a number, vdd, or vdd plus or minus a number."""
+    match = re.fullmatch(r"\s*(?:(vdd)\s*(?:([+-])\s*([0-9.]+))?|([0-9.]+))\s*", str(text))
+    if not match:
+        raise CharacteriseError(f"the level {text!r} is neither a number nor vdd plus or minus one")
+    if match.group(4) is not None:
+        return float(match.group(4))
+    offset = float(match.group(3) or 0)
+    return vdd - offset if match.group(2) == "-" else vdd + offset
+
+
+def held_allowance(cell, pin, vdd, path=CONFIG):
+    """Half the gap between an output's highest 0 and lowest 1 in the sign-off configuration, which a held output
+    may move by when D changes after CK has fallen."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    entry = next((entry for entry in config.get("cell", []) if entry.get("name") == cell), None)
+    if entry is None or pin not in entry.get("levels", {}):
+        raise CharacteriseError(f"{path} gives no levels of {cell} pin {pin}")
+    highest_zero, lowest_one = (level(text, vdd) for text in entry["levels"][pin])
+    if lowest_one <= highest_zero:
+        raise CharacteriseError(f"{path}: {cell} pin {pin} has its lowest 1 at or below its highest 0")
+    return (lowest_one - highest_zero) / 2
+
 
 def corners(path=LIMITS):
     with open(path, "rb") as handle:
@@ -120,7 +147,8 @@ def vbias_deck(corner, netlists, output):
         f"wrdata {output} capacitance",
         "op",
         "let supply = i(vccbias)",
-        f"wrdata {output}.op supply",
+        "let level = v(vref)",
+        f"wrdata {output}.op supply level",
         ".endc",
         ".end",
     ]) + "\n"
@@ -170,44 +198,65 @@ def cell_area(name):
 
 
 def run_corner(corner, kit_root, folder, workers):
-    netlist_paths = [EXTRACTED / "osv_buf_1.spice", EXTRACTED / "osv_bias_1.spice"]
+    netlist_paths = [EXTRACTED / f"{cell}.spice" for cell in ("osv_buf_1", "osv_bias_1", "osv_latch_1")]
     for path in netlist_paths:
         if not path.is_file():
             raise CharacteriseError(f"{path} is missing; run signoff extract first")
     netlists = header(corner, kit_root) + "".join(f".include {path}\n" for path in netlist_paths)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit_root / OSDI))
+
+    # the bias cell's operating point first, since the latch runs hold VBIAS at its value
+    simulate(folder, "vbias", vbias_deck(corner, netlists, "vbias.txt"))
+    capacitance = read_wrdata(folder / "vbias.txt", 1, least=1)[0, 1]
+    _, bias_supply, vbias = read_wrdata(folder / "vbias.txt.op", 2, least=1)[0]
+
+    middle_ramp = full_ramp(SLEWS_NS[len(SLEWS_NS) // 2])
     jobs = {}
     for row, slew in enumerate(SLEWS_NS):
         for column, load in enumerate(LOADS_PF):
-            name = f"tran_{row}_{column}"
-            jobs[name] = buffer_deck(corner, netlists, slew, load, f"{name}.txt")
-    jobs["vbias"] = vbias_deck(corner, netlists, "vbias.txt")
+            jobs[f"tran_{row}_{column}"] = buffer_deck(corner, netlists, slew, load, f"tran_{row}_{column}.txt")
+            jobs[f"latch_d_{row}_{column}"] = latch.transparent_deck(corner, netlists, vbias, full_ramp(slew), load,
+                                                                     f"latch_d_{row}_{column}.txt")
+            jobs[f"latch_ck_{row}_{column}"] = latch.clocked_deck(corner, netlists, vbias, middle_ramp,
+                                                                  full_ramp(slew), load, f"latch_ck_{row}_{column}.txt")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for future in [pool.submit(simulate, folder, name, text) for name, text in jobs.items()]:
             future.result()
+    allowed = held_allowance("osv_latch_1", "Q", corner["vdd"])
+    bounds = latch.constraints(corner, netlists, vbias, folder, SLEWS_NS, full_ramp, LOADS_PF[len(LOADS_PF) // 2],
+                               allowed, workers)
 
-    grid = {}
+    grid, latch_grid = {}, {}
     for row in range(len(SLEWS_NS)):
         for column in range(len(LOADS_PF)):
             data = read_wrdata(folder / f"tran_{row}_{column}.txt", 7).T
             grid[row, column] = buffer_figures(data, corner["vdd"], full_ramp(SLEWS_NS[row]))
-    capacitance = read_wrdata(folder / "vbias.txt", 1, least=1)[0, 1]
-    bias_supply = read_wrdata(folder / "vbias.txt.op", 1, least=1)[0, 1]
-    return grid, float(capacitance), float(bias_supply)
+            figures = latch.transparent_figures(latch.read(folder, f"latch_d_{row}_{column}"), corner["vdd"])
+            figures.update({(pin, f"clock_{kind}"): value for (pin, kind), value in
+                            latch.clocked_figures(latch.read(folder, f"latch_ck_{row}_{column}"), corner["vdd"]).items()})
+            latch_grid[row, column] = figures
+    return grid, latch_grid, bounds, float(capacitance), float(bias_supply)
 
 
-def library(corner, grid, vbias_capacitance, bias_supply):
+DELAY_TEMPLATE = f"delay_{len(SLEWS_NS)}x{len(LOADS_PF)}"
+CONSTRAINT_TEMPLATE = f"constraint_{len(SLEWS_NS)}x{len(SLEWS_NS)}"
+
+
+def library(corner, grid, latch_grid, bounds, vbias_capacitance, bias_supply):
     vdd = corner["vdd"]
     middle = (len(SLEWS_NS) // 2, len(LOADS_PF) // 2)
 
-    def tables(pin, kind):
-        return [[grid[row, column][pin, kind] * 1e9 for column in range(len(LOADS_PF))]
-                for row in range(len(SLEWS_NS))]
+    def tables(source, pin, prefix=""):
+        return {kind: (DELAY_TEMPLATE, [[source[row, column][pin, prefix + kind] * 1e9
+                                         for column in range(len(LOADS_PF))] for row in range(len(SLEWS_NS))])
+                for kind in liberty.DELAY_TABLES}
 
-    def arc(pin, related):
-        figures = {kind: tables(pin, kind) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-        return {"related_pin": related, "sense": "positive_unate", **figures}
+    def constraint(kind):
+        return {f"{edge}_constraint": (CONSTRAINT_TEMPLATE,
+                                       [[latch.stated(bounds[kind, edge == "rise", row, column]) * 1e9
+                                         for column in range(len(SLEWS_NS))] for row in range(len(SLEWS_NS))])
+                for edge in ("rise", "fall")}
 
     centre = grid[middle]
     buffer = {
@@ -218,16 +267,47 @@ def library(corner, grid, vbias_capacitance, bias_supply):
             {"name": "A", "direction": "input", "capacitance": centre["A", "capacitance"] * 1e12},
             {"name": "A_N", "direction": "input", "capacitance": centre["A_N", "capacitance"] * 1e12},
             {"name": "VBIAS", "direction": "input", "capacitance": vbias_capacitance * 1e12},
-            {"name": "Y", "direction": "output", "function": "A", "timing": [arc("Y", "A")]},
-            {"name": "Y_N", "direction": "output", "function": "A_N", "timing": [arc("Y_N", "A_N")]},
+            {"name": "Y", "direction": "output", "function": "A",
+             "timing": [{"related_pin": "A", "sense": "positive_unate", "tables": tables(grid, "Y")}]},
+            {"name": "Y_N", "direction": "output", "function": "A_N",
+             "timing": [{"related_pin": "A_N", "sense": "positive_unate", "tables": tables(grid, "Y_N")}]},
+        ],
+    }
+    latch_centre = latch_grid[middle]
+    states = {"CK & D & !D_N": ("supply", "CK & D"), "CK & !D & D_N": ("supply", "CK & !D"),
+              "!CK & D & !D_N": ("supply", "clock_!CK & D"), "!CK & !D & D_N": ("supply", "clock_!CK & !D")}
+    checks = [{"related_pin": "CK", "type": f"{kind}_falling", "tables": constraint(kind)} for kind in ("setup", "hold")]
+    latch_cell = {
+        "name": "osv_latch_1",
+        "area": cell_area("osv_latch_1"),
+        "leakage": {when: latch_centre[key] * vdd * 1e9 for when, key in states.items()},
+        "groups": [{"head": "latch (IQ, IQN)", "attributes": {"data_in": "D", "enable": "CK"}}],
+        "pins": [
+            {"name": "D", "direction": "input", "capacitance": latch_centre["D", "capacitance"] * 1e12,
+             "timing": checks},
+            {"name": "D_N", "direction": "input", "capacitance": latch_centre["D_N", "capacitance"] * 1e12},
+            {"name": "CK", "direction": "input", "clock": True,
+             "capacitance": latch_centre["CK", "clock_capacitance"] * 1e12},
+            {"name": "CK_N", "direction": "input", "capacitance": latch_centre["CK_N", "clock_capacitance"] * 1e12},
+            {"name": "VBIAS", "direction": "input", "capacitance": vbias_capacitance * 1e12},
+            {"name": "Q", "direction": "output", "function": "IQ", "timing": [
+                {"related_pin": "D", "sense": "positive_unate", "tables": tables(latch_grid, "Q")},
+                {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
+                 "tables": tables(latch_grid, "Q", "clock_")}]},
+            {"name": "Q_N", "direction": "output", "function": "IQN", "timing": [
+                {"related_pin": "D_N", "sense": "positive_unate", "tables": tables(latch_grid, "Q_N")},
+                {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
+                 "tables": tables(latch_grid, "Q_N", "clock_")}]},
         ],
     }
     bias = {"name": "osv_bias_1", "area": cell_area("osv_bias_1"), "leakage": {"": bias_supply * vdd * 1e9},
             "pins": [{"name": "VBIAS", "direction": "output"}]}
     fillers = [{"name": name, "area": cell_area(name), "attributes": {"dont_touch": "true"},
                 "pins": [{"name": "VBIAS", "direction": "inout"}]} for name in FILLERS]
-    return {"name": f"osvena_{corner['name']}", "corner": corner, "thresholds": THRESHOLDS, "slews_ns": SLEWS_NS,
-            "loads_pf": LOADS_PF, "cells": [buffer, bias] + fillers}
+    templates = {DELAY_TEMPLATE: (("input_net_transition", SLEWS_NS), ("total_output_net_capacitance", LOADS_PF)),
+                 CONSTRAINT_TEMPLATE: (("constrained_pin_transition", SLEWS_NS), ("related_pin_transition", SLEWS_NS))}
+    return {"name": f"osvena_{corner['name']}", "corner": corner, "thresholds": THRESHOLDS, "templates": templates,
+            "cells": [buffer, bias, latch_cell] + fillers}
 
 
 def main(argv=None):
@@ -248,12 +328,13 @@ def main(argv=None):
             if name not in known:
                 raise CharacteriseError(f"no corner {name}; the limits name {', '.join(known)}")
             corner = known[name]
-            grid, capacitance, bias_supply = run_corner(corner, Path(kit_root), options.runs / name, options.workers)
-            text = liberty.write(library(corner, grid, capacitance, bias_supply))
+            grid, latch_grid, bounds, capacitance, bias_supply = run_corner(corner, Path(kit_root),
+                                                                            options.runs / name, options.workers)
+            text = liberty.write(library(corner, grid, latch_grid, bounds, capacitance, bias_supply))
             path = options.out / f"osvena_{name}.lib"
             path.write_text(text)
             print(f"wrote {path}")
-    except (CharacteriseError, MeasureError, SpiceError) as error:
+    except (CharacteriseError, MeasureError, SpiceError, latch.LatchError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

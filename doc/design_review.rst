@@ -4,7 +4,8 @@ Design review
 The review of the architecture before any work gave R1 to R12, and R16 and R18 from the same review were taken up
 with the bias cell. The cases S1 to S4 came from a second reading of the plan and the specification, D1 to D5 from
 the work on the first cells, D6 to D10 from a measurement of the first two drawn cells with klayout.db, OpenROAD and
-ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, and D17 from the routed block.
+ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, D17 from the routed block, and
+D18 to D21 from the latch.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Not built yet" names what will cover the row once the part exists, and every such part stands in signoff/pending.
 
@@ -22,7 +23,9 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
        at 60 GHz.
      - blocks the latch, divider, flip-flop, slice
      - Latch, divider and flip-flop are two-level cells with two clock followers inside and no R_D.
-     - not built yet: the latch, div2 and dff benches and sign-off's logic check
+     - osv_latch_1: the logic check at typ and slow on the extracted cell, and latch_vce_min over the eight HBTs,
+       0.478 V (typ) and 0.400 V (slow) settled, from `signoff sim` of benches/latch.sp on the working tree of the
+       latch; the div2 and dff benches are not built yet
    * - R2
      - Follower sinks and a buffer tail see more than 1.32 V of VDS at 2.625 V and 125 C.
      - blocks vds_max_v
@@ -39,8 +42,9 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - A 0.4 V floor on the transient VCE fails a correct latch at its clock edges.
      - blocks the first specification
      - vce_min_v is judged on settled samples; vce_min_transient_v is printed and gates nothing.
-     - buf_vce_min (benches/buf.sp prints both); the datasheet of osv_buf_1 gives each HBT's settled VCE; the
-       latch benches are not built yet
+     - buf_vce_min and latch_vce_min (benches/buf.sp and benches/latch.sp print both figures); the datasheets of
+       osv_buf_1 and osv_latch_1 give each HBT's settled VCE. The latch's lowest transient VCE is 0.464 V (typ) and
+       0.388 V (slow), under the floor that its settled samples meet.
    * - R5
      - Shared rails carry more than their rating; the slice had no straps.
      - degrades lifetime and supply
@@ -243,3 +247,31 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - VBIAS is a special net. A fixed osv_fill_2 at the left end of each row carries a Metal4 strap with a Via3
        onto each row's rail. osv_fill_4 there shorted VCC to VEE through its rail stacks' Metal4.
      - sign-off's routed check (LVS of the block)
+   * - D18
+     - In hold, the upper pair that is off carries almost no current, its emitter floats up to its base less a
+       small-current VBE, and the settled VCE of its conducting side falls under 0.4 V (0.43 V at slow on the
+       schematic with an ideal clock pair).
+     - blocks latch_vce_min
+     - Each clock emitter has R_G of about 295 ohm, so the off clock device keeps about 2% of the tail. A held 1
+       then stands about 40 mV under VCC.
+     - latch_vce_min: 0.478 V (typ) and 0.400 V (slow), met with 0.3 mV to spare at slow
+   * - D19
+     - The characteriser measured a clock-to-Q edge between the levels of other phases, while sign-off measures it
+       from where the output stood. A held 1 stands 40 mV low (D18), so the falling CK to Q delay came out 11.98 ps
+       against 16.56 ps in sign-off.
+     - blocks arcs
+     - Each clocked edge runs from the level held just before CK rises to the level it settles at.
+     - arcs at typ and slow, every CK to Q and CK to Q_N table within 5% or 2 ps
+   * - D20
+     - A hold trial that let a held output move by half of its own swing passed at offsets where sign-off finds the
+       latch disturbed, because sign-off allows half the gap between the output levels of the configuration
+       (75 mV).
+     - blocks arcs
+     - The characteriser reads that gap from the sign-off configuration and allows half of it.
+     - arcs: hold of both D edges at typ and slow
+   * - D21
+     - The characteriser holds VBIAS ideal at the bias cell's own operating point in the latch runs, where sign-off
+       drives it from the bias cell.
+     - minor
+     - None. The arcs check compares each table with sign-off's own runs on the bias cell.
+     - arcs at typ and slow

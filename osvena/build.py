@@ -11,7 +11,7 @@ FILLS = (1, 2, 4)
 
 
 def drawn(layout):
-    return [cells.buf(layout), cells.bias(layout)] + [cells.fill(layout, sites) for sites in FILLS]
+    return [cells.buf(layout), cells.bias(layout), cells.latch(layout)] + [cells.fill(layout, sites) for sites in FILLS]
 
 
 def main(argv=None):

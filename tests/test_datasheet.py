@@ -159,15 +159,18 @@ def test_rppd_formula_against_ngspice(tmp_path):
     shutil.rmtree(tmp_path)
 
 
-def test_liberty_leakage_against_the_bench_supply():
-    """Liberty's leakage of the buffer comes from the characteriser's runs, its supply current in the datasheet from
-    sign-off's buffer bench; both are the tail current, so leakage over VCC must agree with it within 2%."""
+@pytest.mark.parametrize("cell, label", [("osv_buf_1", "supply current, the unit tail's (mA)"),
+                                         ("osv_latch_1", "supply current (mA)")])
+def test_liberty_leakage_against_the_bench_supply(cell, label):
+    """Liberty's leakage of a cell comes from the characteriser's runs, its supply current in the datasheet from
+    sign-off's bench; both are the current that the cell draws from VCC, so leakage over VCC must agree with it
+    within 2%."""
     from char.verilog import parse
-    text = (SHEETS / "osv_buf_1.rst").read_text()
-    line = next(line for line in text.splitlines() if line.startswith("supply current, the unit tail's (mA)"))
+    text = (SHEETS / f"{cell}.rst").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(label))
     currents = [float(word) for word in line.split()[-2:]]
     for corner, vdd, current in (("typ", 2.5, currents[0]), ("slow", 2.375, currents[1])):
         library = parse((ROOT / "lib" / f"osvena_{corner}.lib").read_text())
-        cell = next(cell for cell in library.children("cell") if cell.args == ["osv_buf_1"])
-        leakage = float(cell.attributes["cell_leakage_power"]) * 1e-9
+        found = next(each for each in library.children("cell") if each.args == [cell])
+        leakage = float(found.attributes["cell_leakage_power"]) * 1e-9
         assert leakage / vdd * 1e3 == pytest.approx(current, rel=0.02), corner

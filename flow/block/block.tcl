@@ -9,7 +9,7 @@ foreach name {TECH_LEF LEFS VERILOG} {
 # The core starts a row height up, which keeps it on the Metal1 tracks (36 to a row), and 10.08 um in, where the
 # 0.42 and 0.48 um pitches meet.
 set margin 10.08
-set rows 3
+set rows 4
 set core_width 96.0
 set row_height 15.12
 set strap_pitch 10.0
