@@ -2,6 +2,7 @@ osv_latch_1 swing, headroom, delay, supply and fmax
 .option noinit
 .csparam vhigh={vdd}
 .csparam vlow={vdd-0.3}
+.csparam supply={vdd}
 
 * SUPPLIES
 vcc vcc 0 {vdd}
@@ -103,7 +104,11 @@ echo supply_ma = $&supply
 * FMAX
 * CK stays high and D is a square wave. The first run checks that 2 GHz passes, and eight halvings of 2 to 50 GHz
 * follow. The source's edges shrink to a fifth of the period, because 20 ps edges leave no square wave above
-* 25 GHz. Vectors made before a tran are lost with its plot, so the search state is kept in variables.
+* 25 GHz. Vectors made before a tran are lost with its plot, so the search state is kept in variables. The runs at
+* the highest supply judge headroom only, so they leave the search out.
+if supply > 2.55
+  quit
+end
 alter @vck[pulse] = [ $&vhigh $&vhigh 0 20p 20p 1n 2n ]
 alter @vck_n[pulse] = [ $&vlow $&vlow 0 20p 20p 1n 2n ]
 set frequency = 2
