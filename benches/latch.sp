@@ -53,6 +53,8 @@ let output_diff = v(q) - v(q_n)
 * Samples lie 10 ps before the source starts an edge of D or CK, and at the end: 480 ps or more after the last edge.
 compose samples values 480p 980p 1980p 2480p 2980p 3480p 3980p 4980p 5480p 5980p 6480p
 foreach device qfa qfb qca qcb qda qdb qha qhb
+  * a measure that fails keeps the last device's value, so none is kept
+  unlet peak dip sample
   meas tran peak max vce_$device
   meas tran dip min vce_$device
   let settled = 1e3

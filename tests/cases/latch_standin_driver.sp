@@ -1,0 +1,4 @@
+.subckt osv_buf_1 A A_N Y Y_N VCC VEE VBIAS
+by Y VEE v = v(A, VEE)
+by_n Y_N VEE v = v(A_N, VEE)
+.ends
