@@ -17,6 +17,7 @@ extract: gds
 	$(SIGNOFF) extract $(CONFIG) osv_buf_1
 	$(SIGNOFF) extract $(CONFIG) osv_bias_1
 	$(SIGNOFF) extract $(CONFIG) osv_latch_1
+	$(SIGNOFF) extract $(CONFIG) osv_div2_1
 
 # Liberty of every corner from the extracted netlists, and the Verilog delays taken from the typical one
 lib: extract

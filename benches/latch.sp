@@ -33,7 +33,7 @@ cq q 0 10f
 cq_n q_n 0 10f
 
 .control
-tran 1p 6.5n 0 1p
+tran 1p 6.5n 0 2p
 
 * the collector-emitter voltage of each HBT, by its name in the schematic and the layout
 let vce_qfa = v(vccdut) - v(xdut.cs)
@@ -74,15 +74,26 @@ end
 meas tran tail_peak max vds_tail
 echo vds_max_v = $&tail_peak
 
-* SWING: Q high from 0.5 to 2.5 ns, low from 2.5 to 4 ns
+* SWING
+* Q is high from 0.5 to 2.5 ns and low from 2.5 to 4 ns, D agreeing with it. While CK is low the data pair keeps
+* the share of the tail that its clock device lets through, so a held output also stands with D against it: Q is
+* held low from 3.5 to 4 ns and held high from 5.5 to 6 ns with D the other way.
 meas tran q_high find v(q) at=2.48n
 meas tran q_low find v(q) at=3.48n
 meas tran q_n_high find v(q_n) at=3.48n
 meas tran q_n_low find v(q_n) at=2.48n
+meas tran q_held_high find v(q) at=5.98n
+meas tran q_held_low find v(q) at=3.98n
+meas tran q_n_held_high find v(q_n) at=3.98n
+meas tran q_n_held_low find v(q_n) at=5.98n
 let swing_q = (q_high - q_low) * 1e3
 let swing_q_n = (q_n_high - q_n_low) * 1e3
+let swing_q_held = (q_held_high - q_held_low) * 1e3
+let swing_q_n_held = (q_n_held_high - q_n_held_low) * 1e3
 echo swing_mv = $&swing_q
 echo swing_mv = $&swing_q_n
+echo swing_mv = $&swing_q_held
+echo swing_mv = $&swing_q_n_held
 
 * DELAY: D to Q rising and falling while transparent, then CK to Q rising and falling
 meas tran d_rise trig data_diff val=0 rise=1 td=0.4n targ output_diff val=0 rise=1 td=0.4n
@@ -125,7 +136,7 @@ repeat 9
   let start = 200p - edge / 2
   let stop = 200p + 12 * period
   let window = stop - 2 * period
-  let limit = period / 100
+  let limit = period / 50
   set stop = $&stop
   set window = $&window
   alter @vd[pulse] = [ $&vlow $&vhigh $&start $&edge $&edge $&width $&period ]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from osvena.spice import OSDI, SpiceError, read_wrdata, simulate, spiceinit
 
-from . import latch, liberty
+from . import div2, latch, liberty
 from .measure import MeasureError, charge, edge, settled
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -198,7 +198,7 @@ def cell_area(name):
 
 
 def run_corner(corner, kit_root, folder, workers):
-    netlist_paths = [EXTRACTED / f"{cell}.spice" for cell in ("osv_buf_1", "osv_bias_1", "osv_latch_1")]
+    netlist_paths = [EXTRACTED / f"{cell}.spice" for cell in ("osv_buf_1", "osv_bias_1", "osv_latch_1", "osv_div2_1")]
     for path in netlist_paths:
         if not path.is_file():
             raise CharacteriseError(f"{path} is missing; run signoff extract first")
@@ -220,6 +220,8 @@ def run_corner(corner, kit_root, folder, workers):
                                                                      f"latch_d_{row}_{column}.txt")
             jobs[f"latch_ck_{row}_{column}"] = latch.clocked_deck(corner, netlists, vbias, middle_ramp,
                                                                   full_ramp(slew), load, f"latch_ck_{row}_{column}.txt")
+            jobs[f"div2_{row}_{column}"] = div2.deck(corner, netlists, vbias, full_ramp(slew), load,
+                                                     f"div2_{row}_{column}.txt")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for future in [pool.submit(simulate, folder, name, text) for name, text in jobs.items()]:
             future.result()
@@ -227,7 +229,7 @@ def run_corner(corner, kit_root, folder, workers):
     bounds = latch.constraints(corner, netlists, vbias, folder, SLEWS_NS, full_ramp, LOADS_PF[len(LOADS_PF) // 2],
                                allowed, workers)
 
-    grid, latch_grid = {}, {}
+    grid, latch_grid, divider_grid = {}, {}, {}
     for row in range(len(SLEWS_NS)):
         for column in range(len(LOADS_PF)):
             data = read_wrdata(folder / f"tran_{row}_{column}.txt", 7).T
@@ -236,14 +238,15 @@ def run_corner(corner, kit_root, folder, workers):
             figures.update({(pin, f"clock_{kind}"): value for (pin, kind), value in
                             latch.clocked_figures(latch.read(folder, f"latch_ck_{row}_{column}"), corner["vdd"]).items()})
             latch_grid[row, column] = figures
-    return grid, latch_grid, bounds, float(capacitance), float(bias_supply)
+            divider_grid[row, column] = div2.figures(div2.read(folder, f"div2_{row}_{column}"), corner["vdd"])
+    return grid, latch_grid, divider_grid, bounds, float(capacitance), float(bias_supply)
 
 
 DELAY_TEMPLATE = f"delay_{len(SLEWS_NS)}x{len(LOADS_PF)}"
 CONSTRAINT_TEMPLATE = f"constraint_{len(SLEWS_NS)}x{len(SLEWS_NS)}"
 
 
-def library(corner, grid, latch_grid, bounds, vbias_capacitance, bias_supply):
+def library(corner, grid, latch_grid, divider_grid, bounds, vbias_capacitance, bias_supply):
     vdd = corner["vdd"]
     middle = (len(SLEWS_NS) // 2, len(LOADS_PF) // 2)
 
@@ -300,6 +303,27 @@ def library(corner, grid, latch_grid, bounds, vbias_capacitance, bias_supply):
                  "tables": tables(latch_grid, "Q_N", "clock_")}]},
         ],
     }
+    divider_centre = divider_grid[middle]
+    divider = {
+        "name": "osv_div2_1",
+        "area": cell_area("osv_div2_1"),
+        "leakage": {when: divider_centre["supply", key] * vdd * 1e9 for when, key in (("CK & !CK_N", "CK"),
+                                                                                     ("!CK & CK_N", "!CK"))},
+        "groups": [{"head": "ff (IQ, IQN)", "attributes": {"clocked_on": "CK", "next_state": "IQN"}}],
+        "pins": [
+            {"name": "CK", "direction": "input", "clock": True,
+             "capacitance": divider_centre["CK", "capacitance"] * 1e12},
+            {"name": "CK_N", "direction": "input", "capacitance": divider_centre["CK_N", "capacitance"] * 1e12},
+            # two unit tails, each with the buffer's gate
+            {"name": "VBIAS", "direction": "input", "capacitance": 2 * vbias_capacitance * 1e12},
+            {"name": "Q", "direction": "output", "function": "IQ", "timing": [
+                {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
+                 "tables": tables(divider_grid, "Q")}]},
+            {"name": "Q_N", "direction": "output", "function": "IQN", "timing": [
+                {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
+                 "tables": tables(divider_grid, "Q_N")}]},
+        ],
+    }
     bias = {"name": "osv_bias_1", "area": cell_area("osv_bias_1"), "leakage": {"": bias_supply * vdd * 1e9},
             "pins": [{"name": "VBIAS", "direction": "output"}]}
     fillers = [{"name": name, "area": cell_area(name), "attributes": {"dont_touch": "true"},
@@ -307,7 +331,7 @@ def library(corner, grid, latch_grid, bounds, vbias_capacitance, bias_supply):
     templates = {DELAY_TEMPLATE: (("input_net_transition", SLEWS_NS), ("total_output_net_capacitance", LOADS_PF)),
                  CONSTRAINT_TEMPLATE: (("constrained_pin_transition", SLEWS_NS), ("related_pin_transition", SLEWS_NS))}
     return {"name": f"osvena_{corner['name']}", "corner": corner, "thresholds": THRESHOLDS, "templates": templates,
-            "cells": [buffer, bias, latch_cell] + fillers}
+            "cells": [buffer, bias, latch_cell, divider] + fillers}
 
 
 def main(argv=None):
@@ -328,9 +352,9 @@ def main(argv=None):
             if name not in known:
                 raise CharacteriseError(f"no corner {name}; the limits name {', '.join(known)}")
             corner = known[name]
-            grid, latch_grid, bounds, capacitance, bias_supply = run_corner(corner, Path(kit_root),
-                                                                            options.runs / name, options.workers)
-            text = liberty.write(library(corner, grid, latch_grid, bounds, capacitance, bias_supply))
+            grid, latch_grid, divider_grid, bounds, capacitance, bias_supply = run_corner(
+                corner, Path(kit_root), options.runs / name, options.workers)
+            text = liberty.write(library(corner, grid, latch_grid, divider_grid, bounds, capacitance, bias_supply))
             path = options.out / f"osvena_{name}.lib"
             path.write_text(text)
             print(f"wrote {path}")

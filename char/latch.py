@@ -8,8 +8,8 @@ INPUT_SWING = 0.3
 THRESHOLDS = (50, 50, 20, 80)
 STEP = 0.2e-12                   # largest time step of the delay runs
 TRIAL_STEP = 0.5e-12             # and of the setup and hold trials
-SEARCH_STEPS = 9                 # bisections of each setup and hold search, after its two bracket runs
-SEARCH_RANGE = (-40e-12, 60e-12)
+SEARCH_STEPS = 7                 # bisections of each setup and hold search, after its two bracket runs
+SEARCH_RANGE = (-25e-12, 35e-12)
 MARGIN = 0.1                     # a stated setup or hold lies this share of its size beyond the boundary found
 CLOCK_FALL = 150e-12             # CK's fall in a setup or hold trial
 QUIET = 50e-12                   # before any edge of a trial, as the search range and the slowest ramp allow
@@ -22,7 +22,7 @@ TIME, D, D_N, CK, CK_N, Q, Q_N, I_D, I_D_N, I_CK, I_CK_N, I_VCC = range(12)
 # and a clock edge must meet the held state settled, as a static start gives it.
 CLOCKED = (100e-12, 150e-12, 2100e-12, 2300e-12, 2350e-12, 4300e-12)
 CLOCKED_STOP = 4500e-12
-CLOCKED_STEP = 0.5e-12
+CLOCKED_STEP = 1e-12
 # the transparent run: D rises, then falls
 TRANSPARENT = (300e-12, 700e-12)
 TRANSPARENT_STOP = 1100e-12

@@ -150,29 +150,46 @@ def checks(cell, row, column):
     return found
 
 
+def state_group(cell):
+    """The cell's one latch or ff group, or None."""
+    groups = cell.children("latch") + cell.children("ff")
+    if not groups:
+        return None
+    if len(groups) > 1 or len(groups[0].args) != 2:
+        raise LibertyError(f"{cell.args[0]}: only one latch or ff group with two state names has a Verilog form here")
+    needed = ("enable", "data_in") if groups[0].kind == "latch" else ("clocked_on", "next_state")
+    missing = [key for key in needed if key not in groups[0].attributes]
+    if missing:
+        raise LibertyError(f"{cell.args[0]}: its {groups[0].kind} group lacks {', '.join(missing)}")
+    return groups[0]
+
+
 def stored(cell):
-    """The data input of a cell's latch group, which an edge arc passes to its output."""
-    latches = cell.children("latch")
-    if not latches or "data_in" not in latches[0].attributes:
-        raise LibertyError(f"{cell.args[0]}: an arc from a clock edge needs a latch group with data_in")
-    return latches[0].attributes["data_in"].replace("!", "~")
+    """What a clock edge passes to the outputs: a latch's data_in or a flip-flop's next_state."""
+    group = state_group(cell)
+    if group is None:
+        raise LibertyError(f"{cell.args[0]}: an arc from a clock edge needs a latch or ff group")
+    key = "data_in" if group.kind == "latch" else "next_state"
+    return group.attributes[key].replace("!", "~")
 
 
 def storage(cell):
-    """The lines of a latch's state, from its latch group: IQ follows data_in while enable is 1, IQN is its
-    complement."""
-    latches = cell.children("latch")
-    if not latches:
+    """The lines of a cell's state. A latch's IQ follows data_in while enable is 1. A flip-flop's IQ takes
+    next_state at each rising edge of clocked_on and starts at 0, the state that sign-off gives it at power-up.
+    IQN is the complement of IQ."""
+    group = state_group(cell)
+    if group is None:
         return []
-    if len(latches) > 1 or len(latches[0].args) != 2:
-        raise LibertyError(f"{cell.args[0]}: only one latch group with two state names has a Verilog form here")
-    state, complement = latches[0].args
-    missing = [key for key in ("enable", "data_in") if key not in latches[0].attributes]
-    if missing:
-        raise LibertyError(f"{cell.args[0]}: its latch group lacks {', '.join(missing)}")
-    enable, data = (latches[0].attributes[key].replace("!", "~") for key in ("enable", "data_in"))
-    return [f"    reg {state};", f"    wire {complement} = ~{state};", "", "    always @*",
-            f"        if ({enable})", f"            {state} = {data};", ""]
+    state, complement = group.args
+    lines = [f"    reg {state};", f"    wire {complement} = ~{state};", ""]
+    if group.kind == "latch":
+        enable = group.attributes["enable"].replace("!", "~")
+        return lines + ["    always @*", f"        if ({enable})", f"            {state} = {stored(cell)};", ""]
+    clock = group.attributes["clocked_on"]
+    if not re.fullmatch(r"\w+", clock):
+        raise LibertyError(f"{cell.args[0]}: clocked_on {clock!r} is no single pin")
+    return lines + [f"    initial {state} = 1'b0;", "", f"    always @(posedge {clock})",
+                    f"        {state} <= {stored(cell)};", ""]
 
 
 def module(cell, source, row, column):

@@ -4,7 +4,7 @@ Routed block
 flow/block/osv_block.v fans one differential input out to four differential outputs through two levels of
 buffers. The input buffer drives two buffers, and each of those drives two output cells, so no output carries more
 than the two inputs that the buffer's load assumes. Three output cells are buffers, and the fourth is an osv_latch_1
-that the block's own CK and CK_N open. One osv_bias_1 feeds every tail through the VBIAS net. `make
+that the block's own CK and CK_N open. An osv_div2_1 halves CK onto DIV and DIV_N. One osv_bias_1 feeds every tail through the VBIAS net. `make
 block` places and routes it with our own OpenROAD script (flow/block/block.tcl), streams its GDS with the cells' own
 layouts (flow/block/stream.py) and runs the rail-current check. Sign-off's routed check then runs the kit's DRC and
 an LVS of the whole block.
@@ -15,8 +15,9 @@ Flow
 =======================  =================================================================================
 step                     what the script does
 =======================  =================================================================================
-floorplan                four osv_cml rows, 96 um long, on a die of 116.16 by 90.72 um; the core starts a
-                         row height up and 10.08 um in, where the 0.42 and 0.48 um pitches meet
+floorplan                four osv_cml rows, 120 um long (the divider is 110.4 um), on a die of 140.16 by
+                         90.72 um; the core starts a row height up and 10.08 um in, where the 0.42 and
+                         0.48 um pitches meet
 tracks                   `make_tracks` with no arguments, so every layer takes the technology LEF's own
                          pitch and offset (Metal2 and Metal4 at 0.48 um, Metal1, Metal3 and Metal5 at 0.42 um)
 VBIAS column             a fixed osv_fill_2 at the left end of each row

@@ -2,8 +2,8 @@ Characterisation
 ================
 
 We characterise the extracted netlists that `signoff extract` writes, with the kit's models at the two corners of the
-specification, typ (tt, 2.5 V, 25 C) and slow (ss and wcs, 2.375 V, 125 C). `make lib` extracts osv_buf_1 and
-osv_bias_1, runs char/characterise.py and writes one Liberty file per corner into build/lib, and char/verilog.py
+specification, typ (tt, 2.5 V, 25 C) and slow (ss and wcs, 2.375 V, 125 C). `make lib` extracts osv_buf_1,
+osv_bias_1, osv_latch_1 and osv_div2_1, runs char/characterise.py and writes one Liberty file per corner into build/lib, and char/verilog.py
 takes the Verilog delays from the typical one. `make views` copies both into lib/ and verilog/, and sign-off's
 rebuilt check compares the committed files with the ones that CI builds.
 
@@ -40,6 +40,37 @@ The fixture that sign-off places beside the buffer runs its bias cell from a con
 leakage check reads the power of every voltage source in the run, and the bias cell on VCC itself would add its
 1.87 mW to the buffer's 2.62 mW.
 
+The latch and the divider
+------------------------
+
+The latch's runs hold VBIAS at the bias cell's own operating point, which an operating point of the bias cell finds
+first. For each slew and load there is a transparent run (D rises and falls while CK is high, for D to Q) and a
+clocked run (D moves while CK is low and CK's rise passes it, for CK to Q). A clock edge comes 2 ns after the last
+event, as in sign-off's own runs, because the emitters of the pair that is off settle slowly on their small current.
+Each clocked output edge runs from the level it held before CK rose to the level it settles at, since a held output
+stands a little off the transparent level.
+
+Setup and hold are taken against CK's fall for both D edges, over D slew by CK slew, each by bisection over a fixed
+count of runs (two bracket runs at -25 and 35 ps, then 7 halvings). Setup holds if the new D is stored 250 ps after
+CK falls. Hold holds if, with D leaving the stored value, neither output moves by more than half the gap between
+the configuration's output levels (75 mV), the allowance that sign-off's arcs check uses. The library states each
+boundary moved outward by 10% of its size.
+
+The divider's runs start from its power-up state (Q low) and raise CK twice, 4 ns apart, for CK to Q of both
+edges. Its Liberty cell is a flip-flop group `ff (IQ, IQN)` with `next_state : "IQN"` clocked on CK, and
+char/verilog.py writes a model that starts IQ at 0 and toggles it at each rising CK.
+
+=========================  ==========================  ==========================
+figure (15 ps, 20 fF)      typ                         slow
+=========================  ==========================  ==========================
+latch D to Q (rise, fall)  11.82, 10.50 ps             14.24, 12.54 ps
+latch CK to Q              14.37, 15.95 ps             18.33, 20.14 ps
+latch setup, hold          7.56, 3.95 ps               7.05, 6.02 ps
+divider CK to Q            20.14, 18.68 ps             24.75, 23.89 ps
+latch static power         3.81 mW                     3.20 mW
+divider static power       7.62 mW                     6.41 mW
+=========================  ==========================  ==========================
+
 Against the kit's buffer
 ------------------------
 
@@ -59,3 +90,24 @@ input capacitance                    8.8 fF          10.0 fF          2.3 fF    
 
 The CML buffer is 19 (typ) to 25 (slow) times faster than the kit's CMOS buffer at a load of about 20 fF and 43
 times larger, and it draws its tail current whether it switches or not.
+
+Against the kit's latch and flip-flop
+-------------------------------------
+
+The same comparison for the latch, against the kit's sg13g2_dlhq_1, and for the divider, against the kit's
+sg13g2_dfrbp_1, whose CLK to Q is what a toggle flop of it pays each period. The kit's figures are read at its
+smallest slew (18.6 ps) and its load nearest 20 fF (23.4 fF).
+
+==================================  ===============  ===============  ================  ================
+figure                              ours, typ        ours, slow       kit, typ          kit, slow
+==================================  ===============  ===============  ================  ================
+latch area                          834.6 um2        834.6 um2        30.84 um2         30.84 um2
+latch D to Q, rising                11.82 ps         14.24 ps         243 ps            376 ps
+latch clock to Q, rising            14.37 ps         18.33 ps         217 ps            336 ps
+divider or flip-flop area           1669.2 um2       1669.2 um2       52.62 um2         52.62 um2
+divider or flip-flop CK to Q, rise  20.14 ps         24.75 ps         249 ps            385 ps
+==================================  ===============  ===============  ================  ================
+
+Our figures are at 15 ps and 20 fF from lib/osvena_typ.lib and lib/osvena_slow.lib. The CML latch is 15 to 26
+times faster than the kit's and 27 times larger, and the divider 12 to 16 times faster than the kit's flip-flop
+and 32 times larger. The fmax of both dividers, by one rule, is in the divider's datasheet.

@@ -4,8 +4,8 @@ Design review
 The review of the architecture before any work gave R1 to R12, and R16 and R18 from the same review were taken up
 with the bias cell. The cases S1 to S4 came from a second reading of the plan and the specification, D1 to D5 from
 the work on the first cells, D6 to D10 from a measurement of the first two drawn cells with klayout.db, OpenROAD and
-ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, D17 from the routed block, and
-D18 to D21 from the latch.
+ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, D17 from the routed block,
+D18 to D21 from the latch, and D22 from the divide-by-2.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Not built yet" names what will cover the row once the part exists, and every such part stands in signoff/pending.
 
@@ -23,9 +23,9 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
        at 60 GHz.
      - blocks the latch, divider, flip-flop, slice
      - Latch, divider and flip-flop are two-level cells with two clock followers inside and no R_D.
-     - osv_latch_1: the logic check at typ and slow on the extracted cell, and latch_vce_min over the eight HBTs,
-       0.478 V (typ) and 0.400 V (slow) settled, from `signoff sim` of benches/latch.sp on the working tree of the
-       latch; the div2 and dff benches are not built yet
+     - the logic check of osv_latch_1 and osv_div2_1 at typ and slow on the extracted cells; latch_vce_min and
+       div2_vce_min over every HBT, met at typ and missed at slow (D22); div2_divides and div2_fmax on the extracted
+       divider (figures in its notes and datasheet); the dff bench is not built yet
    * - R2
      - Follower sinks and a buffer tail see more than 1.32 V of VDS at 2.625 V and 125 C.
      - blocks vds_max_v
@@ -249,12 +249,12 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - sign-off's routed check (LVS of the block)
    * - D18
      - In hold, the upper pair that is off carries almost no current, its emitter floats up to its base less a
-       small-current VBE, and the settled VCE of its conducting side falls under 0.4 V (0.43 V at slow on the
-       schematic with an ideal clock pair).
+       small-current VBE, and the settled VCE of its conducting side falls under 0.4 V. On the schematic with a
+       clock pair that switched fully it settled at 0.43 V at slow only with a share of the tail left in that pair.
      - blocks latch_vce_min
-     - Each clock emitter has R_G of about 295 ohm, so the off clock device keeps about 2% of the tail. A held 1
-       then stands about 40 mV under VCC.
-     - latch_vce_min: 0.478 V (typ) and 0.400 V (slow), met with 0.3 mV to spare at slow
+     - Each clock emitter has R_G, so the clock pair leaves a few percent of the tail in the upper pair that is
+       off. D22 gives the size and its cost.
+     - latch_vce_min at typ and slow, and the latch's notes
    * - D19
      - The characteriser measured a clock-to-Q edge between the levels of other phases, while sign-off measures it
        from where the output stood. A held 1 stands 40 mV low (D18), so the falling CK to Q delay came out 11.98 ps
@@ -275,3 +275,13 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - minor
      - None. The arcs check compares each table with sign-off's own runs on the bias cell.
      - arcs at typ and slow
+   * - D22
+     - With R_G of 295 ohm the clock pair leaves about 12% of the tail in the upper pair that is off, and a held
+       output with D against it swings less. The divider's slave always holds against its data, and its outputs
+       swung 240 mV at typ, under its own 250 mV rule at every frequency. With R_G of 237 ohm the latch's held
+       swing was still 236 mV at slow.
+     - blocks div2_swing and div2_fmax
+     - R_G is 1.8 um long (about 199 ohm), and the latch bench samples both held states with D against them. No
+       R_G meets both rows at slow: the held swing is 258 mV and the settled VCE of the pair that is off 0.371 V.
+     - latch_swing and latch_vce_min at typ and slow, three attempts in the latch's notes; latch_vce_min and
+       div2_vce_min stay pending at slow

@@ -11,7 +11,9 @@ FILLS = (1, 2, 4)
 
 
 def drawn(layout):
-    return [cells.buf(layout), cells.bias(layout), cells.latch(layout)] + [cells.fill(layout, sites) for sites in FILLS]
+    latch = cells.latch(layout)
+    return ([cells.buf(layout), cells.bias(layout), latch, cells.div2(layout, latch)]
+            + [cells.fill(layout, sites) for sites in FILLS])
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SHEETS = ROOT / "doc" / "datasheets"
 LIMITS = ROOT / "signoff" / "osvena.limits.toml"
 VALUES = ROOT / "build" / "signoff" / "osvena" / "spec" / "values.csv"
-CELLS = ("osv_buf_1", "osv_bias_1", "osv_latch_1")
+CELLS = ("osv_buf_1", "osv_bias_1", "osv_latch_1", "osv_div2_1")
 NOTES = ROOT / "doc" / "notes"
 HEADING = "Parameters"
 
@@ -30,6 +30,7 @@ TAIL_NAMES = {"unit_tail": ("unit tail", "tail current (sizing)", "R_E"),
               "replica_tail": ("replica tails", "replica tail current (sizing)", "R_E of a replica")}
 WIDE_DEVICE = "XQN"               # the bandgap core's device of ptat_nx emitters
 FOLLOWER_CURRENT = "follower current (sizing)"
+LATCH = "osv_latch_1"             # a cell that others instantiate
 TABLE_ONLY = {current for _, current, _ in TAIL_NAMES.values()} | {FOLLOWER_CURRENT}   # a schematic holds no current
 
 
@@ -65,18 +66,22 @@ def supply_text(limits=LIMITS):
 
 def from_table(cell, table):
     """The parameters that the datasheet of cell states, from the parameter table."""
-    rows = [("supply", supply_text()), ("Nx", str(table(cell, "nx")))]
+    rows = [("supply", supply_text())]
+    if "latches" in table.of(cell):
+        rows.append(("latches", f"{table(cell, 'latches')} of {LATCH}"))
+    if "nx" in table.of(cell):
+        rows.append(("Nx", str(table(cell, "nx"))))
     if "ptat_nx" in table.of(cell):
         rows.append(("Nx of Q_N", str(table(cell, "ptat_nx"))))
     for kind, tail in tail_kinds(table, cell).items():
-        count = table(cell, tail.counted)
+        count = table.of(cell).get(tail.counted, 0)
         if count == 0:
             continue
         name, current, source = TAIL_NAMES[kind]
         rows.append((name, tail_text(tail.fingers, tail.width, tail.length, None if kind == "unit_tail" else count)))
         rows.append((current, f"{Decimal(repr(table(kind, 'current'))).normalize():f} mA"))
         rows.append((source, string_text(*tail.source, 1)))
-    for _, part, _, _ in STRINGS[cell]:
+    for _, part, _, _ in STRINGS.get(cell, []):
         rows.append((NAMES[part], string_text(thousandths(table, cell, f"{part}_width"),
                                               thousandths(table, cell, f"{part}_length"),
                                               table(cell, f"{part}_segments"))))
@@ -91,6 +96,9 @@ def from_table(cell, table):
 def from_schematic(cell, subckt, table):
     """The same parameters read from the schematic's devices, where it holds them."""
     found = {"supply": supply_text()}
+    latches = [each for each in subckt.devices if each.model == LATCH]
+    if latches:
+        found["latches"] = f"{len(latches)} of {LATCH}"
     hbts = [each for each in subckt.devices if each.model == "npn13g2"]
     wide = [each for each in hbts if each.name == WIDE_DEVICE]
     counts = sorted({each.values.get("nx") for each in hbts if each not in wide})
@@ -112,7 +120,7 @@ def from_schematic(cell, subckt, table):
         if len(chains) == 1 and len(chains[0]) == 1:
             found[source] = string_text(chains[0][0].values.get("w"), chains[0][0].values.get("l"), 1)
     readings = {}
-    for _, part, start, end in STRINGS[cell]:
+    for _, part, start, end in STRINGS.get(cell, []):
         chains = series(subckt, STRING_MODEL, start, end)
         sizes = {(each.values.get("w"), each.values.get("l")) for each in chains[0]} if len(chains) == 1 else set()
         reading = string_text(*sizes.pop(), len(chains[0])) if len(sizes) == 1 else None
@@ -249,8 +257,10 @@ BIAS_FIGURES = [
 ]
 LATCH_DEVICES = ("QFA", "QFB", "QCA", "QCB", "QDA", "QDB", "QHA", "QHB")
 LATCH_FIGURES = [
-    ("swing of Q (mV)", "latch_swing", "", 2, 0, "{:.1f}"),
-    ("swing of Q_N (mV)", "latch_swing", "", 2, 1, "{:.1f}"),
+    ("swing of Q (mV)", "latch_swing", "", 4, 0, "{:.1f}"),
+    ("swing of Q_N (mV)", "latch_swing", "", 4, 1, "{:.1f}"),
+    ("swing of Q held with D against it (mV)", "latch_swing", "", 4, 2, "{:.1f}"),
+    ("swing of Q_N held with D against it (mV)", "latch_swing", "", 4, 3, "{:.1f}"),
     ("delay D to Q, rising (ps)", "latch_delay", "", 4, 0, "{:.2f}"),
     ("delay D to Q, falling (ps)", "latch_delay", "", 4, 1, "{:.2f}"),
     ("delay CK to Q, rising (ps)", "latch_delay", "", 4, 2, "{:.2f}"),
@@ -263,6 +273,24 @@ LATCH_FIGURES = [
       for index, name in enumerate(LATCH_DEVICES)],
     ("largest VDS of the tail at 2.625 V (V)", "latch_vds_max", " vdd=2.625", 1, 0, "{:.3f}"),
 ]
+DIV2_DEVICES = [f"{name} of {half}" for half in ("XMASTER", "XSLAVE") for name in LATCH_DEVICES]
+DIV2_FIGURES = [
+    ("swing of Q (mV)", "div2_swing", "", 2, 0, "{:.1f}"),
+    ("swing of Q_N (mV)", "div2_swing", "", 2, 1, "{:.1f}"),
+    ("delay CK to Q, rising (ps)", "div2_delay", "", 2, 0, "{:.2f}"),
+    ("delay CK to Q, falling (ps)", "div2_delay", "", 2, 1, "{:.2f}"),
+    ("fmax (GHz)", "div2_fmax", "", 1, 0, "{:.2f}"),
+    ("divides at 10 GHz (1 if it does)", "div2_divides", "", 2, 0, "{:.0f}"),
+    ("divides at 20 GHz (1 if it does)", "div2_divides", "", 2, 1, "{:.0f}"),
+    ("supply current (mA)", "div2_supply", "", 1, 0, "{:.3f}"),
+    ("fmax of the kit's toggle flop (GHz)", "kit_toggle_fmax", "", 1, 0, "{:.3f}"),
+    ("our fmax over the kit toggle flop's", "kit_toggle_ratio", "", 1, 0, "{:.1f}"),
+    *[(f"largest VCE of {name} at 2.625 V (V)", "div2_vce_max", " vdd=2.625", 16, index, "{:.3f}")
+      for index, name in enumerate(DIV2_DEVICES)],
+    *[(f"settled VCE of {name} (V)", "div2_vce_min", "", 16, index, "{:.3f}") for index, name in enumerate(DIV2_DEVICES)],
+    *[(f"largest VDS of the tail of {half} at 2.625 V (V)", "div2_vds_max", " vdd=2.625", 2, index, "{:.3f}")
+      for index, half in enumerate(("XMASTER", "XSLAVE"))],
+]
 ABOUT = {
     "osv_buf_1": ("Buffer", "A differential CML buffer: one npn13G2 pair on a unit tail, with rppd loads. Y follows A "
                   "and Y_N follows A_N.", BUFFER_FIGURES),
@@ -274,9 +302,13 @@ ABOUT = {
                     "emitter degenerated by R_G, steers the unit tail to the data pair QDA and QDB while CK is high "
                     "and to the cross-coupled hold pair QHA and QHB while it is low. Both upper pairs share the rppd "
                     "loads of Q and Q_N.", LATCH_FIGURES),
+    "osv_div2_1": ("Divide-by-2", "A CML divide-by-2 of two osv_latch_1 cells. The master XMASTER is transparent while "
+                   "CK is low and the slave XSLAVE while CK is high, and the slave's outputs return crossed to the "
+                   "master's data inputs, so Q toggles at each rising edge of CK. The cell has no reset.",
+                   DIV2_FIGURES),
 }
 # the section of a cell's notes that its datasheet repeats: the attempts on a row that the cell does not meet
-ATTEMPTS = {"osv_latch_1": "latch_fmax"}
+ATTEMPTS = {"osv_latch_1": ("latch_fmax", "latch_vce_min"), "osv_div2_1": ("div2_fmax",)}
 
 
 def write(cell, values, run, table=None):
@@ -293,8 +325,8 @@ def write(cell, values, run, table=None):
         f"On the extracted cell, from {run}. The slow corner runs at 125 C.", "",
         table_text(figure_rows(values, entries)), "",
     ]
-    if cell in ATTEMPTS:
-        parts += [notes_section(cell, ATTEMPTS[cell]), ""]
+    for heading in ATTEMPTS.get(cell, ()):
+        parts += [notes_section(cell, heading), ""]
     return "\n".join(parts)
 
 

@@ -20,6 +20,7 @@ class Pin:
     direction: str
     use: str
     layers: tuple
+    at_label: bool = False     # only the pieces under the port's labels are the pin, the rest of its net obstructs
 
 
 # FORMATTING
@@ -191,6 +192,12 @@ def macro(layout, cell, pins, spacer=False):
             if metal not in pin.layers:
                 continue
             region = nets[pin.name][metal]
+            if pin.at_label:
+                region = db.Region()
+                for string, labelled, point in drawn.labels:
+                    if string == pin.name and labelled == metal:
+                        region += drawn.under(metal, point)
+                region.merge()
             if region.is_empty():
                 raise LefError(f"{cell.name}: port {pin.name} has no {metal} on its net")
             shapes.append((metal, region))

@@ -9,7 +9,8 @@ from .devices import TailSize, source_resistor
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cdl"
 
-TERMINALS = {"npn13g2": 4, "sg13_lv_nmos": 4, "rsil": 3, "rppd": 3}  # C B E sub, D G S B, ends and sub
+TERMINALS = {"npn13g2": 4, "sg13_lv_nmos": 4, "rsil": 3, "rppd": 3,  # C B E sub, D G S B, ends and sub
+             "osv_latch_1": 9}                                          # a library cell inside a larger one
 RESISTORS = {"rsil", "rppd"}
 STRING_MODEL = "rppd"
 SCALE = {"": Decimal(10) ** 9, "m": Decimal(10) ** 6, "u": Decimal(1000), "n": Decimal(1)}  # to nm

@@ -133,9 +133,9 @@ def small_latch(setup=((0.008, 0.009), (0.010, 0.011)), setup_fall=None):
                                   "tables": clocked}]}]}
 
 
-def latch_cell(latch):
+def one_cell(cell):
     library = small_library()
-    library["cells"] = [latch]
+    library["cells"] = [cell]
     return verilog.parse(liberty.write(library)).children("cell")[0]
 
 
@@ -158,14 +158,14 @@ def test_verilog_takes_the_middle_point_of_the_tables():
 
 
 def test_latch_model_holds_while_the_enable_is_low():
-    text = verilog.module(latch_cell(small_latch()), "osvena_typ.lib", 1, 1)
+    text = verilog.module(one_cell(small_latch()), "osvena_typ.lib", 1, 1)
     assert "    reg IQ;\n    wire IQN = ~IQ;" in text
     assert "    always @*\n        if (CK)\n            IQ = D;" in text
     assert "assign Q = IQ;" in text and "assign Q_N = IQN;" in text
 
 
 def test_latch_model_takes_its_arcs_and_checks_at_the_middle_point():
-    text = verilog.module(latch_cell(small_latch()), "osvena_typ.lib", 1, 1)
+    text = verilog.module(one_cell(small_latch()), "osvena_typ.lib", 1, 1)
     assert "(D => Q) = (15.00, 14.00);" in text
     assert "(posedge CK => (Q : D)) = (19.00, 18.00);" in text
     assert "(posedge CK => (Q_N : D)) = (19.00, 18.00);" in text
@@ -176,7 +176,7 @@ def test_latch_model_takes_its_arcs_and_checks_at_the_middle_point():
 def test_latch_setup_is_the_larger_of_its_two_tables(rise, fall):
     setup = ((0.008, 0.009), (0.010, rise))
     setup_fall = ((0.008, 0.009), (0.010, fall))
-    text = verilog.module(latch_cell(small_latch(setup, setup_fall)), "osvena_typ.lib", 1, 1)
+    text = verilog.module(one_cell(small_latch(setup, setup_fall)), "osvena_typ.lib", 1, 1)
     assert "$setup(D, negedge CK, 12.00);" in text
 
 
@@ -184,14 +184,49 @@ def test_constraint_without_a_table_is_not_written():
     latch = small_latch()
     del latch["pins"][0]["timing"][0]["tables"]["rise_constraint"]
     with pytest.raises(ValueError, match="lacks rise_constraint"):
-        latch_cell(latch)
+        one_cell(latch)
+
+
+def small_divider(group=None):
+    """A divider of the same shape as osv_div2_1: CK's rise toggles Q and Q_N."""
+    delays = {kind: ("delay_2x2", [[base + row * 0.001 + column * 0.002 for column in range(2)] for row in range(2)])
+              for kind, base in (("cell_rise", 0.016), ("rise_transition", 0.02), ("cell_fall", 0.017),
+                                 ("fall_transition", 0.021))}
+    arc = {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge", "tables": delays}
+    return {"name": "osv_div2_1", "area": 1700.0,
+            "groups": [group or {"head": "ff (IQ, IQN)", "attributes": {"clocked_on": "CK", "next_state": "IQN"}}],
+            "pins": [{"name": "CK", "direction": "input", "clock": True, "capacitance": 0.002},
+                     {"name": "CK_N", "direction": "input", "capacitance": 0.002},
+                     {"name": "VBIAS", "direction": "input", "capacitance": 0.316},
+                     {"name": "Q", "direction": "output", "function": "IQ", "timing": [arc]},
+                     {"name": "Q_N", "direction": "output", "function": "IQN", "timing": [arc]}]}
+
+
+def test_divider_model_toggles_at_the_rising_clock_from_zero():
+    text = verilog.module(one_cell(small_divider()), "osvena_typ.lib", 1, 1)
+    assert "    initial IQ = 1'b0;" in text
+    assert "    always @(posedge CK)\n        IQ <= IQN;" in text
+    assert "(posedge CK => (Q : IQN)) = (19.00, 20.00);" in text
+    assert "$setup" not in text
+
+
+def test_divider_without_next_state_fails():
+    divider = small_divider({"head": "ff (IQ, IQN)", "attributes": {"clocked_on": "CK"}})
+    with pytest.raises(LibertyError, match="ff group lacks next_state"):
+        verilog.module(one_cell(divider), "osvena_typ.lib", 1, 1)
+
+
+def test_divider_clocked_on_an_expression_fails():
+    divider = small_divider({"head": "ff (IQ, IQN)", "attributes": {"clocked_on": "CK & CK_N", "next_state": "IQN"}})
+    with pytest.raises(LibertyError, match="no single pin"):
+        verilog.module(one_cell(divider), "osvena_typ.lib", 1, 1)
 
 
 def test_latch_without_data_in_fails():
     latch = small_latch()
     del latch["groups"][0]["attributes"]["data_in"]
     with pytest.raises(LibertyError, match="data_in"):
-        verilog.module(latch_cell(latch), "osvena_typ.lib", 1, 1)
+        verilog.module(one_cell(latch), "osvena_typ.lib", 1, 1)
 
 
 def test_check_without_a_table_fails():
@@ -206,7 +241,7 @@ def test_unknown_timing_type_fails():
     latch = small_latch()
     latch["pins"][5]["timing"][1]["type"] = "three_state_enable"
     with pytest.raises(LibertyError, match="three_state_enable has no Verilog form"):
-        verilog.delays(latch_cell(latch), 1, 1)
+        verilog.delays(one_cell(latch), 1, 1)
 
 
 def test_committed_verilog_is_the_one_generated(tmp_path):

@@ -174,3 +174,18 @@ def test_liberty_leakage_against_the_bench_supply(cell, label):
         found = next(each for each in library.children("cell") if each.args == [cell])
         leakage = float(found.attributes["cell_leakage_power"]) * 1e-9
         assert leakage / vdd * 1e3 == pytest.approx(current, rel=0.02), corner
+
+
+def test_notes_section_stops_at_the_next_heading(tmp_path):
+    (tmp_path / "osv_latch_1.rst").write_text("osv_latch_1 notes\n=================\n\nlatch_fmax\n----------\n\nFirst.\n\n"
+                                              "latch_vce_min\n-------------\n\nSecond.\n")
+    assert datasheet.notes_section("osv_latch_1", "latch_fmax", tmp_path) == "latch_fmax\n----------\n\nFirst."
+    assert datasheet.notes_section("osv_latch_1", "latch_vce_min", tmp_path).endswith("Second.")
+
+
+def test_missing_notes_or_section_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="are missing"):
+        datasheet.notes_section("osv_latch_1", "latch_fmax", tmp_path)
+    (tmp_path / "osv_latch_1.rst").write_text("osv_latch_1 notes\n=================\n")
+    with pytest.raises(datasheet.DatasheetError, match="no section latch_fmax"):
+        datasheet.notes_section("osv_latch_1", "latch_fmax", tmp_path)

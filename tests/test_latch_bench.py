@@ -20,7 +20,7 @@ SAMPLES = (480e-12, 980e-12, 1980e-12, 2480e-12, 2980e-12, 3480e-12, 3980e-12, 4
            6480e-12)
 CLOCK_EDGES = (1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9)    # s, CK falls first
 SEARCH_STEP = 48 / 256       # GHz, 2 to 50 GHz after eight halvings
-FIGURES = Counter({"vce_max_v": 8, "vce_min_v": 8, "vce_min_transient_v": 8, "vds_max_v": 1, "swing_mv": 2,
+FIGURES = Counter({"vce_max_v": 8, "vce_min_v": 8, "vce_min_transient_v": 8, "vds_max_v": 1, "swing_mv": 4,
                    "delay_ps": 4, "supply_ma": 1, "fmax_ghz": 1})
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"(\w+) =(?: (.*))?")
@@ -192,7 +192,8 @@ def expected(steps=None, delays=None):
         "vce_min_v": [min(volts[device] for volts in settled) for device in DEVICES],
         "vce_min_transient_v": [min(volts[device] for volts in visited) for device in DEVICES],
         "vds_max_v": [max(tail)],
-        "swing_mv": [(Q_LEVELS[1] - Q_LEVELS[0]) * 1e3, (Q_N_LEVELS[1] - Q_N_LEVELS[0]) * 1e3],
+        # the stand-in holds its levels whatever D does, so its held swings equal its swings
+        "swing_mv": [(Q_LEVELS[1] - Q_LEVELS[0]) * 1e3, (Q_N_LEVELS[1] - Q_N_LEVELS[0]) * 1e3] * 2,
         "delay_ps": [(data_rise - 0.5e-9) * 1e12, (data_fall - 2.5e-9) * 1e12, (clock_rise - 4e-9) * 1e12,
                      (clock_fall - 6e-9) * 1e12],
         "supply_ma": [SUPPLY_MA],
@@ -315,9 +316,9 @@ def pole_for(fmax, swing):
     return 1 / (4 * fmax * 1e9 * math.atanh(0.25 / swing))
 
 
-# The bench steps at a hundredth of the period and the stand-in switches inside one step, so the swing reads about
-# 0.5% low and fmax about 1% low. Each crossing lies halfway between two points of the search's last grid and
-# under 4 GHz, where half a grid step is more than 2%, so the bench must land on the lower point.
+# The bench steps at a fiftieth of the period and the stand-in switches inside one step, so the swing and fmax read
+# a little low. Each crossing lies halfway between two points of the search's last grid and under 4 GHz, where half
+# a grid step is more than 2%, so the bench must land on the lower point.
 @pytest.mark.parametrize("swing,swing_n,index", [(0.3, 0.32, 4), (0.33, 0.29, 9)], ids=["q_slower", "q_n_slower"])
 def test_fmax_of_one_pole(tmp_path, swing, swing_n, index):
     hand = grid(index + 0.5)

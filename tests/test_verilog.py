@@ -10,10 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 VERILOG = ROOT / "verilog"
 CDL = ROOT / "cdl"
 
-CELLS = ["osv_buf_1", "osv_bias_1", "osv_fill_1", "osv_fill_2", "osv_fill_4"]
+CELLS = ["osv_buf_1", "osv_bias_1", "osv_latch_1", "osv_div2_1", "osv_fill_1", "osv_fill_2", "osv_fill_4"]
 COMPILERS = ["yosys"]    # sign-off's logic check compiles and runs the models; yosys only reads their ports here
 RAILS = {"VCC", "VEE", "VBIAS"}
 SIGNALS = {"osv_buf_1": {"A": "input", "A_N": "input", "Y": "output", "Y_N": "output", "VBIAS": "input"},
+           "osv_latch_1": {"D": "input", "D_N": "input", "CK": "input", "CK_N": "input", "Q": "output",
+                           "Q_N": "output", "VBIAS": "input"},
+           "osv_div2_1": {"CK": "input", "CK_N": "input", "Q": "output", "Q_N": "output", "VBIAS": "input"},
            "osv_bias_1": {"VBIAS": "output"}}
 
 
@@ -47,7 +50,7 @@ def compile_model(compiler, path, scratch):
     netlist = Path(scratch) / f"{Path(path).stem}.json"
     if re.search(r"\s", f"{path}{netlist}"):
         raise ModelError(f"yosys cannot take the path {path} or {netlist}, which holds whitespace")
-    run(["yosys", "-q", "-p", f"read_verilog {path}; write_json {netlist}"], path)
+    run(["yosys", "-q", "-p", f"read_verilog {path}; proc; write_json {netlist}"], path)
     modules = json.loads(netlist.read_text())["modules"]
     if Path(path).stem not in modules:
         raise ModelError(f"{path} defines {', '.join(sorted(modules)) or 'no module'}, not {Path(path).stem}")

@@ -24,12 +24,12 @@ module osv_latch_1 (
     assign Q_N = IQN;
 
     specify
-        (D => Q) = (12.43, 11.32);
-        (posedge CK => (Q : D)) = (15.79, 16.96);
-        (D_N => Q_N) = (11.58, 11.25);
-        (posedge CK => (Q_N : D)) = (15.68, 16.34);
-        $setup(D, negedge CK, 8.64);
-        $hold(negedge CK, D, 5.20);
+        (D => Q) = (11.82, 10.50);
+        (posedge CK => (Q : D)) = (14.37, 15.95);
+        (D_N => Q_N) = (10.97, 10.47);
+        (posedge CK => (Q_N : D)) = (14.31, 15.27);
+        $setup(D, negedge CK, 7.56);
+        $hold(negedge CK, D, 3.95);
     endspecify
 
 endmodule

@@ -10,7 +10,7 @@ foreach name {TECH_LEF LEFS VERILOG} {
 # 0.42 and 0.48 um pitches meet.
 set margin 10.08
 set rows 4
-set core_width 96.0
+set core_width 120.0
 set row_height 15.12
 set strap_pitch 10.0
 set strap_width 1.8

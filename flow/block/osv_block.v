@@ -1,5 +1,5 @@
 // Fan-out of one differential input to four differential outputs through two levels of buffers, on one bias rail.
-// The fourth output is latched: it passes while CK is high and holds while CK is low.
+// The fourth output is latched: it passes while CK is high and holds while CK is low. A divider halves CK.
 module osv_block (
     input  wire IN,
     input  wire IN_N,
@@ -7,6 +7,8 @@ module osv_block (
     input  wire CK_N,
     output wire [3:0] OUT,
     output wire [3:0] OUT_N,
+    output wire DIV,
+    output wire DIV_N,
     inout  wire VCC,
     inout  wire VEE
 );
@@ -35,5 +37,8 @@ module osv_block (
                         .VBIAS(vbias));
     osv_latch_1 output_3 (.D(second[1]), .D_N(second_n[1]), .CK(CK), .CK_N(CK_N), .Q(OUT[3]), .Q_N(OUT_N[3]),
                           .VCC(VCC), .VEE(VEE), .VBIAS(vbias));
+
+    // CK DIVIDED BY TWO
+    osv_div2_1 divider (.CK(CK), .CK_N(CK_N), .Q(DIV), .Q_N(DIV_N), .VCC(VCC), .VEE(VEE), .VBIAS(vbias));
 
 endmodule

@@ -8,6 +8,7 @@ Osvena is a library of SiGe HBT current-mode logic (CML) cells for the IHP SG13G
 |---|---|---|
 | osv_buf_1 | differential buffer, one switching pair on a unit tail | drawn, extracted, characterised (Liberty, datasheet); swing, headroom, delay and supply rows met, fmax not |
 | osv_latch_1 | D-latch, transparent while CK is high, with two clock followers inside | drawn, extracted, characterised (Liberty, datasheet); swing, headroom, delay and supply rows met, fmax not |
+| osv_div2_1 | divide-by-2: two osv_latch_1 in a loop, Q toggles at each rising CK, no reset | drawn, extracted, characterised (Liberty, datasheet), compared with a toggle flop of the kit's sg13g2_dfrbp_1 |
 | osv_bias_1 | bandgap-held bias reference, drives VBIAS for a row segment | drawn, extracted; start-up, settling, tail current, supply, headroom and loop rows met |
 | osv_fill_1, osv_fill_2, osv_fill_4 | fillers carrying the rails and VBIAS (the wider two with a substrate tie) | drawn |
 
@@ -19,7 +20,7 @@ Every cell and view that is not built yet is listed in `signoff/pending`.
 |---|---|
 | `make` | draws every cell into build/gds and writes its LEF into build/lef |
 | `make test` | builds, characterises, routes the block, runs the tests (pytest) and the sign-off, and prints the pending list |
-| `make lib` | extracts the buffer, the bias cell and the latch with `signoff extract`, characterises them into build/lib (one Liberty file per corner) and writes the Verilog delays into build/verilog |
+| `make lib` | extracts the buffer, the bias cell, the latch and the divider with `signoff extract`, characterises them into build/lib (one Liberty file per corner) and writes the Verilog delays into build/verilog |
 | `make block` | places and routes the block flow/block/osv_block.v with OpenROAD, streams its GDS and runs the rail-current check on it |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, the committed views |
 | `make datasheets` | writes doc/datasheets from the last sign-off run's figures, on a tree equal to its commit |
@@ -48,9 +49,9 @@ The project needs these tools on the PATH. The CI machine comes with all of them
 | rules | the kit's rule values (sg13g2_rules.csv), each row checked against the kit's DRC at its value and a grid step past it (osvena/rule_pairs.py), and the npn13G2 device table |
 | osvena | the generator (layers, rules, template, devices, cells, LEF writer, build), the reader that holds the CDL to the parameter table, the datasheet writer and its check, and the ngspice helpers of the benches |
 | cdl | schematics, written apart from the layout |
-| lef, lib, verilog | committed views: LEF, Liberty of the typ and slow corners, and Verilog models (the buffer's and the latch's generated from Liberty) |
+| lef, lib, verilog | committed views: LEF, Liberty of the typ and slow corners, and Verilog models (those of the buffer, the latch and the divider generated from Liberty) |
 | char | the characteriser (ngspice runs on the extracted netlists), the Liberty writer and the Verilog delay generator |
-| benches | sign-off benches: the buffer's and the latch's decks, the bias cell's start-up and settling deck, its loop-gain script, and the unit HBT's fT script |
+| benches | sign-off benches: the decks of the buffer, the latch and the divider, the kit comparison's toggle flop, the bias cell's start-up and settling deck, its loop-gain script, and the unit HBT's fT script |
 | signoff | sign-off configuration, the locked limits, the pending list |
 | tests | pytest, with cases (among them the decks behind figures in doc/), fixtures and planted faults |
 | doc | template, rule table, characterisation, design review, CI budget, each cell's notes (doc/notes) and datasheets (doc/datasheets) |
