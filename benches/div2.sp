@@ -66,8 +66,10 @@ foreach device qfa_xmaster qfb_xmaster qca_xmaster qcb_xmaster qda_xmaster qdb_x
   unlet peak dip sample
   meas tran peak max vce_$device
   meas tran dip min vce_$device
-  let settled = 1e3
-  let index = 0
+  unlet settled
+  let first_sample = samples[0]
+  meas tran settled find vce_$device at=$&first_sample
+  let index = 1
   while index < length(samples)
     let sample_time = samples[index]
     meas tran sample find vce_$device at=$&sample_time
@@ -81,6 +83,7 @@ foreach device qfa_xmaster qfb_xmaster qca_xmaster qcb_xmaster qda_xmaster qdb_x
   echo vce_min_transient_v = $&dip
 end
 foreach half xmaster xslave
+  unlet tail_peak
   meas tran tail_peak max vds_tail_$half
   echo vds_max_v = $&tail_peak
 end
@@ -111,10 +114,11 @@ echo supply_ma = $&supply_current
 * DIVISION
 * A run divides if each of 4 output periods after 8 clock periods of settling lasts two clock periods within 2%, and
 * Q and Q_N each swing by 250 mV within it. The clock's edges take a fifth of its period. Checks at 10 and 20 GHz
-* come first, then the fmax search: a check that 5 GHz divides and six halvings of 5 to 60 GHz. The runs at the
-* highest supply judge headroom only, so they leave the division out.
+* come first, then the fmax search: a check that 5 GHz divides and six halvings of 5 to 65 GHz, whose highest point
+* (64.06 GHz) lies above the 60 GHz of the stretch row. The runs at the highest supply judge headroom only, so they
+* leave the division out.
 set low = 5
-set high = 60
+set high = 65
 set floor_met = 0
 let run = 0
 if supply < 2.55

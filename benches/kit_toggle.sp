@@ -40,10 +40,10 @@ let cycle = 0
 * OUR DIVIDER'S FMAX
 * The rule and the search of the divider's own bench: each of 4 output periods after 8 clock periods lasts two clock
 * periods within 2%, and Q and Q_N each swing by 250 mV within it. A check that 5 GHz divides and six halvings of 5
-* to 60 GHz, with edges of a fifth of the period. The kit flop's clock stands still meanwhile.
+* to 65 GHz, with edges of a fifth of the period. The kit flop's clock stands still meanwhile.
 set frequency = 5
 set low = 5
-set high = 60
+set high = 65
 set checking = 1
 set our_floor_met = 0
 repeat 7

@@ -57,8 +57,10 @@ foreach device qfa qfb qca qcb qda qdb qha qhb
   unlet peak dip sample
   meas tran peak max vce_$device
   meas tran dip min vce_$device
-  let settled = 1e3
-  let index = 0
+  unlet settled
+  let first_sample = samples[0]
+  meas tran settled find vce_$device at=$&first_sample
+  let index = 1
   while index < length(samples)
     let sample_time = samples[index]
     meas tran sample find vce_$device at=$&sample_time

@@ -128,12 +128,12 @@ def test_typ_run_prints_its_figures(typ_run):
 
 
 def test_ratio_is_ours_over_the_kit_flops(typ_run):
-    """Our stand-in divider swings 250 mV up to 30.0 GHz by hand (one pole of 13.9 ps), and our search of 5 to 60 GHz
-    in six halvings ends within one step of 55/64 GHz under that."""
+    """Our stand-in divider swings 250 mV up to 30.0 GHz by hand (one pole of 13.9 ps), and our search of 5 to 65 GHz
+    in six halvings ends within one step of 60/64 GHz under that."""
     found, _ = figures(typ_run)
     (ours,), (kit,), (ratio,) = found["div2_fmax_ghz"], found["kit_fmax_ghz"], found["fmax_ratio"]
     hand = 1 / (2.398 * 13.9e-12) / 1e9
-    assert hand * 0.99 - 55 / 64 < ours <= hand
+    assert hand * 0.99 - 60 / 64 < ours <= hand
     assert ratio == pytest.approx(ours / kit, rel=1e-4)
 
 

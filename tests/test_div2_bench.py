@@ -1,0 +1,463 @@
+import math
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "div2.sp"
+CASES = ROOT / "tests" / "cases"
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+
+VDD = 2.5
+HEADROOM_VDD = 2.625         # V, where the bench leaves the division out
+HALVES = ("xmaster", "xslave")
+DEVICES = ("qfa", "qfb", "qca", "qcb", "qda", "qdb", "qha", "qhb")
+ORDER = tuple((device, half) for half in HALVES for device in DEVICES)
+PROBED = ("cs", "cs_n", "ea", "eb", "ta", "tb", "t", "s")
+STEPPED = ("cs", "cs_n", "ta", "tb", "ea", "eb", "t")
+SAMPLES = tuple((480 + 500 * index) * 1e-12 for index in range(13))
+RISES = tuple((500 + 1000 * index) * 1e-12 for index in range(7))     # s, CK's edges in the main run
+FALLS = tuple((1000 + 1000 * index) * 1e-12 for index in range(6))
+SEARCH_FLOOR, SEARCH_CEILING = 5, 65                                    # GHz
+SEARCH_STEP = (SEARCH_CEILING - SEARCH_FLOOR) / 64                      # after six halvings
+STRETCH_FMAX = 60            # GHz, div2_fmax_stretch in signoff/osvena.limits.toml
+FIGURES = Counter({"vce_max_v": 16, "vce_min_v": 16, "vce_min_transient_v": 16, "vds_max_v": 2, "swing_mv": 2,
+                   "delay_ps": 2, "supply_ma": 1, "divides": 2, "fmax_ghz": 1})
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+FIGURE = re.compile(r"(\w+) =(?: (.*))?")
+
+# count stand-in
+SWINGS = (0.3, 0.28)         # V, Q and Q_N
+DELAYS = {"rise_delay": 12e-12, "fall_delay": 21e-12}
+QM_LEVELS = (-0.36, -0.04)   # V from VCC, low and high
+QM_N_LEVELS = (-0.33, -0.07)
+LEVELS = {"ta": 1.0, "tb": 1.05, "ea": 1.45, "eb": 1.4, "t": 0.95, "s": 0.05}
+LIFT = {"xmaster": 0, "xslave": 0.02}                                   # on every level but s
+SUPPLY_MA = 1.1
+NEVER = 1000                 # a count of clock edges that no run reaches
+NET_OF = {"qfa": "cs", "qfb": "cs_n", "qca": "ta", "qcb": "tb", "qda": "ea", "qdb": "ea", "qha": "eb", "qhb": "eb"}
+
+
+def bench_text():
+    return BENCH.read_text()
+
+
+def bench_message():
+    messages = re.findall(r"(?m)^\s*echo ([^=\n]+?)\s*$", bench_text())
+    assert len(messages) == 1, f"the bench echoes {messages}"
+    return messages[0]
+
+
+def standin(name):
+    return (CASES / f"div2_standin_{name}.sp").read_text()
+
+
+# RUNNING THE BENCH
+
+def bench_lines():
+    # Sign-off drops the first line as the title unless it is a control line, and so must we.
+    lines = bench_text().splitlines()
+    return lines if lines[0].startswith(".") else lines[1:]
+
+
+def simulate(folder, divider, params, vdd=VDD, lines=None):
+    deck = ["osv_div2_1 bench on stand-in cells", f".param vdd={vdd}"]
+    deck += [f".param {name}={value!r}" for name, value in params.items()]
+    deck += [standin("driver"), standin("latch"), divider, *(lines or bench_lines())]
+    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    (folder / "div2.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "div2.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    (folder / "div2.log").write_text(done.stdout + done.stderr)
+    return done
+
+
+def count_params(steps=None, delays=None, swings=SWINGS, skip=NEVER, late_from=NEVER, late_modulus=2):
+    params = {"swing": swings[0], "swing_n": swings[1], **(delays or DELAYS), "skip": skip, "late_from": late_from,
+              "late_modulus": late_modulus}
+    for half in HALVES:
+        for net in STEPPED:
+            step, at, width = (steps or {}).get((half, net), (0, 3.2e-9, 40e-12))
+            prefix = f"{half[1:]}_{net}"
+            params |= {f"{prefix}_step": step, f"{prefix}_at": at, f"{prefix}_width": width}
+    return params
+
+
+def run_count(folder, vdd=VDD, **options):
+    return simulate(folder, standin("count"), count_params(**options), vdd)
+
+
+def run_pole(folder, pole, vdd=VDD):
+    return simulate(folder, standin("pole"), {"pole": pole}, vdd)
+
+
+def trouble(stdout, stderr):
+    return [line for line in (stdout + stderr).splitlines() if re.search(r"(?i)error|failed|warning", line)]
+
+
+def failed_measures(stdout, stderr):
+    failed = re.findall(r"(?m)^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$", stdout)
+    return set(failed + re.findall(r"(?m)^Error: measure\s+(\w+)", stderr))
+
+
+# PRINTED FIGURES
+
+def printed(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        match = FIGURE.fullmatch(line.rstrip())
+        if match and match[1] in FIGURES:
+            found.setdefault(match[1], []).append(match[2] or "")
+    return found
+
+
+def figures(stdout, search="fmax"):
+    """The echoed figures as numbers. search "fmax" wants both division checks and fmax_ghz, "refused" the checks
+    and the search's message, and None no division at all."""
+    found = printed(stdout)
+    for name, words in found.items():
+        for word in words:
+            assert NUMBER.fullmatch(word), f"{name} = {word!r}"
+    for word in found.get("divides", []):
+        assert word in ("0", "1"), f"divides = {word}"
+    counts = Counter({name: len(words) for name, words in found.items()})
+    wanted = FIGURES.copy()
+    if search != "fmax":
+        del wanted["fmax_ghz"]
+    if search is None:
+        del wanted["divides"]
+    assert counts == wanted
+    message = stdout.splitlines().count(bench_message())
+    assert message == (1 if search == "refused" else 0), f"the fmax message is printed {message} times"
+    return {name: [float(word) for word in words] for name, words in found.items()}
+
+
+def accepted(done, search="fmax"):
+    """The figures of a run that sign-off would take. ngspice goes on past errors in a control block and exits 0,
+    so its output is searched as well."""
+    assert done.returncode == 0, f"ngspice exit {done.returncode}"
+    assert "Doing analysis" in done.stdout, "no analysis ran"
+    found = trouble(done.stdout, done.stderr)
+    assert not found, found[:3]
+    return figures(done.stdout, search)
+
+
+# COUNT STAND-IN BY HAND
+
+def nets_at(time, steps=None, vdd=VDD, swings=SWINGS):
+    """The outputs and probed nets at a time of the main run, away from the edges, in volts above VEE. Q follows
+    the count of rising edges of CK and QM the count of falling ones."""
+    rises = sum(time > edge for edge in RISES)
+    falls = sum(time > edge for edge in FALLS)
+    ck = vdd if rises > falls else vdd - 0.3
+    ck_n = 2 * vdd - 0.3 - ck
+    q_high = rises % 2 == 1
+    qm_high = falls % 2 == 0
+    swing, swing_n = swings
+    volts = {"vcc": vdd, "q": vdd - 0.05 - swing * (not q_high), "q_n": vdd - 0.06 - swing_n * q_high,
+             "qm": vdd + QM_LEVELS[qm_high], "qm_n": vdd + QM_N_LEVELS[not qm_high]}
+
+    # the master is clocked by CK_N
+    for half, (clock, clock_n) in (("xmaster", (ck_n, ck)), ("xslave", (ck, ck_n))):
+        volts[half, "cs"] = clock - 0.9
+        volts[half, "cs_n"] = clock_n - 0.85
+        for net, level in LEVELS.items():
+            volts[half, net] = level + (LIFT[half] if net != "s" else 0)
+    for (half, net), (step, at, width) in (steps or {}).items():
+        if abs(time - at) <= width / 2:
+            volts[half, net] += step
+    return volts
+
+
+def vce(volts):
+    found = {}
+    for half, (true, inverted) in (("xmaster", ("qm", "qm_n")), ("xslave", ("q", "q_n"))):
+        found |= {("qfa", half): volts["vcc"] - volts[half, "cs"], ("qfb", half): volts["vcc"] - volts[half, "cs_n"],
+                  ("qca", half): volts[half, "ea"] - volts[half, "ta"],
+                  ("qcb", half): volts[half, "eb"] - volts[half, "tb"],
+                  ("qda", half): volts[inverted] - volts[half, "ea"], ("qdb", half): volts[true] - volts[half, "ea"],
+                  ("qha", half): volts[inverted] - volts[half, "eb"], ("qhb", half): volts[true] - volts[half, "eb"]}
+    return found
+
+
+def sampled(steps=None, vdd=VDD):
+    return [vce(nets_at(time, steps, vdd)) for time in SAMPLES]
+
+
+def assert_steps_clear_of_edges(steps, delays):
+    """A step on a follower or emitter net must lie on one settled state of CK, QM and Q. They move from 10 ps
+    before each edge of CK, and Q's slower edge is over well within 25 ps."""
+    for (half, net), (_, at, width) in steps.items():
+        if net not in ("cs", "cs_n", "ea", "eb"):
+            continue
+        for edge in RISES + FALLS:
+            before = at + width / 2 + 1e-12 < edge - 10e-12
+            after = at - width / 2 - 1e-12 > edge + 25e-12 + max(delays.values())
+            assert before or after, f"the step on {half}.{net} meets the edge at {edge}"
+
+
+def expected(steps=None, vdd=VDD, delays=None, swings=SWINGS):
+    steps, delays = steps or {}, delays or DELAYS
+    assert_steps_clear_of_edges(steps, delays)
+
+    # Every state of CK, QM and Q is held at some sample and every step lies on one state, so the extremes are
+    # among the samples and the steps' middles.
+    settled = [vce(nets_at(time, steps, vdd, swings)) for time in SAMPLES]
+    middles = [nets_at(at, steps, vdd, swings) for _, at, _ in steps.values()]
+    visited = settled + [vce(volts) for volts in middles]
+    tails = {half: [LEVELS["t"] + LIFT[half] - LEVELS["s"]] + [volts[half, "t"] - volts[half, "s"] for volts in middles]
+             for half in HALVES}
+    return {
+        "vce_max_v": [max(volts[device] for volts in visited) for device in ORDER],
+        "vce_min_v": [min(volts[device] for volts in settled) for device in ORDER],
+        "vce_min_transient_v": [min(volts[device] for volts in visited) for device in ORDER],
+        "vds_max_v": [max(tails[half]) for half in HALVES],
+        "swing_mv": [swings[0] * 1e3, swings[1] * 1e3],
+        "delay_ps": [delays["rise_delay"] * 1e12, delays["fall_delay"] * 1e12],
+        "supply_ma": [SUPPLY_MA],
+    }
+
+
+def assert_figures(found, wanted):
+    for name, values in wanted.items():
+        # The stand-in's edges are linear ramps, so levels and crossings come out exact and the mean current nearly
+        # so. The search prints its frequencies to six digits.
+        tolerance = {"delay_ps": 0.1, "supply_ma": 1e-4, "fmax_ghz": 1e-3}.get(name, 1e-6)
+        assert found[name] == pytest.approx(values, abs=tolerance), name
+
+
+# GOOD RUN
+
+@pytest.fixture(scope="module")
+def good_run(tmp_path_factory):
+    return run_count(tmp_path_factory.mktemp("div2_good"))
+
+
+def test_good_run_prints_every_figure(good_run):
+    assert set(re.findall(r"(?m)^\s*echo (\w+) = ", bench_text())) == set(FIGURES)
+    wanted = expected()
+
+    # The stand-in divides at every frequency of the search, so fmax is the search's last point under its ceiling.
+    wanted |= {"divides": [1, 1], "fmax_ghz": [SEARCH_CEILING - SEARCH_STEP]}
+    assert_figures(accepted(good_run), wanted)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("swing_mv = 280", "swing_mv = 2B0", 1),
+    lambda text: text.replace("supply_ma = ", "supply_ma = \nWarning: ", 1),
+    lambda text: text.replace("vds_max_v = 0.92\n", "", 1),
+    lambda text: text.replace("divides = 1\n", "divides = 0.5\n", 1),
+    lambda text: text.replace("divides = 1\n", "", 1),
+    lambda text: text + "delay_ps = 12\n",
+    lambda text: text + "fmax search: the divider does not divide at 5 GHz\n",
+], ids=["letter", "cut_by_warning", "missing", "half_divides", "one_check", "extra", "fmax_and_message"])
+def test_garbled_output_is_refused(good_run, garble):
+    stdout = good_run.stdout
+    figures(stdout)
+    garbled = garble(stdout)
+    assert garbled != stdout
+    with pytest.raises(AssertionError):
+        figures(garbled)
+
+
+# DIVISION RULE
+
+def grid(index):
+    return SEARCH_FLOOR + index * SEARCH_STEP
+
+
+def pole_for(fmax):
+    """A square wave through one pole swings 300 mV * tanh(T / (2 pole)) at a clock period T, so 250 mV while T
+    exceeds 2.398 poles."""
+    return 1 / (2 * fmax * 1e9 * math.atanh(250 / 300))
+
+
+# The bench steps at a fiftieth of the period and misses the sharp peaks of the stand-in's output, so its swing
+# reads about 1.2 mV low near 20 GHz and fmax about 1% low. Each hand value lies halfway between two points of the
+# search's last grid, so the bench must land on the lower point.
+@pytest.mark.parametrize("index,divides", [(4, [0, 0]), (15, [1, 0]), (19, [1, 1])],
+                         ids=["under_10_ghz", "under_20_ghz", "over_20_ghz"])
+def test_fmax_of_one_pole(tmp_path, index, divides):
+    hand = grid(index + 0.5)
+    assert divides == [int(hand > 10), int(hand > 20)]
+    found = accepted(run_pole(tmp_path, pole_for(hand)))
+    assert found["divides"] == divides
+    (fmax,) = found["fmax_ghz"]
+    assert hand - SEARCH_STEP < fmax <= hand
+    assert fmax == pytest.approx(grid(index), abs=1e-3)
+
+
+@pytest.mark.parametrize("skip", [9, 16], ids=["first_period", "last_period"])
+def test_one_wrong_output_period_is_refused(tmp_path, skip):
+    # The rising edges of CK are counted from 0. The division runs settle for 8 clock periods and then check the
+    # output periods between Q's rising edges at clock edges 8, 10, 12, 14 and 16. Losing the toggle of edge 9 or
+    # 16 stretches the first or the last of them to three clock periods. The main run has seven edges and never
+    # reaches the lost one.
+    found = accepted(run_count(tmp_path, skip=skip), search="refused")
+    assert found["divides"] == [0, 0]
+    assert_figures(found, expected())
+
+
+# Past the main run's seven edges, Q is high for two clock periods in three from the count of 8 on, or it rises at
+# edge 14 and stays high. Either leaves four rising edges after the settling, short of the five that four periods
+# take.
+@pytest.mark.parametrize("late_modulus,late_from", [(3, 8), (NEVER, 14)], ids=["by_three", "stops"])
+def test_wrong_division_is_refused(tmp_path, late_modulus, late_from):
+    found = accepted(run_count(tmp_path, late_from=late_from, late_modulus=late_modulus), search="refused")
+    assert found["divides"] == [0, 0]
+    assert_figures(found, expected())
+
+
+def test_divider_that_never_toggles_is_refused(tmp_path):
+    done = simulate(tmp_path, standin("stuck"), {})
+    assert failed_measures(done.stdout, done.stderr) == {"q_rise", "q_fall"}
+    found = printed(done.stdout)
+    assert found["delay_ps"] == ["", ""] and found["swing_mv"] == ["0", "0"]
+    assert found["divides"] == ["0", "0"] and "fmax_ghz" not in found
+    assert done.stdout.splitlines().count(bench_message()) == 1
+    with pytest.raises(AssertionError):
+        accepted(done, search="refused")
+
+
+@pytest.mark.parametrize("swings,search", [
+    ((0.253, 0.253), "fmax"),
+    ((0.247, 0.28), "refused"),
+    ((0.3, 0.247), "refused"),
+], ids=["just_inside", "q_short", "q_n_short"])
+def test_swing_limit_at_250_mv(tmp_path, swings, search):
+    found = accepted(run_count(tmp_path, swings=swings), search=search)
+    assert found["swing_mv"] == pytest.approx([swings[0] * 1e3, swings[1] * 1e3], abs=1e-6)
+    if search == "fmax":
+        assert found["divides"] == [1, 1]
+        assert found["fmax_ghz"] == [pytest.approx(SEARCH_CEILING - SEARCH_STEP, abs=1e-3)]
+    else:
+        assert found["divides"] == [0, 0]
+
+
+def test_standin_divides_at_the_search_ceiling(tmp_path):
+    """The good run's divider passes the bench's rule at 60 GHz, in a copy of the bench whose 10 GHz check is moved
+    there and whose search is left out."""
+    lines = bench_lines()
+    for old, new in (("set frequency = 10", f"set frequency = {SEARCH_CEILING}"), ("let runs = 9", "let runs = 1")):
+        assert sum(line.strip() == old for line in lines) == 1, f"the bench no longer holds {old!r}"
+        lines = [line.replace(old, new) if line.strip() == old else line for line in lines]
+    done = simulate(tmp_path, standin("count"), count_params(), lines=lines)
+    assert not trouble(done.stdout, done.stderr)
+    assert printed(done.stdout)["divides"] == ["1"]
+
+
+def test_divider_at_the_ceiling_meets_the_stretch_row(good_run):
+    (fmax,) = accepted(good_run)["fmax_ghz"]
+    assert fmax >= STRETCH_FMAX
+
+
+# LEAST SETTLED VCE
+
+def lows(*lowest):
+    """Steps that bring each device's VCE to its least at one sample, each on the device's own net. The data and
+    hold pairs share one emitter net in each half, so a step there lowers both devices of the pair. The steps are
+    16 ps wide, so that a sample 9 ps off its time misses them."""
+    steps = {}
+    for device, half, sample, least in lowest:
+        net = NET_OF[device]
+        assert (half, net) not in steps
+        time = SAMPLES[sample]
+        steps[half, net] = (vce(nets_at(time, vdd=HEADROOM_VDD))[device, half] - least, time, 16e-12)
+    return steps
+
+
+# Each pair of cases puts the lower value on the device that the bench reads first, and then on the one it reads
+# later. The third figure of each case is the index of the sample.
+VCE_CASES = {
+    "master_first_higher": [("qfa", "xmaster", 0, 0.5), ("qcb", "xslave", 12, 0.25)],
+    "master_first_lower": [("qcb", "xmaster", 0, 0.25), ("qfa", "xslave", 12, 0.5)],
+    "middles_master_higher": [("qha", "xmaster", 5, 0.45), ("qdb", "xslave", 10, 0.4), ("qfb", "xslave", 3, 0.55)],
+    "middles_master_lower": [("qda", "xmaster", 5, 0.4), ("qhb", "xslave", 10, 0.45), ("qca", "xmaster", 6, 0.3)],
+}
+
+
+# The runs are at the headroom supply, which leaves the division out and holds every figure of the main run.
+@pytest.mark.parametrize("lowest", VCE_CASES.values(), ids=VCE_CASES.keys())
+def test_least_settled_vce_wherever_it_sits(tmp_path, lowest):
+    steps = lows(*lowest)
+    wanted = expected(steps, vdd=HEADROOM_VDD)
+    samples = sampled(steps, vdd=HEADROOM_VDD)
+    for device, half, sample, least in lowest:
+        values = [volts[device, half] for volts in samples]
+        assert values.index(min(values)) == sample and sorted(values)[1] > least + 0.01
+        assert wanted["vce_min_v"][ORDER.index((device, half))] == pytest.approx(least)
+
+    found = accepted(run_count(tmp_path, vdd=HEADROOM_VDD, steps=steps), search=None)
+    for device, half, _, least in lowest:
+        assert found["vce_min_v"][ORDER.index((device, half))] == pytest.approx(least, abs=1e-6), (device, half)
+    assert_figures(found, wanted)
+
+
+def test_dips_between_samples_are_not_settled(tmp_path):
+    # the ta dip ends 9 ps before the sample at 3.98 ns
+    steps = {("xmaster", "cs_n"): (0.75, 730e-12, 20e-12), ("xslave", "ta"): (0.25, 3950e-12, 40e-12),
+             ("xslave", "t"): (0.3, 1500e-12, 20e-12), ("xmaster", "eb"): (0.5, 5230e-12, 30e-12)}
+    wanted = expected(steps, vdd=HEADROOM_VDD)
+    assert wanted["vce_min_v"] == expected(vdd=HEADROOM_VDD)["vce_min_v"]
+    assert wanted["vce_min_transient_v"][ORDER.index(("qfb", "xmaster"))] == pytest.approx(0.1)
+    assert wanted["vce_min_transient_v"][ORDER.index(("qca", "xslave"))] == pytest.approx(0.2)
+    assert wanted["vds_max_v"] == [pytest.approx(0.9), pytest.approx(1.22)]
+
+    assert_figures(accepted(run_count(tmp_path, vdd=HEADROOM_VDD, steps=steps), search=None), wanted)
+
+
+# HEADROOM SUPPLY
+
+def test_headroom_supply_leaves_the_division_out(tmp_path, good_run):
+    found = accepted(run_count(tmp_path, vdd=HEADROOM_VDD), search=None)
+    assert_figures(found, expected(vdd=HEADROOM_VDD))
+    assert {"divides", "fmax_ghz"} <= figures(good_run.stdout).keys()
+
+
+# MISSING NETS
+
+def without(half, net):
+    """The pole stand-in with one probed net renamed, and the bench's name of the vector that goes missing."""
+    def moved(text, name):
+        changed, count = re.subn(rf"(?m)^(\w+) {name} VEE", rf"\1 {name}_moved VEE", text)
+        assert count == 1, f"the stand-in has {count} drivers of {name}"
+        return changed
+
+    divider = standin("pole")
+    if half is None:
+        return moved(divider, net.upper()), f"xdut.{net}"
+    latch = moved(standin("latch"), net).replace("div2_standin_latch", "div2_standin_moved")
+    divider, count = re.subn(rf"(?m)^({half} .*) div2_standin_latch\b", r"\1 div2_standin_moved", divider)
+    assert count == 1
+    return latch + divider, f"xdut.{half}.{net}"
+
+
+MISSING = [(half, net) for half in HALVES for net in PROBED] + [(None, "qm"), (None, "qm_n")]
+
+
+# The division reads only Q and Q_N, so these runs are at the headroom supply, which leaves it out.
+@pytest.mark.parametrize("half,net", MISSING, ids=[f"{half or 'xdut'}.{net}" for half, net in MISSING])
+def test_missing_probed_net_voids_the_run(tmp_path, half, net):
+    divider, vector = without(half, net)
+    done = simulate(tmp_path, divider, {"pole": pole_for(20)}, vdd=HEADROOM_VDD)
+    assert re.search(rf'(?m)^Error: RHS ".*\bv\({re.escape(vector)}\).*" invalid$', done.stderr)
+    with pytest.raises(AssertionError):
+        accepted(done, search=None)
+
+    # no device whose vector is missing is given another's extremes
+    found = printed(done.stdout)
+    missing = [index for index, (device, other) in enumerate(ORDER) if f"vce_{device}_{other}" in done.stderr]
+    assert missing or net in ("t", "s")
+    for index in missing:
+        assert found["vce_max_v"][index] == found["vce_min_transient_v"][index] == "", ORDER[index]
+
+
+def test_missing_tail_net_leaves_no_figure_from_the_other_half(tmp_path):
+    divider, _ = without("xslave", "t")
+    done = simulate(tmp_path, divider, {"pole": pole_for(20)}, vdd=HEADROOM_VDD)
+    assert "Error: measure  tail_peak" in done.stderr
+    assert printed(done.stdout)["vds_max_v"] == ["0.9", ""]
