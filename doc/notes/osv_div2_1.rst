@@ -27,7 +27,7 @@ benches/div2.sp drives CK and CK_N from an osv_buf_1 and loads Q and Q_N each wi
 and 10 fF. A run at a clock frequency f divides if, after 8 clock periods, each of the next 4 output periods lasts
 two clock periods within 2%, and Q and Q_N each swing by at least 250 mV within it. The clock's edges take a fifth
 of its period. The bench runs the rule at 10 GHz and at 20 GHz (the row div2_divides, 1 or 0), then checks 5 GHz
-and halves the range from 5 to 60 GHz six times (div2_fmax, within 0.86 GHz). The zero crossings are counted on the
+and halves the range from 5 to 65 GHz six times (div2_fmax, within 0.94 GHz). The zero crossings are counted on the
 samples first, so that no measure fails on an output that stops.
 
 div2_fmax
