@@ -36,9 +36,10 @@ were left off the net. The net is therefore special, and the strap in the column
 no rail stack, so the strap crosses the VCC and VEE rails without touching them. An osv_fill_4 there shorted VCC to
 VEE through its stacks' Metal4, which LVS found.
 
-The run of `make block` on the latch's change placed 74 fillers besides the four column cells, routed 1127 um of
-wire with 78 vias and left no violation of the router's rules. Sign-off's routed check in `make test` at commit
-faea15e found every row cell used as now drawn, no DRC violation in the kit's deck and 113 devices matched by LVS.
+The run of `make block` on the divider's change (commit 7cec606 and its datasheets) placed 79 fillers besides the
+four column cells, routed 1642 um of wire with 92 vias and left no violation of the router's rules. Sign-off's routed
+check in `make test` at commit 7cec606 found every row cell used as now drawn, no DRC violation in the kit's deck
+and 161 devices matched by LVS.
 
 Rail current
 ------------
@@ -68,8 +69,8 @@ Metal5  2.4 um  73 / 88 / 103                         78.7%        2.4 mA
 ======  ======  ====================================  ===========  ===============
 
 A joined rail reaches Metal1's rating at 1.59 mA, long before Metal5 reaches its own. At typical sheet resistances
-Metal1 takes 28.6%. In the same run of `make block` the most loaded segment carried 0.948 mA (a buffer below a VCC
-rail and the latch above it), 0.358 mA of it in Metal1, and none of the 53 segments was over its rating.
+Metal1 takes 28.6%. In the same run of `make block` the most loaded segments carried 0.786 mA, 0.296 mA of it in
+Metal1, and none of the 65 segments was over its rating.
 
 The check fails on any input that it cannot use: a missing or unreadable DEF, LEF or datasheet row, a cell with no
 datasheet, a block with no TopMetal1 strap, or a rail with no strap. tests/test_rail_current.py holds it to cases

@@ -49,7 +49,7 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - Shared rails carry more than their rating; the slice had no straps.
      - degrades lifetime and supply
      - Metal1 and Metal5 rails, ratings halved for 125 C, straps at most 10 um apart, a rail-current check.
-     - tools/rail_current.py on the routed block in `make block` (worst segment 0.948 mA, 0.358 mA in Metal1) and
+     - tools/rail_current.py on the routed block in `make block` (worst segment 0.786 mA, 0.296 mA in Metal1) and
        tests/test_rail_current.py; the slice's rc bench is not built yet
    * - R6
      - The paired rule-table test cannot flag the npn13G2 rows; npn13G2.a cannot fire.
@@ -86,7 +86,7 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - The flow platform's tracks swap the Metal2 and Metal3 pitches; its fill comes after routing.
      - minor
      - Our own OpenROAD script makes tracks from the technology LEF and fills before routing.
-     - sign-off's routed check on flow/block: every row cell used, the kit's DRC clean, 113 devices matched by LVS
+     - sign-off's routed check on flow/block: every row cell used, the kit's DRC clean, 161 devices matched by LVS
    * - R12
      - The unit current was open.
      - minor

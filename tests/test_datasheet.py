@@ -121,12 +121,33 @@ def test_figures_with_a_value_missing_fail():
         datasheet.figure(values, "buf_fmax", "typ")
 
 
+def spec_run(tmp_path, log="swing_mv = 303.2\nswing_mv = 303.2\nfmax_ghz = 20.4\n"):
+    """A values.csv that keeps each distinct value once, and the log of its run, which prints every value."""
+    path = tmp_path / "values.csv"
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    path.write_text("row,where,value,unit,netlist\nbuf_swing,typ vdd=2.625,303.2,mV,layout\n")
+    folder = tmp_path / "buf" / "typ_vdd_2.625"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log)
+    return path
+
+
+def test_values_come_from_the_run_log_with_repeats(tmp_path):
+    assert datasheet.read_values(spec_run(tmp_path)) == {("buf_swing", "typ vdd=2.625"): [303.2, 303.2]}
+
+
 def test_garbled_or_missing_values_fail(tmp_path):
     with pytest.raises(DatasheetError, match="is missing"):
         datasheet.read_values(tmp_path / "values.csv")
-    path = tmp_path / "values.csv"
+    path = spec_run(tmp_path / "garbled_csv")
     path.write_text("row,where,value,unit,netlist\nbuf_swing,typ,high,mV,layout\n")
     with pytest.raises(DatasheetError, match="unparsed"):
+        datasheet.read_values(path)
+    with pytest.raises(DatasheetError, match="unparsed figure"):
+        datasheet.read_values(spec_run(tmp_path / "garbled_log", "swing_mv = high\n"))
+    path = spec_run(tmp_path / "no_log")
+    (path.parent / "buf" / "typ_vdd_2.625" / "run.log").unlink()
+    with pytest.raises(DatasheetError, match="no run.log or command.log"):
         datasheet.read_values(path)
 
 
@@ -189,3 +210,23 @@ def test_missing_notes_or_section_fails(tmp_path):
     (tmp_path / "osv_latch_1.rst").write_text("osv_latch_1 notes\n=================\n")
     with pytest.raises(datasheet.DatasheetError, match="no section latch_fmax"):
         datasheet.notes_section("osv_latch_1", "latch_fmax", tmp_path)
+
+
+def test_run_is_named_only_on_a_tree_whose_run_inputs_match(tmp_path, monkeypatch):
+    import subprocess
+
+    def git(*args):
+        subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True)
+
+    for path, text in (("osvena/cells.py", "a\n"), ("doc/notes.rst", "b\n")):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text(text)
+    git("init", "-q")
+    git("add", ".")
+    git("-c", "user.name=osvena", "-c", "user.email=osvena@localhost", "commit", "-q", "-m", "run")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "doc" / "notes.rst").write_text("changed\n")
+    assert len(datasheet.clean_commit()) >= 7
+    (tmp_path / "osvena" / "cells.py").write_text("changed\n")
+    with pytest.raises(DatasheetError, match="osvena/cells.py"):
+        datasheet.clean_commit()

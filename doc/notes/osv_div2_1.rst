@@ -40,12 +40,39 @@ here with its figures and run.
 attempt  change                                       fmax        divides at   run
                                                                   10, 20 GHz
 =======  ===========================================  ==========  ===========  =================================
-1        first layout, on the latch with R_G of       12.7, 8.4   1 0, 0 0     `signoff sim` of the divider's
-         199 ohm                                                               bench on the working tree of this
-                                                                               issue
+1        first layout, on the latch with R_G of       12.5, 7.8   1 0, 0 0     `make test` at commit 7cec606
+         199 ohm
 =======  ===========================================  ==========  ===========  =================================
 
 Figures are given as typ, slow; fmax in GHz. Each latch of the divider must pass its state within half a clock
-period, so the divider's fmax sits near the latch's transparent fmax (13.3 and 10.1 GHz) and is set by the same
+period, so the divider's fmax sits near the latch's transparent fmax (12.9 and 9.9 GHz) and is set by the same
 output time constant. The first layout on the latch with R_G of 295 ohm never met the 250 mV rule, because its
 outputs swung 240 mV at typ (D22 of the design review).
+
+Kit comparison
+--------------
+
+benches/kit_toggle.sp holds our divider, driven and loaded as in its own bench, and a toggle flop of the kit's
+sg13g2_dfrbp_1 with QN fed back to D and Q and QN each loaded by 5.6 fF (two of its CLK pins). The kit's supply is
+1.2 V at typ and 1.08 V at slow, at the same MOS corner and temperature. Its clock runs from 0 to that supply with
+edges of a fifth of the period or 50 ps, whichever is shorter, and its own search checks 1 GHz and halves 1 to
+8 GHz six times. Both searches use the same rule, with the kit flop's swing taken as below 10% and above 90% of its
+supply. Sign-off replaces the kit's SPICE netlist of the flop with the kit's layout extracted by Magic, while
+tests/test_kit_toggle.py runs the deck on the kit's SPICE netlist with stand-ins of our cells.
+
+===========================================  =============  =============
+figure                                       typ            slow
+===========================================  =============  =============
+kit toggle flop fmax (GHz)                   2.86           1.66
+our divider's fmax in the same deck (GHz)    12.5           7.8
+ratio of ours to the kit's                   4.37           4.72
+kit CK to Q, rise and fall (ps), sign-off    177.5, 177.4   275.3, 279.7
+kit CK to Q, rise and fall (ps), pytest      196.1, 177.1   300.8, 274.7
+kit CK to Q from its Liberty (ps)            207.5, 188.4   318.7, 293.7
+===========================================  =============  =============
+
+The sign-off figures come from `make test` at commit 7cec606. The pytest figures are the kit's SPICE netlist at the
+deck's 30 ps clock slew and 5.6 fF load (the runner of tests/test_kit_toggle.py at both corners, on the tree of
+that commit), against the Liberty tables read at the same point. The test holds them within 15% at typ, which a
+factor of 2 or a swapped edge fails. The netlist reads 5 to 6% faster than the Liberty, and the kit's layout as
+sign-off extracts it 6 to 15% faster.
