@@ -1,7 +1,7 @@
 from osvena.spice import read_wrdata
 
-from .latch import INPUT_SWING, THRESHOLDS, complement, steps, wave
-from .measure import charge, edge, settled
+from .latch import INPUT_SWING, clock_edges, complement, steps, wave
+from .measure import charge, settled
 
 VECTORS = "v(ck) v(ck_n) v(q) v(q_n) i(vck) i(vckn) i(vccdut)"
 TIME, CK, CK_N, Q, Q_N, I_CK, I_CK_N, I_VCC = range(8)
@@ -48,19 +48,10 @@ def read(folder, name):
 
 def figures(data, vdd):
     """CK to Q and to Q_N at each of the two toggles, the clock inputs' charges and the supply in both clock
-    states. Each output edge runs from the level it held before CK rose to the level it settles at."""
+    states."""
     time = data[TIME]
-    inputs = (vdd - INPUT_SWING, vdd)
     first, fall, second = EDGES
-    found = {}
-    for pin, output, rises_first in (("Q", Q, True), ("Q_N", Q_N, False)):
-        for start, end, rising in ((first, fall, rises_first), (second, STOP, not rises_first)):
-            levels = sorted((settled(time, data[output], start - 5e-12), settled(time, data[output], end - 5e-12)))
-            delay, transition = edge(time, data[CK], data[output], start - 1e-12, inputs, tuple(levels), True, rising,
-                                     THRESHOLDS)
-            kind = "rise" if rising else "fall"
-            found[pin, f"cell_{kind}"] = delay
-            found[pin, f"{kind}_transition"] = transition
+    found = clock_edges(time, data[CK], {"Q": data[Q], "Q_N": data[Q_N]}, ((first, fall), (second, STOP)), vdd)
     for pin, current in (("CK", I_CK), ("CK_N", I_CK_N)):
         charges = [abs(charge(time, data[current], start, start + 5e-12, start + 150e-12)) for start in (first, fall)]
         found[pin, "capacitance"] = sum(charges) / len(charges) / INPUT_SWING

@@ -178,22 +178,30 @@ def transparent_figures(data, vdd):
     return figures
 
 
-def clocked_figures(data, vdd):
-    """CK to Q and to Q_N for each edge from CK's rise, with the clock inputs' charges and the supply while holding.
-    Each output edge runs from the level it held just before CK rose to the level it settles at before the next
-    event, so that a held 1, which the off data pair pulls down a little, is measured from where it stood."""
-    time = data[TIME]
+def clock_edges(time, clock, outputs, edges, vdd):
+    """CK to Q and to Q_N at two rises of CK, (start, end) each, where Q rises at the first. Each output edge runs
+    from the level it held just before CK rose to the level it settles at before end, so that a held output, which
+    the upper pair that is off pulls a little, is measured from where it stood."""
     inputs = (vdd - INPUT_SWING, vdd)
-    fall, data_rise, rise, second_fall, data_fall, next_rise = CLOCKED
     figures = {}
-    for pin, output, rises_first in (("Q", Q, True), ("Q_N", Q_N, False)):
-        for start, end, rising in ((rise, second_fall, rises_first), (next_rise, CLOCKED_STOP, not rises_first)):
-            levels = sorted((settled(time, data[output], start - 5e-12), settled(time, data[output], end - 5e-12)))
-            delay, transition = edge(time, data[CK], data[output], start - 1e-12, inputs, tuple(levels), True, rising,
+    for pin, rises_first in (("Q", True), ("Q_N", False)):
+        output = outputs[pin]
+        for (start, end), rising in zip(edges, (rises_first, not rises_first)):
+            levels = sorted((settled(time, output, start - 5e-12), settled(time, output, end - 5e-12)))
+            delay, transition = edge(time, clock, output, start - 1e-12, inputs, tuple(levels), True, rising,
                                      THRESHOLDS)
             kind = "rise" if rising else "fall"
             figures[pin, f"cell_{kind}"] = delay
             figures[pin, f"{kind}_transition"] = transition
+    return figures
+
+
+def clocked_figures(data, vdd):
+    """CK to Q and to Q_N for each edge from CK's rise, with the clock inputs' charges and the supply while holding."""
+    time = data[TIME]
+    fall, data_rise, rise, second_fall, data_fall, next_rise = CLOCKED
+    figures = clock_edges(time, data[CK], {"Q": data[Q], "Q_N": data[Q_N]},
+                          ((rise, second_fall), (next_rise, CLOCKED_STOP)), vdd)
     for pin, current in (("CK", I_CK), ("CK_N", I_CK_N)):
         charges = [abs(charge(time, data[current], start, start + 5e-12, start + 90e-12))
                    for start in (fall, rise)]
