@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import decks
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "buf.sp"
 CASES = ROOT / "tests" / "cases"
@@ -31,17 +33,13 @@ def bench_figures():
 
 
 def bench_message():
-    messages = re.findall(r"(?m)^\s*echo ([^=\n]+?)\s*$", bench_text())
-    assert len(messages) == 1, f"the bench echoes {messages}"
-    return messages[0]
+    return decks.message(BENCH)
 
 
 # RUNNING THE BENCH
 
 def bench_lines():
-    # Sign-off drops the first line as the title unless it is a control line, and so must we.
-    lines = bench_text().splitlines()
-    return lines if lines[0].startswith(".") else lines[1:]
+    return decks.lines(BENCH)
 
 
 def run(folder, standin, **params):
@@ -74,12 +72,7 @@ def assert_clean(stdout, stderr):
 # PRINTED FIGURES
 
 def printed(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE.fullmatch(line.rstrip())
-        if match and match[1] in bench_figures():
-            found.setdefault(match[1], []).append(match[2] or "")
-    return found
+    return decks.printed(stdout, bench_figures())
 
 
 def figures(stdout, fmax=True):
@@ -98,11 +91,6 @@ def figures(stdout, fmax=True):
     assert counts == wanted
     assert message == (0 if fmax else 1), f"the fmax message is printed {message} times"
     return {name: [float(word) for word in words] for name, words in found.items()}
-
-
-def failed_measures(stdout, stderr):
-    failed = re.findall(r"(?m)^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$", stdout)
-    return set(failed + re.findall(r"(?m)^Error: measure\s+(\w+)", stderr))
 
 
 # STAND-IN WAVEFORMS
@@ -265,7 +253,7 @@ def test_fmax_of_one_pole(tmp_path, swing, pole):
 
 def test_outputs_that_never_cross_void_the_run(tmp_path):
     stdout, stderr = run(tmp_path, "buf_standin_stuck.sp")
-    failed = failed_measures(stdout, stderr)
+    failed = decks.failed_measures(stdout, stderr)
     assert failed == {"rise_delay", "fall_delay"}
 
     # ngspice goes on past errors in a control block and exits 0, so the failure shows only in its output.

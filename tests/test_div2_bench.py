@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import decks
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "div2.sp"
 CASES = ROOT / "tests" / "cases"
@@ -47,9 +49,7 @@ def bench_text():
 
 
 def bench_message():
-    messages = re.findall(r"(?m)^\s*echo ([^=\n]+?)\s*$", bench_text())
-    assert len(messages) == 1, f"the bench echoes {messages}"
-    return messages[0]
+    return decks.message(BENCH)
 
 
 def standin(name):
@@ -59,9 +59,7 @@ def standin(name):
 # RUNNING THE BENCH
 
 def bench_lines():
-    # Sign-off drops the first line as the title unless it is a control line, and so must we.
-    lines = bench_text().splitlines()
-    return lines if lines[0].startswith(".") else lines[1:]
+    return decks.lines(BENCH)
 
 
 def simulate(folder, divider, params, vdd=VDD, lines=None):
@@ -95,24 +93,10 @@ def run_pole(folder, pole, vdd=VDD):
     return simulate(folder, standin("pole"), {"pole": pole}, vdd)
 
 
-def trouble(stdout, stderr):
-    return [line for line in (stdout + stderr).splitlines() if re.search(r"(?i)error|failed|warning", line)]
-
-
-def failed_measures(stdout, stderr):
-    failed = re.findall(r"(?m)^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$", stdout)
-    return set(failed + re.findall(r"(?m)^Error: measure\s+(\w+)", stderr))
-
-
 # PRINTED FIGURES
 
 def printed(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE.fullmatch(line.rstrip())
-        if match and match[1] in FIGURES:
-            found.setdefault(match[1], []).append(match[2] or "")
-    return found
+    return decks.printed(stdout, FIGURES)
 
 
 def figures(stdout, search="fmax"):
@@ -141,7 +125,7 @@ def accepted(done, search="fmax"):
     so its output is searched as well."""
     assert done.returncode == 0, f"ngspice exit {done.returncode}"
     assert "Doing analysis" in done.stdout, "no analysis ran"
-    found = trouble(done.stdout, done.stderr)
+    found = decks.trouble(done.stdout, done.stderr)
     assert not found, found[:3]
     return figures(done.stdout, search)
 
@@ -314,7 +298,7 @@ def test_wrong_division_is_refused(tmp_path, late_modulus, late_from):
 
 def test_divider_that_never_toggles_is_refused(tmp_path):
     done = simulate(tmp_path, standin("stuck"), {})
-    assert failed_measures(done.stdout, done.stderr) == {"q_rise", "q_fall"}
+    assert decks.failed_measures(done.stdout, done.stderr) == {"q_rise", "q_fall"}
     found = printed(done.stdout)
     assert found["delay_ps"] == ["", ""] and found["swing_mv"] == ["0", "0"]
     assert found["divides"] == ["0", "0"] and "fmax_ghz" not in found
@@ -346,7 +330,7 @@ def test_standin_divides_at_the_search_ceiling(tmp_path):
         assert sum(line.strip() == old for line in lines) == 1, f"the bench no longer holds {old!r}"
         lines = [line.replace(old, new) if line.strip() == old else line for line in lines]
     done = simulate(tmp_path, standin("count"), count_params(), lines=lines)
-    assert not trouble(done.stdout, done.stderr)
+    assert not decks.trouble(done.stdout, done.stderr)
     assert printed(done.stdout)["divides"] == ["1"]
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import decks
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "latch.sp"
 CASES = ROOT / "tests" / "cases"
@@ -44,17 +46,13 @@ def bench_figures():
 
 
 def bench_message():
-    messages = re.findall(r"(?m)^\s*echo ([^=\n]+?)\s*$", bench_text())
-    assert len(messages) == 1, f"the bench echoes {messages}"
-    return messages[0]
+    return decks.message(BENCH)
 
 
 # RUNNING THE BENCH
 
 def bench_lines():
-    # Sign-off drops the first line as the title unless it is a control line, and so must we.
-    lines = bench_text().splitlines()
-    return lines if lines[0].startswith(".") else lines[1:]
+    return decks.lines(BENCH)
 
 
 def simulate(folder, latch, params):
@@ -87,24 +85,15 @@ def run_pole(folder, pole, swing, swing_n):
                     {"pole": pole, "swing": swing, "swing_n": swing_n})
 
 
-def trouble(stdout, stderr):
-    return [line for line in (stdout + stderr).splitlines() if re.search(r"(?i)error|failed|warning", line)]
-
-
 def assert_clean(stdout, stderr):
-    found = trouble(stdout, stderr)
+    found = decks.trouble(stdout, stderr)
     assert not found, found[:3]
 
 
 # PRINTED FIGURES
 
 def printed(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE.fullmatch(line.rstrip())
-        if match and match[1] in FIGURES:
-            found.setdefault(match[1], []).append(match[2] or "")
-    return found
+    return decks.printed(stdout, FIGURES)
 
 
 def figures(stdout, fmax=True):

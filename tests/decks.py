@@ -1,0 +1,35 @@
+import re
+
+FIGURE = re.compile(r"(\w+) =(?: (.*))?")
+
+
+def lines(bench):
+    # Sign-off drops the first line as the title unless it is a control line, and so must we.
+    text = bench.read_text().splitlines()
+    return text if text[0].startswith(".") else text[1:]
+
+
+def message(bench):
+    """The one line that a bench echoes without a figure: its search's failure message."""
+    messages = re.findall(r"(?m)^\s*echo ([^=\n]+?)\s*$", bench.read_text())
+    assert len(messages) == 1, f"the bench echoes {messages}"
+    return messages[0]
+
+
+def trouble(stdout, stderr):
+    return [line for line in (stdout + stderr).splitlines() if re.search(r"(?i)error|failed|warning", line)]
+
+
+def failed_measures(stdout, stderr):
+    failed = re.findall(r"(?m)^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$", stdout)
+    return set(failed + re.findall(r"(?m)^Error: measure\s+(\w+)", stderr))
+
+
+def printed(stdout, names):
+    """The figures of names that a run echoed, as text in printed order."""
+    found = {}
+    for line in stdout.splitlines():
+        match = FIGURE.fullmatch(line.rstrip())
+        if match and match[1] in names:
+            found.setdefault(match[1], []).append(match[2] or "")
+    return found
