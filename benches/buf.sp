@@ -2,6 +2,7 @@ osv_buf_1 swing, headroom, delay, supply and fmax
 .option noinit
 .csparam vhigh={vdd}
 .csparam vlow={vdd-0.3}
+.csparam supply={vdd}
 
 * SUPPLIES
 vcc vcc 0 {vdd}
@@ -92,7 +93,11 @@ echo delay_ps = $&fall_ps
 * FMAX
 * The first run checks that 10 GHz passes, and eight halvings of 10 to 200 GHz follow. The source's
 * edges shrink to a fifth of the period, because 20 ps edges leave no square wave above 25 GHz.
-* Vectors made before a tran are lost with its plot, so the search state is kept in variables.
+* Vectors made before a tran are lost with its plot, so the search state is kept in variables. The runs at the highest
+* supply judge headroom only, so they leave the search out.
+if supply > 2.55
+  quit
+end
 set frequency = 10
 set low = 10
 set high = 200

@@ -102,7 +102,7 @@ alter @vck[pulse] = [ $&vlow $&vlow 0 20p 20p 1n 2n ]
 alter @vck_n[pulse] = [ $&vhigh $&vhigh 0 20p 20p 1n 2n ]
 
 * KIT FLOP'S FMAX AND CLOCK TO Q
-* The first run checks that 1 GHz divides and measures clock-to-Q there, and six halvings of 1 to 8 GHz
+* The first run checks that 1 GHz divides and measures clock-to-Q there, and four halvings of 1 to 8 GHz
 * follow. A toggle flop needs a clock-to-Q delay within every clock period, and no CLK to Q arc of sg13g2_dfrbp_1
 * in the 1.2 V or 1.08 V Liberty is under 170 ps, so 8 GHz (125 ps) is out of reach. Clock edges run from 0 to 100%
 * in a fifth of the period or 50 ps, whichever is shorter. Vectors made before a tran are lost with its plot, so the
@@ -112,7 +112,7 @@ set low = 1
 set high = 8
 set checking = 1
 set floor_met = 0
-repeat 7
+repeat 5
   let period = 1e-9 / $frequency
   let edge = period / 5
   if edge gt 50p
@@ -121,7 +121,7 @@ repeat 7
   let width = period / 2 - edge
   let begin = 1n
   let settle = begin + 8 * period
-  let stop = settle + 11 * period
+  let stop = settle + 10 * period
   * Steps of a fiftieth of the period keep each run short beside our divider's netlist. Clock-to-Q at the floor
   * then reads up to 2 ps off a run at 2 ps steps.
   let limit = period / 50

@@ -46,9 +46,9 @@ def stated(pattern):
 
 
 def search_points():
-    """The floor and the ceiling of the search (GHz), and its step after six halvings."""
+    """The floor and the ceiling of the search (GHz), and its step after four halvings."""
     floor, ceiling = stated(r"^set low = ([\d.]+)$"), stated(r"^set high = ([\d.]+)$")
-    return floor, ceiling, (ceiling - floor) / 64
+    return floor, ceiling, (ceiling - floor) / 16
 
 
 def floor_edge():

@@ -56,7 +56,7 @@ benches/kit_toggle.sp holds our divider, driven and loaded as in its own bench, 
 sg13g2_dfrbp_1 with QN fed back to D and Q and QN each loaded by 5.6 fF (two of its CLK pins). The kit's supply is
 1.2 V at typ and 1.08 V at slow, at the same MOS corner and temperature. Its clock runs from 0 to that supply with
 edges of a fifth of the period or 50 ps, whichever is shorter, and its own search checks 1 GHz and halves 1 to
-8 GHz six times. Both searches use the same rule, with the kit flop's swing taken as below 10% and above 90% of its
+8 GHz four times (six times at commit 7cec606, whose figures follow; four since, to keep CI within its hour). Both searches use the same rule, with the kit flop's swing taken as below 10% and above 90% of its
 supply. Sign-off replaces the kit's SPICE netlist of the flop with the kit's layout extracted by Magic, while
 tests/test_kit_toggle.py runs the deck on the kit's SPICE netlist with stand-ins of our cells.
 
