@@ -2,36 +2,45 @@ CI budget
 =========
 
 CI must end within 60 minutes on a machine with 2 cores. `make test` prints the wall time of each stage
-(tools/stage.py). The 2-core figures below come from `bash .ci/run` in a clean clone of main at commit 5a5f62a with an
-empty HOME, confined to 2 of the development machine's 8 cores with `taskset -c 0,1`, while other runs used the other
-six. The 8-core figures come from `make test` at commit faea15e in the working tree, before the latch's datasheet
-existed, so its block stage stopped at the rail-current check and three datasheet tests failed.
+(tools/stage.py). The figures below come from `bash .ci/run` in clean clones of main with an empty HOME, each confined
+to 2 of the development machine's 8 cores with `taskset`, and from `make test` on all 8 cores in the working tree.
 
-=============================  ==============  ==============
-stage                          8 cores         2 cores
-=============================  ==============  ==============
-build (GDS and LEF)            1 s             1 s
-characterise (make lib)        276 s           1000 s
-block                          22 s            30 s
-pytest                         105 s           85 s
-signoff run                    663 s           1443 s
-whole run                      1068 s          2565 s
-=============================  ==============  ==============
+=============================  ==============  ===============  ===============
+stage                          8 cores,        2 cores,         2 cores,
+                               7cec606         13d7570          eee9db1
+=============================  ==============  ===============  ===============
+build (GDS and LEF)            2 s             2 s              2 s
+characterise (make lib)        242 s           871 s            714 s
+block                          40 s            31 s             34 s
+pytest                         202 s           170 s            161 s
+signoff run                    1099 s          2601 s           2489 s
+whole run                      1586 s          3684 s           3407 s
+=============================  ==============  ===============  ===============
 
-The characterise stage extracts the buffer, the bias cell and the latch. Each corner runs 27 transients side by
-side (nine each of the buffer, the transparent latch and the clocked latch), and then the latch's setup and hold
-searches: 36 searches of 11 runs each, which take most of the stage.
+The run at 7cec606 had no datasheets of the latch and the divider yet, so its block stage stopped at the rail-current
+check and four datasheet tests failed; every other stage ran in full. The 2-core run at 13d7570 took 61 minutes,
+over the limit, so eee9db1 shortened the kit toggle flop's search from six halvings to four and left the buffer's
+fmax search out of its runs at the highest supply.
 
-pytest holds the paired rule-table test, whose two runs of the kit's run_drc.py (all structures at their values and
-all a grid step past them) go side by side with half the cores each, and the pin-access check, about 0.4 s for each
-OpenROAD run of one pin in one orientation.
+The characterise stage extracts the buffer, the bias cell, the latch and the divider. Each corner runs 36 transients
+side by side (nine each of the buffer, the transparent latch, the clocked latch and the divider), and then the
+latch's setup and hold searches: 36 searches of 9 runs each, which take most of the stage.
 
-Within sign-off on 2 cores the logic check took 798 s, the arcs check 1056 s and the spec benches 1306 s; these
-overlap, since sign-off runs its checks side by side. The planted faults took 135 s. The spec benches are:
+pytest holds the paired rule-table test, whose two runs of the kit's run_drc.py go side by side with half the cores
+each, the pin-access check (about 0.4 s for each OpenROAD run of one pin in one orientation), and the bench tests on
+stand-in cells.
+
+Within sign-off on 2 cores at eee9db1 the logic check took 557 s, the arcs check 1060 s and the spec benches
+2265 s; these overlap, since sign-off runs its checks side by side. The planted faults took 222 s. The spec
+benches are:
 
 * benches/buf.sp at typ and slow, again at 2.625 V for the headroom rows, and at -40, 25 and 125 C at each corner
-  for the swing-over-temperature row. Each run holds nine transients of its fmax search.
+  for the swing-over-temperature row. Each run but those at 2.625 V holds nine transients of its fmax search.
 * benches/latch.sp at typ and slow with nine transients of its fmax search, and at 2.625 V without them.
+* benches/div2.sp at typ and slow: a 6.5 ns run at 1 GHz, the checks at 10 and 20 GHz and seven runs of its fmax
+  search, and at 2.625 V the first run only.
+* benches/kit_toggle.sp at typ and slow: our divider's seven-run search again, for the ratio, and five runs of the
+  kit toggle flop's search beside it.
 * benches/bias.sp at typ and slow and at 2.625 V: an operating point, a 1.1 ms start-up transient and a 1 us
   settling transient.
 * benches/bias_loop.py at typ and slow: two AC runs and one 220 ns step transient, about 40 s at typ.

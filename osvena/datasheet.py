@@ -345,7 +345,7 @@ ABOUT = {
                    DIV2_FIGURES),
 }
 # the sections of a cell's notes that its datasheet repeats: attempts on unmet rows, and the kit comparison
-ATTEMPTS = {"osv_latch_1": ("latch_fmax", "latch_vce_min"), "osv_div2_1": ("div2_fmax", "Kit comparison")}
+NOTES_SECTIONS = {"osv_latch_1": ("latch_fmax", "latch_vce_min"), "osv_div2_1": ("div2_fmax", "Kit comparison")}
 
 
 def write(cell, values, run, table=None):
@@ -365,7 +365,7 @@ def write(cell, values, run, table=None):
         table_text(figure_rows(values, entries)), "",
         *power_text(values, entries),
     ]
-    for heading in ATTEMPTS.get(cell, ()):
+    for heading in NOTES_SECTIONS.get(cell, ()):
         parts += [notes_section(cell, heading), ""]
     return "\n".join(parts)
 

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from char import characterise, liberty, verilog  # noqa: E402
+from char import characterise, latch, liberty, verilog  # noqa: E402
 from char.measure import MeasureError, charge, crossing, edge, settled  # noqa: E402
 from char.verilog import LibertyError  # noqa: E402
 
@@ -332,3 +332,58 @@ def test_vbias_capacitance_against_a_hand_figure():
             if cell.args[0] in ("osv_buf_1", "osv_latch_1"):
                 pin = next(pin for pin in cell.children("pin") if pin.args == ["VBIAS"])
                 assert float(pin.attributes["capacitance"]) == pytest.approx(hand, rel=0.3), (name, cell.args[0])
+
+
+# LATCH SEARCHES
+
+@pytest.mark.parametrize("threshold", [-7.3e-12, 12.6e-12])
+def test_boundary_bisects_to_where_the_latch_starts_to_work(monkeypatch, threshold):
+    monkeypatch.setattr(latch, "works", lambda *args: args[7] >= threshold)
+    found = latch.boundary(None, "", 0.6, None, "setup", "setup", True, 8e-12, 8e-12, 0.02, 0.075)
+    step = (latch.SEARCH_RANGE[1] - latch.SEARCH_RANGE[0]) / 2 ** latch.SEARCH_STEPS
+    assert threshold <= found < threshold + step
+
+
+@pytest.mark.parametrize("threshold, complaint", [(-30e-12, "still works"), (40e-12, "fails with")])
+def test_boundary_outside_the_search_range_fails(monkeypatch, threshold, complaint):
+    monkeypatch.setattr(latch, "works", lambda *args: args[7] >= threshold)
+    with pytest.raises(latch.LatchError, match=complaint):
+        latch.boundary(None, "", 0.6, None, "hold", "hold", False, 8e-12, 8e-12, 0.02, 0.075)
+
+
+@pytest.mark.parametrize("found, stated", [(8e-12, 8.8e-12), (-6e-12, -5.4e-12)])
+def test_stated_constraint_lies_beyond_the_boundary(found, stated):
+    assert latch.stated(found) == pytest.approx(stated)
+
+
+@pytest.mark.parametrize("bump, stands", [(0.074, True), (0.076, False)])
+def test_held_output_may_move_by_the_allowance(bump, stands):
+    time = numpy.arange(0, 400e-12, 1e-12)
+    data = numpy.zeros((12, len(time)))
+    data[latch.TIME] = time
+    data[latch.Q] = 2.5 - numpy.where((time > 200e-12) & (time < 220e-12), bump, 0.0)
+    data[latch.Q_N] = 2.2
+    assert latch.standing(data, 50e-12, 0.075) == stands
+    data[latch.Q], data[latch.Q_N] = data[latch.Q_N].copy(), 2.2 + (2.5 - data[latch.Q])
+    assert latch.standing(data, 50e-12, 0.075) == stands
+
+
+@pytest.mark.parametrize("text, expected", [("vdd", 2.5), ("vdd - 0.2", 2.3), ("vdd+0.1", 2.6), ("0.9", 0.9)])
+def test_levels_of_the_configuration(text, expected):
+    assert characterise.level(text, 2.5) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["vcc - 0.2", "vdd * 2", ""])
+def test_garbled_level_fails(text):
+    with pytest.raises(characterise.CharacteriseError, match="neither a number"):
+        characterise.level(text, 2.5)
+
+
+def test_held_allowance_is_half_the_gap_of_the_output_levels(tmp_path):
+    assert characterise.held_allowance("osv_latch_1", "Q", 2.5) == pytest.approx(0.075)
+    path = tmp_path / "config.toml"
+    path.write_text('[[cell]]\nname = "osv_latch_1"\nlevels = {Q = ["vdd - 0.05", "vdd - 0.2"]}\n')
+    with pytest.raises(characterise.CharacteriseError, match="at or below its highest 0"):
+        characterise.held_allowance("osv_latch_1", "Q", 2.5, path)
+    with pytest.raises(characterise.CharacteriseError, match="gives no levels"):
+        characterise.held_allowance("osv_latch_1", "Q_N", 2.5, path)
