@@ -4,7 +4,7 @@ CONFIG := signoff/osvena.toml
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 CELL_LEFS = $(filter-out build/lef/osvena_site.lef,$(wildcard build/lef/*.lef))
 
-.PHONY: all gds extract lib block views datasheets check-datasheets rules-doc test pytest signoff pending clean
+.PHONY: all gds extract balance lib block views datasheets check-datasheets rules-doc test pytest signoff pending clean
 
 all: gds
 
@@ -19,8 +19,16 @@ extract: gds
 	$(SIGNOFF) extract $(CONFIG) osv_latch_1
 	$(SIGNOFF) extract $(CONFIG) osv_div2_1
 
+# the wiring capacitance of the two sides of each differential pair, from the extracted netlists
+balance: extract
+	$(PYTHON) tools/pair_balance.py build/extracted/osv_latch_1.spice \
+	  --pair D D_N --pair CK CK_N --pair Q Q_N --pair cs cs_n
+	$(PYTHON) tools/pair_balance.py build/extracted/osv_div2_1.spice \
+	  --pair CK CK_N --pair Q Q_N --pair qm qm_n --pair xmaster_cs xmaster_cs_n --pair xslave_cs xslave_cs_n \
+	  --pair xmaster_ea xmaster_eb --pair xslave_ea xslave_eb
+
 # Liberty of every corner from the extracted netlists, and the Verilog delays taken from the typical one
-lib: extract
+lib: balance
 	$(PYTHON) -m char.characterise
 	$(PYTHON) -m char.verilog build/lib/osvena_typ.lib --out build/verilog
 

@@ -54,13 +54,23 @@ let vds_m3 = v(xbias.p) - v(xbias.s3)
 let vds_buffer = v(xdut.d) - v(xdut.s)
 let vds_two = v(td) - v(ts)
 meas tran vbias_end find v(vbias) at=1.1m
+let vbc_qd = v(vccb) - v(vccb)
+let vbc_qn = v(xbias.cn) - v(xbias.cn)
+let vbc_q1 = v(xbias.cn) - v(xbias.c1)
+let vbc_q4 = v(xbias.c1) - v(xbias.c4)
+let vbc_q5 = v(xbias.cn) - v(xbias.c5)
+let vbc_qc = v(vccb) - v(vccb)
+let vbc_q6 = v(xbias.c5) - v(xbias.x)
+* the cell's one settled state is the end of the start-up run
 foreach device qd qn q1 q4 q5 qc q6
+  unlet peak settled
   meas tran peak max vce_$device
-  meas tran settled find vce_$device at=1.1m
+  meas tran settled find vbc_$device at=1.1m
   echo vce_max_v = $&peak
-  echo vce_min_v = $&settled
+  echo vbc_max_v = $&settled
 end
 foreach device m1 m2 m3
+  unlet peak
   meas tran peak max vds_$device
   echo vds_max_v = $&peak
 end

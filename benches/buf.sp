@@ -29,6 +29,8 @@ tran 1p 2.2n 0 0.5p
 
 let vce_qr = v(y_n) - v(xdut.e)
 let vce_ql = v(y) - v(xdut.e)
+let vbc_qr = v(a) - v(y_n)
+let vbc_ql = v(a_n) - v(y)
 let vds_tail = v(xdut.d) - v(xdut.s)
 let input_diff = v(a) - v(a_n)
 let output_diff = v(y) - v(y_n)
@@ -41,18 +43,21 @@ meas tran qr_dip min vce_qr
 meas tran ql_dip min vce_ql
 
 * SETTLED SAMPLES
-* Each of the 11 bits is sampled 10 ps before the source starts its next edge, which the DUT has not yet seen.
-let qr_settled = 1e3
-let ql_settled = 1e3
+* Each of the 11 bits is sampled where the source starts its next edge, 10 ps before that edge's centre, which the
+* DUT has not yet seen.
+* The forward base-collector voltage of each HBT is judged on these samples only.
+let qr_settled = -1e3
+let ql_settled = -1e3
 let bit = 0
 while bit < 11
   let sample_time = 200p * (bit + 1) - 10p
-  meas tran qr_sample find vce_qr at=$&sample_time
-  meas tran ql_sample find vce_ql at=$&sample_time
-  if qr_sample < qr_settled
+  unlet qr_sample ql_sample
+  meas tran qr_sample find vbc_qr at=$&sample_time
+  meas tran ql_sample find vbc_ql at=$&sample_time
+  if qr_sample > qr_settled
     let qr_settled = qr_sample
   end
-  if ql_sample < ql_settled
+  if ql_sample > ql_settled
     let ql_settled = ql_sample
   end
   let bit = bit + 1
@@ -81,8 +86,8 @@ echo swing_mv = $&swing_y
 echo swing_mv = $&swing_y_n
 echo vce_max_v = $&qr_peak
 echo vce_max_v = $&ql_peak
-echo vce_min_v = $&qr_settled
-echo vce_min_v = $&ql_settled
+echo vbc_max_v = $&qr_settled
+echo vbc_max_v = $&ql_settled
 echo vce_min_transient_v = $&qr_dip
 echo vce_min_transient_v = $&ql_dip
 echo vds_max_v = $&tail_peak

@@ -36,11 +36,12 @@ let divides = 0
 let cycle = 0
 tran 1p 6.5n 0 2p
 
-* the collector-emitter voltage of each HBT of both latches, by their names in the schematic and the layout
+* the collector-emitter and base-collector voltages of each HBT of both latches, by their names in the schematic and
+* the layout
 let vce_qfa_xmaster = v(vccdut) - v(xdut.xmaster.cs)
 let vce_qfb_xmaster = v(vccdut) - v(xdut.xmaster.cs_n)
-let vce_qca_xmaster = v(xdut.xmaster.ea) - v(xdut.xmaster.ta)
-let vce_qcb_xmaster = v(xdut.xmaster.eb) - v(xdut.xmaster.tb)
+let vce_qca_xmaster = v(xdut.xmaster.ea) - v(xdut.xmaster.t)
+let vce_qcb_xmaster = v(xdut.xmaster.eb) - v(xdut.xmaster.t)
 let vce_qda_xmaster = v(xdut.qm_n) - v(xdut.xmaster.ea)
 let vce_qdb_xmaster = v(xdut.qm) - v(xdut.xmaster.ea)
 let vce_qha_xmaster = v(xdut.qm_n) - v(xdut.xmaster.eb)
@@ -48,18 +49,35 @@ let vce_qhb_xmaster = v(xdut.qm) - v(xdut.xmaster.eb)
 let vds_tail_xmaster = v(xdut.xmaster.t) - v(xdut.xmaster.s)
 let vce_qfa_xslave = v(vccdut) - v(xdut.xslave.cs)
 let vce_qfb_xslave = v(vccdut) - v(xdut.xslave.cs_n)
-let vce_qca_xslave = v(xdut.xslave.ea) - v(xdut.xslave.ta)
-let vce_qcb_xslave = v(xdut.xslave.eb) - v(xdut.xslave.tb)
+let vce_qca_xslave = v(xdut.xslave.ea) - v(xdut.xslave.t)
+let vce_qcb_xslave = v(xdut.xslave.eb) - v(xdut.xslave.t)
 let vce_qda_xslave = v(q_n) - v(xdut.xslave.ea)
 let vce_qdb_xslave = v(q) - v(xdut.xslave.ea)
 let vce_qha_xslave = v(q_n) - v(xdut.xslave.eb)
 let vce_qhb_xslave = v(q) - v(xdut.xslave.eb)
 let vds_tail_xslave = v(xdut.xslave.t) - v(xdut.xslave.s)
+let vbc_qfa_xmaster = v(ck_n) - v(vccdut)
+let vbc_qfb_xmaster = v(ck) - v(vccdut)
+let vbc_qca_xmaster = v(xdut.xmaster.cs) - v(xdut.xmaster.ea)
+let vbc_qcb_xmaster = v(xdut.xmaster.cs_n) - v(xdut.xmaster.eb)
+let vbc_qda_xmaster = v(q_n) - v(xdut.qm_n)
+let vbc_qdb_xmaster = v(q) - v(xdut.qm)
+let vbc_qha_xmaster = v(xdut.qm) - v(xdut.qm_n)
+let vbc_qhb_xmaster = v(xdut.qm_n) - v(xdut.qm)
+let vbc_qfa_xslave = v(ck) - v(vccdut)
+let vbc_qfb_xslave = v(ck_n) - v(vccdut)
+let vbc_qca_xslave = v(xdut.xslave.cs) - v(xdut.xslave.ea)
+let vbc_qcb_xslave = v(xdut.xslave.cs_n) - v(xdut.xslave.eb)
+let vbc_qda_xslave = v(xdut.qm) - v(q_n)
+let vbc_qdb_xslave = v(xdut.qm_n) - v(q)
+let vbc_qha_xslave = v(q) - v(q_n)
+let vbc_qhb_xslave = v(q_n) - v(q)
 let clock_diff = v(ck) - v(ck_n)
 let output_diff = v(q) - v(q_n)
 
 * EXTREMES OVER THE RUN, AND THE SETTLED SAMPLES
-* Samples lie 10 ps before the source starts each clock edge, and at the end: 480 ps after the last edge.
+* Samples lie 10 ps before the source starts each clock edge, and at the end: 480 ps after the last edge. They hold
+* both clock levels with Q high and with Q low.
 let samples = vector(13) * 0.5n + 0.48n
 foreach device qfa_xmaster qfb_xmaster qca_xmaster qcb_xmaster qda_xmaster qdb_xmaster qha_xmaster qhb_xmaster qfa_xslave qfb_xslave qca_xslave qcb_xslave qda_xslave qdb_xslave qha_xslave qhb_xslave
   * a measure that fails keeps the last device's value, so none is kept
@@ -68,18 +86,19 @@ foreach device qfa_xmaster qfb_xmaster qca_xmaster qcb_xmaster qda_xmaster qdb_x
   meas tran dip min vce_$device
   unlet settled
   let first_sample = samples[0]
-  meas tran settled find vce_$device at=$&first_sample
+  meas tran settled find vbc_$device at=$&first_sample
   let index = 1
   while index < length(samples)
     let sample_time = samples[index]
-    meas tran sample find vce_$device at=$&sample_time
-    if sample < settled
+    unlet sample
+    meas tran sample find vbc_$device at=$&sample_time
+    if sample > settled
       let settled = sample
     end
     let index = index + 1
   end
   echo vce_max_v = $&peak
-  echo vce_min_v = $&settled
+  echo vbc_max_v = $&settled
   echo vce_min_transient_v = $&dip
 end
 foreach half xmaster xslave

@@ -35,15 +35,23 @@ cq_n q_n 0 10f
 .control
 tran 1p 6.5n 0 2p
 
-* the collector-emitter voltage of each HBT, by its name in the schematic and the layout
+* the collector-emitter and base-collector voltages of each HBT, by its name in the schematic and the layout
 let vce_qfa = v(vccdut) - v(xdut.cs)
 let vce_qfb = v(vccdut) - v(xdut.cs_n)
-let vce_qca = v(xdut.ea) - v(xdut.ta)
-let vce_qcb = v(xdut.eb) - v(xdut.tb)
+let vce_qca = v(xdut.ea) - v(xdut.t)
+let vce_qcb = v(xdut.eb) - v(xdut.t)
 let vce_qda = v(q_n) - v(xdut.ea)
 let vce_qdb = v(q) - v(xdut.ea)
 let vce_qha = v(q_n) - v(xdut.eb)
 let vce_qhb = v(q) - v(xdut.eb)
+let vbc_qfa = v(ck) - v(vccdut)
+let vbc_qfb = v(ck_n) - v(vccdut)
+let vbc_qca = v(xdut.cs) - v(xdut.ea)
+let vbc_qcb = v(xdut.cs_n) - v(xdut.eb)
+let vbc_qda = v(d) - v(q_n)
+let vbc_qdb = v(d_n) - v(q)
+let vbc_qha = v(q) - v(q_n)
+let vbc_qhb = v(q_n) - v(q)
 let vds_tail = v(xdut.t) - v(xdut.s)
 let clock_diff = v(ck) - v(ck_n)
 let data_diff = v(d) - v(d_n)
@@ -51,6 +59,7 @@ let output_diff = v(q) - v(q_n)
 
 * EXTREMES OVER THE RUN, AND THE SETTLED SAMPLES
 * Samples lie 10 ps before the source starts an edge of D or CK, and at the end: 480 ps or more after the last edge.
+* They hold every state that the bench drives: transparent with D high and low, and held with D for and against Q.
 compose samples values 480p 980p 1980p 2480p 2980p 3480p 3980p 4980p 5480p 5980p 6480p
 foreach device qfa qfb qca qcb qda qdb qha qhb
   * a measure that fails keeps the last device's value, so none is kept
@@ -59,18 +68,19 @@ foreach device qfa qfb qca qcb qda qdb qha qhb
   meas tran dip min vce_$device
   unlet settled
   let first_sample = samples[0]
-  meas tran settled find vce_$device at=$&first_sample
+  meas tran settled find vbc_$device at=$&first_sample
   let index = 1
   while index < length(samples)
     let sample_time = samples[index]
-    meas tran sample find vce_$device at=$&sample_time
-    if sample < settled
+    unlet sample
+    meas tran sample find vbc_$device at=$&sample_time
+    if sample > settled
       let settled = sample
     end
     let index = index + 1
   end
   echo vce_max_v = $&peak
-  echo vce_min_v = $&settled
+  echo vbc_max_v = $&settled
   echo vce_min_transient_v = $&dip
 end
 meas tran tail_peak max vds_tail

@@ -13,11 +13,9 @@ XRFB3 FBM2 FBM3 VEE rppd w=1u l=4.2u
 XRFB4 FBM3 FBM4 VEE rppd w=1u l=4.2u
 XRFB5 FBM4 VEE VEE rppd w=1u l=4.2u
 * CLOCK PAIR
-* Each emitter is degenerated, so that the off upper pair keeps about 2% of the tail and its VCE stays above 0.4 V.
-XQCA EA CS TA VEE npn13g2 nx=1
-XQCB EB CS_N TB VEE npn13g2 nx=1
-XRCA TA T VEE rppd w=2.7u l=1.8u
-XRCB TB T VEE rppd w=2.7u l=1.8u
+* The emitters join at the tail with no degeneration, so that a 300 mV clock steers the whole tail.
+XQCA EA CS T VEE npn13g2 nx=1
+XQCB EB CS_N T VEE npn13g2 nx=1
 * DATA PAIR
 XQDA Q_N D EA VEE npn13g2 nx=1
 XQDB Q D_N EA VEE npn13g2 nx=1

@@ -1,5 +1,7 @@
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy
+
 from osvena.spice import read_wrdata, simulate
 
 from .measure import charge, edge, settled
@@ -94,11 +96,15 @@ def clocked_deck(corner, netlists, vbias, data_ramp, clock_ramp, load, output):
 
 def trial_deck(corner, netlists, vbias, kind, rising, offset, data_ramp, clock_ramp, load, output):
     """D's 50% crossing lies offset before CK's falling 50% crossing (setup) or after it (hold). For setup D moves to
-    the new value, which the latch must store; for hold D leaves the stored value, which the latch must keep."""
+    the new value, which the latch must store; for hold D leaves the stored value, which the latch must keep. With
+    no offset D stays where it starts."""
     clock_middle = CLOCK_FALL + clock_ramp / 2
-    data_middle = clock_middle - offset if kind == "setup" else clock_middle + offset
     starts_high = not rising
-    data = steps(corner["vdd"], starts_high, [(data_middle - data_ramp / 2, data_ramp)])
+    edges = []
+    if offset is not None:
+        data_middle = clock_middle - offset if kind == "setup" else clock_middle + offset
+        edges.append((data_middle - data_ramp / 2, data_ramp))
+    data = steps(corner["vdd"], starts_high, edges)
     clock = steps(corner["vdd"], True, [(CLOCK_FALL, clock_ramp)])
     return deck(corner, netlists, vbias, data, clock, load, CLOCK_FALL + SETTLE + 20e-12, TRIAL_STEP, output)
 
@@ -113,36 +119,62 @@ def stored_high(data, at):
     return settled(data[TIME], data[Q], at) > settled(data[TIME], data[Q_N], at)
 
 
-def standing(data, start, allowed):
-    """Whether Q and Q_N each stay within allowed volts of where they stood at start, from then to the end."""
+def standing(data, start, allowed, still=None):
+    """Whether Q and Q_N each stay within allowed volts, from start to the end, of where they stood at start, or of
+    where the run still, in which D stays, puts them at each moment."""
     time = data[TIME]
     later = time >= start
-    return all(max(abs(data[index][later] - settled(time, data[index], start))) <= allowed for index in (Q, Q_N))
+    for index in (Q, Q_N):
+        if still is None:
+            expected = settled(time, data[index], start)
+        else:
+            if still[TIME][0] > start or still[TIME][-1] < time[-1]:
+                raise LatchError("the run in which D stays does not span the trial")
+            expected = numpy.interp(time[later], still[TIME], still[index])
+        if max(abs(data[index][later] - expected)) > allowed:
+            return False
+    return True
 
 
-def works(corner, netlists, vbias, folder, name, kind, rising, offset, data_ramp, clock_ramp, load, allowed):
+def works(corner, netlists, vbias, folder, name, kind, rising, offset, data_ramp, clock_ramp, load, allowed,
+          still=None):
     """Whether the latch does its job. Setup: a rising D must be stored, and a falling one too, SETTLE after CK
-    falls. Hold: D leaves the stored value after CK falls, and neither output may move by more than allowed."""
+    falls. Hold: D leaves the stored value after CK falls, and neither output may move by more than allowed from
+    the run still, in which D stays."""
     simulate(folder, name, trial_deck(corner, netlists, vbias, kind, rising, offset, data_ramp, clock_ramp, load,
                                       f"{name}.txt"))
     data = read(folder, name)
     if kind == "setup":
         return stored_high(data, CLOCK_FALL + SETTLE) == rising
-    return standing(data, QUIET, allowed)
+    return standing(data, QUIET, allowed, still)
+
+
+def run_still(corner, netlists, vbias, folder, name, rising, data_ramp, clock_ramp, load):
+    """A hold trial's run in which D stays."""
+    simulate(folder, name, trial_deck(corner, netlists, vbias, "hold", rising, None, data_ramp, clock_ramp, load,
+                                      f"{name}.txt"))
+    return read(folder, name)
 
 
 def boundary(corner, netlists, vbias, folder, name, kind, rising, data_ramp, clock_ramp, load, allowed):
-    """The least offset at which the latch still works, by bisection over a fixed count of runs."""
+    """The least offset at which the latch still works, by bisection over a fixed count of runs.
+
+    A hold trial is judged against a run in which D stays, because the falling clock itself moves a held output:
+    the hold pair's emitters must be pulled down before it takes the tail over from the data pair."""
+    still = None
+    if kind == "hold":
+        still = run_still(corner, netlists, vbias, folder, f"{name}_still", rising, data_ramp, clock_ramp, load)
     low, high = SEARCH_RANGE
-    if works(corner, netlists, vbias, folder, f"{name}_low", kind, rising, low, data_ramp, clock_ramp, load, allowed):
+    if works(corner, netlists, vbias, folder, f"{name}_low", kind, rising, low, data_ramp, clock_ramp, load, allowed,
+             still):
         raise LatchError(f"{name}: the latch still works with {kind} {low * 1e12:g} ps, below the search range")
     if not works(corner, netlists, vbias, folder, f"{name}_high", kind, rising, high, data_ramp, clock_ramp, load,
-                 allowed):
+                 allowed, still):
         raise LatchError(f"{name}: the latch fails with {kind} {high * 1e12:g} ps, above the search range")
     for step in range(SEARCH_STEPS):
         middle = (low + high) / 2
         if works(corner, netlists, vbias, folder, f"{name}_{step}", kind, rising, middle, data_ramp, clock_ramp, load,
-                 allowed):
+                 allowed, still):
             high = middle
         else:
             low = middle

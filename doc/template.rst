@@ -159,10 +159,17 @@ its own route's track and the two tracks between, where OpenROAD finds its acces
 over the other pin. The emitter bar is tapped on the pair's axis, so that both emitters see the same resistance to
 R_D, and the tap runs down to R_D on Metal4, which leaves the pins' Metal3 tracks free.
 
-tools/pin_access.py places each row cell on an osv_cml row of each orientation, with the kit's technology LEF and
-the committed LEF, and counts the via access points that OpenROAD's pin_access finds on every signal pin, one pin at
-a time. Every pin needs two. Fillers are placed after the netlist and never routed to, so their VBIAS is listed as
+tools/pin_access.py places each row cell in every orientation that its LEF's SYMMETRY allows (R0 and MY on an R0
+row, MX and R180 on an MX row), with the kit's technology LEF and the committed LEF, and counts the via access
+points that OpenROAD's pin_access finds on every signal pin, one pin at a time. Every pin needs two in each
+orientation. Fillers are placed after the netlist and never routed to, so their VBIAS is listed as
 not checked. The check runs in pytest (tests/test_pin_access.py).
+
+The ports of the latch and the divider are pins only where their labels lie, on a riser or a stub, and the rest of
+each port's net obstructs. A pin that took in a long bus made OpenROAD's pin access in the routed block take
+minutes. The two sides of every differential pair of the latch and the divider carry wiring capacitance within 10%
+of each other in the netlist that `signoff extract` writes. `make balance` checks this with tools/pair_balance.py
+before characterisation, and tests/test_pair_balance.py tests the check.
 
 Every inner net carries a label with its schematic name on its metal in the cell's top level (E, D, DM and S in the
 buffer, each node of the bias cell), so that the extracted netlist keeps the names that the benches probe.

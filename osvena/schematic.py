@@ -22,8 +22,7 @@ STRINGS = {
         ("core_load", "VCC", "C1"), ("ptat", "EN", "E1"), ("clamp", "C1", "CN"), ("amp_load", "XM", "C5"), ("follower_collector", "VCC", "X"),
         ("divider_top", "F", "VD"), ("divider_bottom", "VD", "VEE"), ("isolation", "VD", "VBIAS"))],
     "osv_latch_1": [("load", "load", "VCC", "Q"), ("load", "load", "VCC", "Q_N"), ("R_F", "follower", "CS", "VEE"),
-                    ("R_F", "follower", "CS_N", "VEE"), ("R_G", "degeneration", "TA", "T"),
-                    ("R_G", "degeneration", "TB", "T")],
+                    ("R_F", "follower", "CS_N", "VEE")],
 }
 
 # kind of tail and the cell parameter that counts it

@@ -1,4 +1,5 @@
 import math
+import operator
 import os
 import re
 import subprocess
@@ -108,13 +109,17 @@ def y_n_high(bit):
     return 1 - bit % 2
 
 
+def bases(swing):
+    """Settled levels of a and a_n in each bit. The driver takes no steps, so they are the plain levels of y and
+    y_n."""
+    return levels(swing, {}, y_high), levels(swing, {}, y_n_high)
+
+
 def expected(swing, pole, y=None, y_n=None):
     """The figures that the pole stand-in gives, from its levels alone. The collector steps at mid-bit, so before
     it every output already holds its new bit's level with the last bit's step."""
     y, y_n = y or {}, y_n or {}
     assert not {8, 9} & (y.keys() | y_n.keys()), "steps in bits 8 and 9 would move the measured edges"
-    for bit in range(BITS):
-        assert abs(y.get(bit, 0) - y_n.get(bit, 0)) <= swing - 0.05, f"bit {bit} would flip the outputs"
 
     def reached(swing, shifts, data):
         settled = levels(swing, shifts, data)
@@ -123,10 +128,11 @@ def expected(swing, pole, y=None, y_n=None):
 
     y_settled, y_all = reached(swing, y, y_high)
     y_n_settled, y_n_all = reached(swing, y_n, y_n_high)
+    a, a_n = bases(swing)
     return {
         "swing_mv": [(y_settled[9] - y_settled[10]) * 1e3, (y_n_settled[10] - y_n_settled[9]) * 1e3],
         "vce_max_v": [max(y_n_all) - EMITTER, max(y_all) - EMITTER],
-        "vce_min_v": [min(y_n_settled) - EMITTER, min(y_settled) - EMITTER],
+        "vbc_max_v": [max(map(operator.sub, a, y_n_settled)), max(map(operator.sub, a_n, y_settled))],
         "vce_min_transient_v": [min(y_n_all) - EMITTER, min(y_all) - EMITTER],
         "vds_max_v": [TAIL_VDS],
         "supply_ma": [SUPPLY_MA],
@@ -177,47 +183,64 @@ def test_garbled_output_is_refused(good_run, garble):
         figures(garbled)
 
 
-# LEAST SETTLED VCE
+# LARGEST SETTLED VBC
 
-def vce_case(qr_bit, qr_least, ql_bit, ql_least):
-    """Steps on the collectors that set the qr sample of qr_bit and the ql sample of ql_bit. vce_qr is read on
-    y_n and vce_ql on y."""
-    y_step = ql_least + EMITTER - levels(0.3, {}, y_high)[ql_bit]
-    y_n_step = qr_least + EMITTER - levels(0.3, {}, y_n_high)[qr_bit]
+def vbc_case(qr_bit, qr_largest, ql_bit, ql_largest):
+    """Steps on the collectors that set the qr sample of qr_bit and the ql sample of ql_bit. QR reads a on its
+    base and y_n on its collector, QL a_n and y."""
+    a, a_n = bases(0.3)
+    y_step = a_n[ql_bit] - ql_largest - levels(0.3, {}, y_high)[ql_bit]
+    y_n_step = a[qr_bit] - qr_largest - levels(0.3, {}, y_n_high)[qr_bit]
     return {ql_bit: y_step}, {qr_bit: y_n_step}
 
 
-# At any bit vce_qr - vce_ql = v(y_n) - v(y), which is positive in the even bits (0 and 10 among them). So when
-# the qr sample of the first or last bit is the least, the ql least is lower still.
-VCE_CASES = {
-    "ql_first_ql_lower": (5, 0.60, 0, 0.55),
-    "ql_first_qr_lower": (5, 0.55, 0, 0.60),
-    "both_first": (0, 0.62, 0, 0.45),
-    "qr_middle_qr_lower": (5, 0.55, 2, 0.60),
-    "qr_middle_ql_lower": (5, 0.60, 2, 0.55),
-    "both_middle": (5, 0.45, 5, 0.62),
-    "ql_last_ql_lower": (5, 0.60, 10, 0.55),
-    "ql_last_qr_lower": (5, 0.55, 10, 0.60),
-    "both_last": (10, 0.62, 10, 0.45),
+# QR's base is high in the odd bits and QL's in the even ones (0 and 10 among them), so a peak where a device's base
+# is low takes a collector step of over 600 mV. Each pair of cases swaps the larger value between the devices.
+VBC_CASES = {
+    "qr_first_ql_last_qr_larger": (0, 0.405, 10, 0.36),
+    "qr_first_ql_last_ql_larger": (0, 0.36, 10, 0.405),
+    "ql_first_qr_last_ql_larger": (10, 0.36, 0, 0.405),
+    "ql_first_qr_last_qr_larger": (10, 0.405, 0, 0.36),
+    "qr_middle_first_qr_larger": (3, 0.39, 6, 0.35),
+    "ql_middle_first_ql_larger": (6, 0.35, 3, 0.39),
+    "both_first": (0, 0.37, 0, 0.38),
+    "both_last": (10, 0.38, 10, 0.37),
 }
 
 
-@pytest.mark.parametrize("case", VCE_CASES.values(), ids=VCE_CASES.keys())
-def test_least_settled_vce_wherever_it_sits(tmp_path, case):
-    qr_bit, qr_least, ql_bit, ql_least = case
-    y, y_n = vce_case(*case)
+@pytest.mark.parametrize("case", VBC_CASES.values(), ids=VBC_CASES.keys())
+def test_largest_settled_vbc_wherever_it_sits(tmp_path, case):
+    qr_bit, qr_largest, ql_bit, ql_largest = case
+    y, y_n = vbc_case(*case)
     wanted = expected(0.3, 5e-12, y, y_n)
-    qr_samples = [level - EMITTER for level in levels(0.3, y_n, y_n_high)]
-    ql_samples = [level - EMITTER for level in levels(0.3, y, y_high)]
-    assert qr_samples.index(min(qr_samples)) == qr_bit and sorted(qr_samples)[1] > qr_least + 0.01
-    assert ql_samples.index(min(ql_samples)) == ql_bit and sorted(ql_samples)[1] > ql_least + 0.01
-    assert wanted["vce_min_v"] == pytest.approx([qr_least, ql_least])
+    a, a_n = bases(0.3)
+    qr_samples = list(map(operator.sub, a, levels(0.3, y_n, y_n_high)))
+    ql_samples = list(map(operator.sub, a_n, levels(0.3, y, y_high)))
+    assert qr_samples.index(max(qr_samples)) == qr_bit and sorted(qr_samples)[-2] < qr_largest - 0.01
+    assert ql_samples.index(max(ql_samples)) == ql_bit and sorted(ql_samples)[-2] < ql_largest - 0.01
+    assert wanted["vbc_max_v"] == pytest.approx([qr_largest, ql_largest])
 
     stdout, stderr = run_pole(tmp_path, 0.3, 5e-12, y, y_n)
     assert_clean(stdout, stderr)
     found = figures(stdout, fmax=None)
-    assert found["vce_min_v"] == pytest.approx([qr_least, ql_least], abs=1e-6)
+    assert found["vbc_max_v"] == pytest.approx([qr_largest, ql_largest], abs=1e-6)
     assert_figures(found, wanted)
+
+
+def test_lifts_between_samples_are_not_settled(tmp_path):
+    # A collector step holds from mid-bit to mid-bit, so just after the edge of bit 5 y_n is already low and still
+    # 200 mV down, and QR's VBC stands at 0.5 V until the middle of the bit, between two samples. The step on y
+    # does the same to QL after the edge of bit 8.
+    y, y_n = {7: -0.15}, {4: -0.2}
+    wanted = expected(0.3, 5e-12, y, y_n)
+    assert wanted["vbc_max_v"] == expected(0.3, 5e-12)["vbc_max_v"] == pytest.approx([0.3, 0.3])
+    a, a_n = bases(0.3)
+    assert a[5] - (levels(0.3, {}, y_n_high)[5] + y_n[4]) == pytest.approx(0.5)
+    assert a_n[8] - (levels(0.3, {}, y_high)[8] + y[7]) == pytest.approx(0.45)
+
+    stdout, stderr = run_pole(tmp_path, 0.3, 5e-12, y, y_n)
+    assert_clean(stdout, stderr)
+    assert_figures(figures(stdout, fmax=None), wanted)
 
 
 # FMAX
@@ -267,6 +290,18 @@ def test_outputs_that_never_cross_void_the_run(tmp_path):
 
     # the figures that do not rest on the delays
     rest = {name: words for name, words in printed(stdout).items() if name != "delay_ps"}
-    assert rest == {"swing_mv": ["0", "0"], "vce_max_v": ["0.7", "1"], "vce_min_v": ["0.7", "1"],
+    assert rest == {"swing_mv": ["0", "0"], "vce_max_v": ["0.7", "1"], "vbc_max_v": ["0.3", "-0.3"],
                     "vce_min_transient_v": ["0.7", "1"], "vds_max_v": ["0.9"], "supply_ma": ["1"]}
     assert stdout.splitlines().count(bench_message()) == 1
+
+
+def test_samples_past_a_stopped_run_void_it(tmp_path):
+    # The largest of the samples taken before the stop is printed as a number, so only the errors void the run.
+    stdout, stderr = run(tmp_path, "buf_standin_cut.sp")
+    assert "Timestep too small; time = 1.1e-09" in stderr
+    failed = decks.failed_measures(stdout, stderr)
+    assert {"qr_sample", "ql_sample"} <= failed
+    for name in ("qr_sample", "ql_sample"):
+        assert len(re.findall(rf"(?m)^Error: measure\s+{name}\s+find\(AT\) : out of interval$", stderr)) == 6
+    with pytest.raises(AssertionError):
+        assert_clean(stdout, stderr)

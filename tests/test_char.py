@@ -347,6 +347,7 @@ def test_boundary_bisects_to_where_the_latch_starts_to_work(monkeypatch, thresho
 @pytest.mark.parametrize("threshold, complaint", [(-30e-12, "still works"), (40e-12, "fails with")])
 def test_boundary_outside_the_search_range_fails(monkeypatch, threshold, complaint):
     monkeypatch.setattr(latch, "works", lambda *args: args[7] >= threshold)
+    monkeypatch.setattr(latch, "run_still", lambda *args: None)
     with pytest.raises(latch.LatchError, match=complaint):
         latch.boundary(None, "", 0.6, None, "hold", "hold", False, 8e-12, 8e-12, 0.02, 0.075)
 
@@ -366,6 +367,37 @@ def test_held_output_may_move_by_the_allowance(bump, stands):
     assert latch.standing(data, 50e-12, 0.075) == stands
     data[latch.Q], data[latch.Q_N] = data[latch.Q_N].copy(), 2.2 + (2.5 - data[latch.Q])
     assert latch.standing(data, 50e-12, 0.075) == stands
+
+
+def glitched(time, bump, width=20e-12):
+    """Held outputs that the clock edge at 160 ps pushes by bump, Q up from its low and Q_N down from its high."""
+    data = numpy.zeros((12, len(time)))
+    data[latch.TIME] = time
+    glitch = numpy.where((time > 160e-12) & (time < 160e-12 + width), bump, 0.0)
+    data[latch.Q] = 2.2 + glitch
+    data[latch.Q_N] = 2.5 - glitch
+    return data
+
+
+@pytest.mark.parametrize("bump, stands", [(0.074, True), (0.076, False)])
+def test_hold_trial_is_judged_against_the_run_in_which_d_stays(bump, stands):
+    # The clock's own 0.086 V glitch lies in both runs and counts for nothing; a further bump from D counts in
+    # either output. The run in which D stays has its own time points, as ngspice chooses them.
+    time = numpy.arange(0, 400e-12, 1e-12)
+    still = glitched(numpy.arange(0, 401e-12, 0.7e-12), 0.086)
+    trial = glitched(time, 0.086)
+    assert latch.standing(trial, 50e-12, 0.075, still)
+    assert not latch.standing(trial, 50e-12, 0.075)
+    for output, sign in ((latch.Q, 1), (latch.Q_N, -1)):
+        moved = trial.copy()
+        moved[output] = moved[output] + sign * numpy.where((time > 250e-12) & (time < 270e-12), bump, 0.0)
+        assert latch.standing(moved, 50e-12, 0.075, still) == stands
+
+
+def test_run_in_which_d_stays_must_span_the_trial():
+    time = numpy.arange(0, 400e-12, 1e-12)
+    with pytest.raises(latch.LatchError, match="does not span"):
+        latch.standing(glitched(time, 0.0), 50e-12, 0.075, glitched(numpy.arange(0, 300e-12, 1e-12), 0.0))
 
 
 @pytest.mark.parametrize("text, expected", [("vdd", 2.5), ("vdd - 0.2", 2.3), ("vdd+0.1", 2.6), ("0.9", 0.9)])

@@ -71,10 +71,11 @@ def instance_pins(layout, divider):
         below = wires
     extractor.extract_netlist()
 
-    names = {placed.trans.disp.x: placed.property(DIV2.INSTANCE_NAME) for placed in divider.cell.each_inst()}
+    names = {(placed.trans.disp.x, placed.trans.is_mirror()): placed.property(DIV2.INSTANCE_NAME)
+             for placed in divider.cell.each_inst()}
     pins = {}
     for instance in extractor.netlist().circuit_by_name(divider.name).each_subcircuit():
-        name = names[round(instance.trans.disp.x / layout.dbu)]
+        name = names[round(instance.trans.disp.x / layout.dbu), instance.trans.is_mirror()]
         for pin in instance.circuit_ref().each_pin():
             pins[name, pin.name()] = instance.net_for_pin(pin.id()).expanded_name()
     return pins
@@ -95,9 +96,10 @@ def test_every_connection_of_the_schematic_is_drawn(divider):
 
 def test_two_latches_abut_on_whole_sites(divider):
     layout, cell = divider
-    places = sorted((placed.trans.disp.x, placed.property(DIV2.INSTANCE_NAME)) for placed in cell.cell.each_inst())
+    places = sorted((placed.bbox().left, placed.property(DIV2.INSTANCE_NAME), placed.trans.is_mirror())
+                    for placed in cell.cell.each_inst())
     width = latch(new_layout()).width
-    assert places == [(0, "XMASTER"), (width, "XSLAVE")]
+    assert places == [(0, "XMASTER", True), (width, "XSLAVE", False)]
     assert cell.width == 2 * width and cell.width % SITE_WIDTH == 0
 
 

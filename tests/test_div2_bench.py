@@ -19,15 +19,18 @@ HEADROOM_VDD = 2.625         # V, where the bench leaves the division out
 HALVES = ("xmaster", "xslave")
 DEVICES = ("qfa", "qfb", "qca", "qcb", "qda", "qdb", "qha", "qhb")
 ORDER = tuple((device, half) for half in HALVES for device in DEVICES)
-PROBED = ("cs", "cs_n", "ea", "eb", "ta", "tb", "t", "s")
-STEPPED = ("cs", "cs_n", "ta", "tb", "ea", "eb", "t")
+PROBED = ("cs", "cs_n", "ea", "eb", "t", "s")
+STEPPED = ("cs", "cs_n", "ea", "eb", "t")
+CELL_STEPPED = ("q", "q_n", "qm", "qm_n")
+LIFTED = {"ck": "y", "ck_n": "y_n"}    # the driver's outputs, each lifted only while it is high
 SAMPLES = tuple((480 + 500 * index) * 1e-12 for index in range(13))
 RISES = tuple((500 + 1000 * index) * 1e-12 for index in range(7))     # s, CK's edges in the main run
 FALLS = tuple((1000 + 1000 * index) * 1e-12 for index in range(6))
+SWING_TIMES = (5.48e-9, 6.48e-9)     # s, where the bench reads Q and Q_N
 SEARCH_FLOOR, SEARCH_CEILING = 5, 65                                    # GHz
 SEARCH_STEP = (SEARCH_CEILING - SEARCH_FLOOR) / 64                      # after six halvings
 STRETCH_FMAX = 60            # GHz, div2_fmax_stretch in signoff/osvena.limits.toml
-FIGURES = Counter({"vce_max_v": 16, "vce_min_v": 16, "vce_min_transient_v": 16, "vds_max_v": 2, "swing_mv": 2,
+FIGURES = Counter({"vce_max_v": 16, "vbc_max_v": 16, "vce_min_transient_v": 16, "vds_max_v": 2, "swing_mv": 2,
                    "delay_ps": 2, "supply_ma": 1, "divides": 2, "fmax_ghz": 1})
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"(\w+) =(?: (.*))?")
@@ -37,11 +40,18 @@ SWINGS = (0.3, 0.28)         # V, Q and Q_N
 DELAYS = {"rise_delay": 12e-12, "fall_delay": 21e-12}
 QM_LEVELS = (-0.36, -0.04)   # V from VCC, low and high
 QM_N_LEVELS = (-0.33, -0.07)
-LEVELS = {"ta": 1.0, "tb": 1.05, "ea": 1.45, "eb": 1.4, "t": 0.95, "s": 0.05}
+LEVELS = {"ea": 1.45, "eb": 1.4, "t": 0.95, "s": 0.05}
 LIFT = {"xmaster": 0, "xslave": 0.02}                                   # on every level but s
 SUPPLY_MA = 1.1
 NEVER = 1000                 # a count of clock edges that no run reaches
-NET_OF = {"qfa": "cs", "qfb": "cs_n", "qca": "ta", "qcb": "tb", "qda": "ea", "qdb": "ea", "qha": "eb", "qhb": "eb"}
+
+# base, collector and emitter of each HBT of a latch in the schematic, by port or inner net, and the divider's net
+# on each port of each half
+TERMINALS = {"qfa": ("ck", "vcc", "cs"), "qfb": ("ck_n", "vcc", "cs_n"), "qca": ("cs", "ea", "t"),
+             "qcb": ("cs_n", "eb", "t"), "qda": ("d", "q_n", "ea"), "qdb": ("d_n", "q", "ea"),
+             "qha": ("q", "q_n", "eb"), "qhb": ("q_n", "q", "eb")}
+PORTS = {"xmaster": {"d": "q_n", "d_n": "q", "ck": "ck_n", "ck_n": "ck", "q": "qm", "q_n": "qm_n"},
+         "xslave": {"d": "qm", "d_n": "qm_n", "ck": "ck", "ck_n": "ck_n", "q": "q", "q_n": "q_n"}}
 
 
 def bench_text():
@@ -64,7 +74,7 @@ def bench_lines():
 
 def simulate(folder, divider, params, vdd=VDD, lines=None):
     deck = ["osv_div2_1 bench on stand-in cells", f".param vdd={vdd}"]
-    deck += [f".param {name}={value!r}" for name, value in params.items()]
+    deck += [f".param {name}={value!r}" for name, value in (step_params(LIFTED) | params).items()]
     deck += [standin("driver"), standin("latch"), divider, *(lines or bench_lines())]
     (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
     (folder / "div2.sp").write_text("\n".join(deck) + "\n")
@@ -74,15 +84,22 @@ def simulate(folder, divider, params, vdd=VDD, lines=None):
     return done
 
 
+def step_params(keys, steps=None):
+    """Steps are keyed by (half, net) inside a latch, by the net on the divider's own nets, and by CK or CK_N on
+    the driver's outputs."""
+    params = {}
+    for key in keys:
+        step, at, width = (steps or {}).get(key, (0, 3.2e-9, 40e-12))
+        prefix = f"{key[0][1:]}_{key[1]}" if isinstance(key, tuple) else LIFTED.get(key, key)
+        params |= {f"{prefix}_step": step, f"{prefix}_at": at, f"{prefix}_width": width}
+    return params
+
+
 def count_params(steps=None, delays=None, swings=SWINGS, skip=NEVER, late_from=NEVER, late_modulus=2):
     params = {"swing": swings[0], "swing_n": swings[1], **(delays or DELAYS), "skip": skip, "late_from": late_from,
               "late_modulus": late_modulus}
-    for half in HALVES:
-        for net in STEPPED:
-            step, at, width = (steps or {}).get((half, net), (0, 3.2e-9, 40e-12))
-            prefix = f"{half[1:]}_{net}"
-            params |= {f"{prefix}_step": step, f"{prefix}_at": at, f"{prefix}_width": width}
-    return params
+    keys = [(half, net) for half in HALVES for net in STEPPED] + list(CELL_STEPPED) + list(LIFTED)
+    return params | step_params(keys, steps)
 
 
 def run_count(folder, vdd=VDD, **options):
@@ -137,69 +154,89 @@ def nets_at(time, steps=None, vdd=VDD, swings=SWINGS):
     the count of rising edges of CK and QM the count of falling ones."""
     rises = sum(time > edge for edge in RISES)
     falls = sum(time > edge for edge in FALLS)
-    ck = vdd if rises > falls else vdd - 0.3
-    ck_n = 2 * vdd - 0.3 - ck
+    clock_high = rises > falls
     q_high = rises % 2 == 1
     qm_high = falls % 2 == 0
+    moved = {key: step for key, (step, at, width) in (steps or {}).items() if abs(time - at) <= width / 2}
     swing, swing_n = swings
     volts = {"vcc": vdd, "q": vdd - 0.05 - swing * (not q_high), "q_n": vdd - 0.06 - swing_n * q_high,
              "qm": vdd + QM_LEVELS[qm_high], "qm_n": vdd + QM_N_LEVELS[not qm_high]}
+    volts["ck"], volts["ck_n"] = (vdd, vdd - 0.3) if clock_high else (vdd - 0.3, vdd)
+    high = "ck" if clock_high else "ck_n"
+    volts[high] += moved.get(high, 0)
 
-    # the master is clocked by CK_N
-    for half, (clock, clock_n) in (("xmaster", (ck_n, ck)), ("xslave", (ck, ck_n))):
-        volts[half, "cs"] = clock - 0.9
-        volts[half, "cs_n"] = clock_n - 0.85
+    # the followers take the lifted clock
+    for half in HALVES:
+        volts[half, "cs"] = volts[PORTS[half]["ck"]] - 0.9
+        volts[half, "cs_n"] = volts[PORTS[half]["ck_n"]] - 0.85
         for net, level in LEVELS.items():
             volts[half, net] = level + (LIFT[half] if net != "s" else 0)
-    for (half, net), (step, at, width) in (steps or {}).items():
-        if abs(time - at) <= width / 2:
-            volts[half, net] += step
+    for key, step in moved.items():
+        if key not in LIFTED:
+            volts[key] += step
     return volts
+
+
+def terminals(device, half):
+    return [(half, net) if net in PROBED else PORTS[half].get(net, net) for net in TERMINALS[device]]
 
 
 def vce(volts):
     found = {}
-    for half, (true, inverted) in (("xmaster", ("qm", "qm_n")), ("xslave", ("q", "q_n"))):
-        found |= {("qfa", half): volts["vcc"] - volts[half, "cs"], ("qfb", half): volts["vcc"] - volts[half, "cs_n"],
-                  ("qca", half): volts[half, "ea"] - volts[half, "ta"],
-                  ("qcb", half): volts[half, "eb"] - volts[half, "tb"],
-                  ("qda", half): volts[inverted] - volts[half, "ea"], ("qdb", half): volts[true] - volts[half, "ea"],
-                  ("qha", half): volts[inverted] - volts[half, "eb"], ("qhb", half): volts[true] - volts[half, "eb"]}
+    for device, half in ORDER:
+        _, collector, emitter = terminals(device, half)
+        found[device, half] = volts[collector] - volts[emitter]
+    return found
+
+
+def vbc(volts):
+    found = {}
+    for device, half in ORDER:
+        base, collector, _ = terminals(device, half)
+        found[device, half] = volts[base] - volts[collector]
     return found
 
 
 def sampled(steps=None, vdd=VDD):
-    return [vce(nets_at(time, steps, vdd)) for time in SAMPLES]
+    return [nets_at(time, steps, vdd) for time in SAMPLES]
 
 
-def assert_steps_clear_of_edges(steps, delays):
-    """A step on a follower or emitter net must lie on one settled state of CK, QM and Q. They move from 10 ps
-    before each edge of CK, and Q's slower edge is over well within 25 ps."""
-    for (half, net), (_, at, width) in steps.items():
-        if net not in ("cs", "cs_n", "ea", "eb"):
-            continue
+def assert_steps_clear(steps, delays, vdd):
+    """Each step lies on one settled state of CK, QM and Q, which move from 10 ps before each edge of CK, Q's slower
+    edge being over well within 25 ps, and two steps share their span or keep apart. The division runs would
+    repeat every step from time 0, so steps go with the headroom supply, which leaves them out. A step on Q or Q_N
+    also keeps the sign of Q - Q_N and misses the times at which the bench reads the swing."""
+    assert not steps or vdd == HEADROOM_VDD
+    spans = {key: (at - width / 2 - 1e-12, at + width / 2 + 1e-12) for key, (_, at, width) in steps.items()}
+    for key, (start, end) in spans.items():
+        still = isinstance(key, tuple) and key[1] == "t"    # the tail stands still at the edges
         for edge in RISES + FALLS:
-            before = at + width / 2 + 1e-12 < edge - 10e-12
-            after = at - width / 2 - 1e-12 > edge + 25e-12 + max(delays.values())
-            assert before or after, f"the step on {half}.{net} meets the edge at {edge}"
+            before = end < edge - 10e-12
+            after = start > edge + 25e-12 + max(delays.values())
+            assert before or after or still, f"the step on {key} meets the edge at {edge}"
+        for other, span in spans.items():
+            assert span == (start, end) or span[1] < start or span[0] > end, f"the steps on {key} and {other} overlap"
+        if key in ("q", "q_n"):
+            assert all(end < time or start > time for time in SWING_TIMES), f"the step on {key} meets a swing"
+            at = steps[key][1]
+            stepped, plain = nets_at(at, steps, vdd), nets_at(at, vdd=vdd)
+            assert (stepped["q"] > stepped["q_n"]) == (plain["q"] > plain["q_n"]), f"the step on {key} flips Q"
 
 
 def expected(steps=None, vdd=VDD, delays=None, swings=SWINGS):
     steps, delays = steps or {}, delays or DELAYS
-    assert_steps_clear_of_edges(steps, delays)
+    assert_steps_clear(steps, delays, vdd)
 
-    # Every state of CK, QM and Q is held at some sample and every step lies on one state, so the extremes are
-    # among the samples and the steps' middles.
-    settled = [vce(nets_at(time, steps, vdd, swings)) for time in SAMPLES]
+    # Every state of CK, QM and Q is held at some sample and every step lies on one state, so the extremes of VCE
+    # are among the samples and the steps' middles. VBC counts at the samples alone.
+    settled = [nets_at(time, steps, vdd, swings) for time in SAMPLES]
     middles = [nets_at(at, steps, vdd, swings) for _, at, _ in steps.values()]
-    visited = settled + [vce(volts) for volts in middles]
-    tails = {half: [LEVELS["t"] + LIFT[half] - LEVELS["s"]] + [volts[half, "t"] - volts[half, "s"] for volts in middles]
-             for half in HALVES}
+    visited = [vce(volts) for volts in settled + middles]
     return {
-        "vce_max_v": [max(volts[device] for volts in visited) for device in ORDER],
-        "vce_min_v": [min(volts[device] for volts in settled) for device in ORDER],
-        "vce_min_transient_v": [min(volts[device] for volts in visited) for device in ORDER],
-        "vds_max_v": [max(tails[half]) for half in HALVES],
+        "vce_max_v": [max(values[key] for values in visited) for key in ORDER],
+        "vbc_max_v": [max(vbc(volts)[key] for volts in settled) for key in ORDER],
+        "vce_min_transient_v": [min(values[key] for values in visited) for key in ORDER],
+        "vds_max_v": [max(volts[half, "t"] - volts[half, "s"] for volts in settled + middles) for half in HALVES],
         "swing_mv": [swings[0] * 1e3, swings[1] * 1e3],
         "delay_ps": [delays["rise_delay"] * 1e12, delays["fall_delay"] * 1e12],
         "supply_ma": [SUPPLY_MA],
@@ -339,57 +376,78 @@ def test_divider_at_the_ceiling_meets_the_stretch_row(good_run):
     assert fmax >= STRETCH_FMAX
 
 
-# LEAST SETTLED VCE
+# LARGEST SETTLED VBC
 
-def lows(*lowest):
-    """Steps that bring each device's VCE to its least at one sample, each on the device's own net. The data and
-    hold pairs share one emitter net in each half, so a step there lowers both devices of the pair. The steps are
-    16 ps wide, so that a sample 9 ps off its time misses them."""
+# the net that each device's VBC is set on, and the sign of the step that raises it
+RAISED_BY = {("qfa", "xmaster"): ("ck_n", 1), ("qfb", "xmaster"): ("ck", 1), ("qda", "xmaster"): ("qm_n", -1),
+             ("qdb", "xmaster"): ("qm", -1), ("qha", "xmaster"): ("qm", 1), ("qhb", "xmaster"): ("qm_n", 1),
+             ("qfa", "xslave"): ("ck", 1), ("qfb", "xslave"): ("ck_n", 1), ("qda", "xslave"): ("q_n", -1),
+             ("qdb", "xslave"): ("q", -1), ("qha", "xslave"): ("q", 1), ("qhb", "xslave"): ("q_n", 1)}
+RAISED_BY |= {(device, half): ((half, net), 1) for half in HALVES for device, net in (("qca", "cs"), ("qcb", "cs_n"))}
+
+
+def highs(*largest):
+    """Steps that bring each device's VBC to its largest at one sample. A lift of CK or CK_N moves both halves'
+    followers with it, and a step on Q, Q_N, QM or QM_N moves every device whose base or collector it is. The steps
+    are 16 ps wide, so that a sample 9 ps off its time misses them."""
     steps = {}
-    for device, half, sample, least in lowest:
-        net = NET_OF[device]
-        assert (half, net) not in steps
+    for device, half, sample, value in largest:
+        net, sign = RAISED_BY[device, half]
+        assert net not in steps
         time = SAMPLES[sample]
-        steps[half, net] = (vce(nets_at(time, vdd=HEADROOM_VDD))[device, half] - least, time, 16e-12)
+        steps[net] = (sign * (value - vbc(nets_at(time, vdd=HEADROOM_VDD))[device, half]), time, 16e-12)
     return steps
 
 
-# Each pair of cases puts the lower value on the device that the bench reads first, and then on the one it reads
-# later. The third figure of each case is the index of the sample.
-VCE_CASES = {
-    "master_first_higher": [("qfa", "xmaster", 0, 0.5), ("qcb", "xslave", 12, 0.25)],
-    "master_first_lower": [("qcb", "xmaster", 0, 0.25), ("qfa", "xslave", 12, 0.5)],
-    "middles_master_higher": [("qha", "xmaster", 5, 0.45), ("qdb", "xslave", 10, 0.4), ("qfb", "xslave", 3, 0.55)],
-    "middles_master_lower": [("qda", "xmaster", 5, 0.4), ("qhb", "xslave", 10, 0.45), ("qca", "xmaster", 6, 0.3)],
+# The third figure of each case is the index of the sample. The clock pairs take the first and the last sample in
+# both orders, and the master's data pair two middle ones in both orders. A lift of CK_N moves the master's qca
+# and the slave's qcb as well, and a lift of CK the master's qcb and the slave's qca, so each goes with cases that
+# leave those devices alone.
+VBC_CASES = {
+    "master_first_higher": [("qca", "xmaster", 0, 0.405), ("qcb", "xslave", 12, 0.38), ("qha", "xmaster", 5, 0.37),
+                            ("qdb", "xslave", 7, 0.36), ("qfa", "xslave", 3, 0.39)],
+    "master_last_higher": [("qcb", "xslave", 0, 0.38), ("qca", "xmaster", 12, 0.405), ("qhb", "xslave", 8, 0.35),
+                           ("qfb", "xmaster", 9, 0.37)],
+    "qda_early_higher": [("qda", "xmaster", 4, 0.39), ("qdb", "xmaster", 6, 0.37), ("qfb", "xslave", 8, 0.36),
+                         ("qca", "xslave", 9, 0.385)],
+    "qda_late_higher": [("qdb", "xmaster", 2, 0.37), ("qda", "xmaster", 8, 0.39), ("qha", "xslave", 1, 0.36),
+                        ("qcb", "xmaster", 11, 0.395)],
 }
 
 
 # The runs are at the headroom supply, which leaves the division out and holds every figure of the main run.
-@pytest.mark.parametrize("lowest", VCE_CASES.values(), ids=VCE_CASES.keys())
-def test_least_settled_vce_wherever_it_sits(tmp_path, lowest):
-    steps = lows(*lowest)
+@pytest.mark.parametrize("largest", VBC_CASES.values(), ids=VBC_CASES.keys())
+def test_largest_settled_vbc_wherever_it_sits(tmp_path, largest):
+    steps = highs(*largest)
     wanted = expected(steps, vdd=HEADROOM_VDD)
-    samples = sampled(steps, vdd=HEADROOM_VDD)
-    for device, half, sample, least in lowest:
+    samples = [vbc(volts) for volts in sampled(steps, vdd=HEADROOM_VDD)]
+    assert len({value for *_, value in largest}) == len(largest)
+    for device, half, sample, value in largest:
         values = [volts[device, half] for volts in samples]
-        assert values.index(min(values)) == sample and sorted(values)[1] > least + 0.01
-        assert wanted["vce_min_v"][ORDER.index((device, half))] == pytest.approx(least)
+        assert values.index(max(values)) == sample and sorted(values)[-2] < value - 0.01, (device, half)
+        assert wanted["vbc_max_v"][ORDER.index((device, half))] == pytest.approx(value)
 
     found = accepted(run_count(tmp_path, vdd=HEADROOM_VDD, steps=steps), search=None)
-    for device, half, _, least in lowest:
-        assert found["vce_min_v"][ORDER.index((device, half))] == pytest.approx(least, abs=1e-6), (device, half)
+    for device, half, _, value in largest:
+        assert found["vbc_max_v"][ORDER.index((device, half))] == pytest.approx(value, abs=1e-6), (device, half)
     assert_figures(found, wanted)
 
 
-def test_dips_between_samples_are_not_settled(tmp_path):
-    # the ta dip ends 9 ps before the sample at 3.98 ns
-    steps = {("xmaster", "cs_n"): (0.75, 730e-12, 20e-12), ("xslave", "ta"): (0.25, 3950e-12, 40e-12),
-             ("xslave", "t"): (0.3, 1500e-12, 20e-12), ("xmaster", "eb"): (0.5, 5230e-12, 30e-12)}
+def test_lifts_between_samples_are_not_settled(tmp_path):
+    # The t step and the lift of CK end 9 ps before the samples at 3.98 and 4.98 ns.
+    steps = {("xmaster", "cs_n"): (0.75, 730e-12, 20e-12), "qm_n": (-0.4, 2200e-12, 20e-12),
+             ("xslave", "t"): (0.25, 3950e-12, 40e-12), "ck": (0.5, 4950e-12, 40e-12),
+             ("xmaster", "eb"): (0.5, 5230e-12, 30e-12)}
     wanted = expected(steps, vdd=HEADROOM_VDD)
-    assert wanted["vce_min_v"] == expected(vdd=HEADROOM_VDD)["vce_min_v"]
-    assert wanted["vce_min_transient_v"][ORDER.index(("qfb", "xmaster"))] == pytest.approx(0.1)
-    assert wanted["vce_min_transient_v"][ORDER.index(("qca", "xslave"))] == pytest.approx(0.2)
-    assert wanted["vds_max_v"] == [pytest.approx(0.9), pytest.approx(1.22)]
+    assert wanted["vbc_max_v"] == expected(vdd=HEADROOM_VDD)["vbc_max_v"]
+    middles = [vbc(nets_at(at, steps, HEADROOM_VDD)) for _, at, _ in steps.values()]
+    for key in [("qcb", "xmaster"), ("qha", "xmaster"), ("qda", "xmaster"), ("qfb", "xmaster"), ("qfa", "xslave")]:
+        lifted = max(values[key] for values in middles)
+        assert lifted > 0.45 and wanted["vbc_max_v"][ORDER.index(key)] < 0.4, key
+    lows = [wanted["vce_min_transient_v"][ORDER.index(key)] for key in
+            [("qfb", "xmaster"), ("qca", "xslave"), ("qcb", "xslave")]]
+    assert lows == pytest.approx([0.1, 0.25, 0.2])
+    assert wanted["vds_max_v"] == [pytest.approx(0.9), pytest.approx(1.17)]
 
     assert_figures(accepted(run_count(tmp_path, vdd=HEADROOM_VDD, steps=steps), search=None), wanted)
 
@@ -404,14 +462,13 @@ def test_headroom_supply_leaves_the_division_out(tmp_path, good_run):
 
 # MISSING NETS
 
-def without(half, net):
-    """The pole stand-in with one probed net renamed, and the bench's name of the vector that goes missing."""
+def without(half, net, divider):
+    """A divider stand-in with one probed net renamed, and the bench's name of the vector that goes missing."""
     def moved(text, name):
         changed, count = re.subn(rf"(?m)^(\w+) {name} VEE", rf"\1 {name}_moved VEE", text)
         assert count == 1, f"the stand-in has {count} drivers of {name}"
         return changed
 
-    divider = standin("pole")
     if half is None:
         return moved(divider, net.upper()), f"xdut.{net}"
     latch = moved(standin("latch"), net).replace("div2_standin_latch", "div2_standin_moved")
@@ -426,22 +483,34 @@ MISSING = [(half, net) for half in HALVES for net in PROBED] + [(None, "qm"), (N
 # The division reads only Q and Q_N, so these runs are at the headroom supply, which leaves it out.
 @pytest.mark.parametrize("half,net", MISSING, ids=[f"{half or 'xdut'}.{net}" for half, net in MISSING])
 def test_missing_probed_net_voids_the_run(tmp_path, half, net):
-    divider, vector = without(half, net)
-    done = simulate(tmp_path, divider, {"pole": pole_for(20)}, vdd=HEADROOM_VDD)
+    divider, vector = without(half, net, standin("count"))
+    done = simulate(tmp_path, divider, count_params(), vdd=HEADROOM_VDD)
     assert re.search(rf'(?m)^Error: RHS ".*\bv\({re.escape(vector)}\).*" invalid$', done.stderr)
     with pytest.raises(AssertionError):
         accepted(done, search=None)
 
-    # no device whose vector is missing is given another's extremes
-    found = printed(done.stdout)
-    missing = [index for index, (device, other) in enumerate(ORDER) if f"vce_{device}_{other}" in done.stderr]
-    assert missing or net in ("t", "s")
-    for index in missing:
-        assert found["vce_max_v"][index] == found["vce_min_transient_v"][index] == "", ORDER[index]
+    # Every device that reads the missing net prints that figure empty, and every other prints its own.
+    found, wanted = printed(done.stdout), expected(vdd=HEADROOM_VDD)
+    gone = net if half is None else (half, net)
+    for index, (device, other) in enumerate(ORDER):
+        base, collector, emitter = terminals(device, other)
+        for name, nets in (("vce_max_v", (collector, emitter)), ("vce_min_transient_v", (collector, emitter)),
+                           ("vbc_max_v", (base, collector))):
+            word = found[name][index]
+            if gone in nets:
+                assert word == "", (name, device, other)
+            else:
+                assert float(word) == pytest.approx(wanted[name][index], abs=1e-6), (name, device, other)
+    for index, other in enumerate(HALVES):
+        word = found["vds_max_v"][index]
+        if gone in ((other, "t"), (other, "s")):
+            assert word == "", other
+        else:
+            assert float(word) == pytest.approx(wanted["vds_max_v"][index], abs=1e-6), other
 
 
 def test_missing_tail_net_leaves_no_figure_from_the_other_half(tmp_path):
-    divider, _ = without("xslave", "t")
+    divider, _ = without("xslave", "t", standin("pole"))
     done = simulate(tmp_path, divider, {"pole": pole_for(20)}, vdd=HEADROOM_VDD)
     assert "Error: measure  tail_peak" in done.stderr
     assert printed(done.stdout)["vds_max_v"] == ["0.9", ""]

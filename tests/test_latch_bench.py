@@ -16,13 +16,16 @@ INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=
 
 VDD = 2.5
 DEVICES = ("qfa", "qfb", "qca", "qcb", "qda", "qdb", "qha", "qhb")
-PROBED = ("cs", "cs_n", "ea", "eb", "ta", "tb", "t", "s")
-STEPPED = ("cs", "cs_n", "ta", "tb", "ea", "eb", "t")
+PROBED = ("cs", "cs_n", "ea", "eb", "t", "s")
+STEPPED = ("cs", "cs_n", "ea", "eb", "t", "q", "q_n")
+LIFTED = ("y", "y_n")        # the drivers' outputs, each lifted only while it is high
 SAMPLES = (480e-12, 980e-12, 1980e-12, 2480e-12, 2980e-12, 3480e-12, 3980e-12, 4980e-12, 5480e-12, 5980e-12,
            6480e-12)
 CLOCK_EDGES = (1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9)    # s, CK falls first
+DATA_EDGES = (0.5e-9, 2.5e-9, 3.5e-9, 5.5e-9)           # s, D rises first
+SWING_TIMES = (2.48e-9, 3.48e-9, 3.98e-9, 5.98e-9)      # s, where the bench reads Q and Q_N
 SEARCH_STEP = 48 / 256       # GHz, 2 to 50 GHz after eight halvings
-FIGURES = Counter({"vce_max_v": 8, "vce_min_v": 8, "vce_min_transient_v": 8, "vds_max_v": 1, "swing_mv": 4,
+FIGURES = Counter({"vce_max_v": 8, "vbc_max_v": 8, "vce_min_transient_v": 8, "vds_max_v": 1, "swing_mv": 4,
                    "delay_ps": 4, "supply_ma": 1, "fmax_ghz": 1})
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"(\w+) =(?: (.*))?")
@@ -31,10 +34,14 @@ FIGURE = re.compile(r"(\w+) =(?: (.*))?")
 DELAYS = {"data_delay": 15e-12, "clock_delay": 40e-12, "rise_delay": 10e-12, "fall_delay": 22e-12}
 Q_LEVELS = (2.15, 2.45)      # V, low and high
 Q_N_LEVELS = (2.16, 2.44)
-LEVELS = {"ta": 1.0, "tb": 1.05, "ea": 1.45, "eb": 1.4, "t": 0.95, "s": 0.05}
+LEVELS = {"ea": 1.45, "eb": 1.4, "t": 0.95, "s": 0.05}
 FOLLOWER_SHIFT = {"cs": 0.9, "cs_n": 0.85}
 SUPPLY_MA = 1.1
-NET_OF = {"qfa": "cs", "qfb": "cs_n", "qca": "ta", "qcb": "tb", "qda": "ea", "qdb": "ea", "qha": "eb", "qhb": "eb"}
+
+# base, collector and emitter of each HBT in the schematic, on the nets of the bench and the stand-in
+TERMINALS = {"qfa": ("ck", "vcc", "cs"), "qfb": ("ck_n", "vcc", "cs_n"), "qca": ("cs", "ea", "t"),
+             "qcb": ("cs_n", "eb", "t"), "qda": ("d", "q_n", "ea"), "qdb": ("d_n", "q", "ea"),
+             "qha": ("q", "q_n", "eb"), "qhb": ("q_n", "q", "eb")}
 
 
 def bench_text():
@@ -57,7 +64,7 @@ def bench_lines():
 
 def simulate(folder, latch, params):
     deck = ["osv_latch_1 bench on stand-in cells", f".param vdd={VDD}"]
-    deck += [f".param {name}={value!r}" for name, value in params.items()]
+    deck += [f".param {name}={value!r}" for name, value in (step_params(LIFTED) | params).items()]
     deck += [(CASES / "buf_standin_bias.sp").read_text(), (CASES / "latch_standin_driver.sp").read_text(), latch,
              *bench_lines()]
     (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
@@ -68,12 +75,16 @@ def simulate(folder, latch, params):
     return done
 
 
-def delay_params(steps=None, delays=None):
-    params = dict(delays or DELAYS)
-    for net in STEPPED:
+def step_params(nets, steps=None):
+    params = {}
+    for net in nets:
         step, at, width = (steps or {}).get(net, (0, 3.2e-9, 40e-12))
         params |= {f"{net}_step": step, f"{net}_at": at, f"{net}_width": width}
     return params
+
+
+def delay_params(steps=None, delays=None):
+    return dict(delays or DELAYS) | step_params(STEPPED + LIFTED, steps)
 
 
 def run_delay(folder, steps=None, delays=None):
@@ -134,25 +145,30 @@ def q_edges(delays):
 
 def nets_at(time, steps, delays):
     clock_high = sum(time > edge for edge in CLOCK_EDGES) % 2 == 0
+    data_high = sum(time > edge for edge in DATA_EDGES) % 2 == 1
     q_high = sum(time > edge for edge in q_edges(delays)) % 2 == 1
-    ck, ck_n = (VDD, VDD - 0.3) if clock_high else (VDD - 0.3, VDD)
-    volts = {"vcc": VDD, "q": Q_LEVELS[q_high], "q_n": Q_N_LEVELS[not q_high], **LEVELS,
-             "cs": ck - FOLLOWER_SHIFT["cs"], "cs_n": ck_n - FOLLOWER_SHIFT["cs_n"]}
-    for net, (step, at, width) in steps.items():
-        if abs(time - at) <= width / 2:
-            volts[net] += step
+    moved = {net: step for net, (step, at, width) in steps.items() if abs(time - at) <= width / 2}
+    volts = {"vcc": VDD, "q": Q_LEVELS[q_high], "q_n": Q_N_LEVELS[not q_high], **LEVELS}
+    for net, high in (("ck", clock_high), ("d", data_high)):
+        volts[net], volts[f"{net}_n"] = (VDD, VDD - 0.3) if high else (VDD - 0.3, VDD)
+        volts[net if high else f"{net}_n"] += moved.get("y" if high else "y_n", 0)
+    volts["cs"] = volts["ck"] - FOLLOWER_SHIFT["cs"]
+    volts["cs_n"] = volts["ck_n"] - FOLLOWER_SHIFT["cs_n"]
+    for net in STEPPED:
+        volts[net] += moved.get(net, 0)
     return volts
 
 
 def vce(volts):
-    return {"qfa": volts["vcc"] - volts["cs"], "qfb": volts["vcc"] - volts["cs_n"],
-            "qca": volts["ea"] - volts["ta"], "qcb": volts["eb"] - volts["tb"],
-            "qda": volts["q_n"] - volts["ea"], "qdb": volts["q"] - volts["ea"],
-            "qha": volts["q_n"] - volts["eb"], "qhb": volts["q"] - volts["eb"]}
+    return {device: volts[collector] - volts[emitter] for device, (_, collector, emitter) in TERMINALS.items()}
+
+
+def vbc(volts):
+    return {device: volts[base] - volts[collector] for device, (base, collector, _) in TERMINALS.items()}
 
 
 def sampled(steps=None, delays=None):
-    return [vce(nets_at(time, steps or {}, delays or DELAYS)) for time in SAMPLES]
+    return [nets_at(time, steps or {}, delays or DELAYS) for time in SAMPLES]
 
 
 def skew_fmax(skew):
@@ -162,25 +178,59 @@ def skew_fmax(skew):
     return (0.3 + 0.4 * (1 - 0.25 / 0.28)) / skew / 1e9
 
 
+def search_windows(delays):
+    """The spans over which the fmax search reads Q, in the runs that it takes when it meets the hand value."""
+    hand = skew_fmax(abs(delays["fall_delay"] - delays["rise_delay"]))
+    low, high, frequency = 2, 50, 2
+    windows = []
+    for run in range(9):
+        period = 1e-9 / frequency
+        windows.append((200e-12 + 10 * period, 200e-12 + 12 * period))
+        if run:
+            low, high = (frequency, high) if frequency <= hand else (low, frequency)
+        frequency = (low + high) / 2
+    return windows
+
+
+def assert_steps_clear(steps, delays):
+    """Each step lies on one state of the nets that it moves, clear of the 20 ps ramps of their edges, and two steps
+    share their span or keep apart. The fmax search repeats every step from time 0 with D a square wave, so a step
+    that can reach Q, and a lift of D (which would sharpen D's edges), keeps out of the search's windows. A step on
+    Q or Q_N also keeps the sign of Q - Q_N and misses the times at which the bench reads the swing."""
+    edges = {"cs": CLOCK_EDGES, "cs_n": CLOCK_EDGES, "y": CLOCK_EDGES + DATA_EDGES, "y_n": CLOCK_EDGES + DATA_EDGES,
+             "ea": q_edges(delays), "eb": q_edges(delays), "q": q_edges(delays), "q_n": q_edges(delays)}
+    spans = {net: (at - width / 2 - 1e-12, at + width / 2 + 1e-12) for net, (_, at, width) in steps.items()}
+    for net, (start, end) in spans.items():
+        for edge in edges.get(net, ()):
+            assert end < edge - 10e-12 or start > edge + 10e-12, f"the step on {net} meets the edge at {edge}"
+        for other, span in spans.items():
+            assert span == (start, end) or span[1] < start or span[0] > end, f"the steps on {net} and {other} overlap"
+        if net not in ("q", "q_n", "y", "y_n"):
+            continue
+        for opening, closing in search_windows(delays):
+            assert end < opening or start > closing, f"the step on {net} meets the fmax window at {opening}"
+        if net in ("q", "q_n"):
+            assert all(end < time or start > time for time in SWING_TIMES), f"the step on {net} meets a swing"
+            at = steps[net][1]
+            stepped, plain = nets_at(at, steps, delays), nets_at(at, {}, delays)
+            assert (stepped["q"] > stepped["q_n"]) == (plain["q"] > plain["q_n"]), f"the step on {net} flips Q"
+
+
 def expected(steps=None, delays=None):
     steps, delays = steps or {}, delays or DELAYS
-    edges = {"cs": CLOCK_EDGES, "cs_n": CLOCK_EDGES, "ea": q_edges(delays), "eb": q_edges(delays)}
-    for net, (step, at, width) in steps.items():
-        for edge in edges.get(net, ()):
-            assert abs(at - edge) > width / 2 + 15e-12, f"the step on {net} meets the edge at {edge}"
+    assert_steps_clear(steps, delays)
 
-    # Every state of CK and Q is held at some sample and every step lies on one state, so the extremes are among
-    # the samples and the steps' middles.
+    # Every state of CK and Q is held at some sample and every step lies on one state, so the extremes of VCE are
+    # among the samples and the steps' middles. VBC counts at the samples alone.
     settled = sampled(steps, delays)
     middles = [nets_at(at, steps, delays) for _, at, _ in steps.values()]
-    visited = settled + [vce(volts) for volts in middles]
-    tail = [LEVELS["t"] - LEVELS["s"]] + [volts["t"] - volts["s"] for volts in middles]
+    visited = [vce(volts) for volts in settled + middles]
     data_rise, data_fall, clock_rise, clock_fall = q_edges(delays)
     return {
-        "vce_max_v": [max(volts[device] for volts in visited) for device in DEVICES],
-        "vce_min_v": [min(volts[device] for volts in settled) for device in DEVICES],
-        "vce_min_transient_v": [min(volts[device] for volts in visited) for device in DEVICES],
-        "vds_max_v": [max(tail)],
+        "vce_max_v": [max(values[device] for values in visited) for device in DEVICES],
+        "vbc_max_v": [max(vbc(volts)[device] for volts in settled) for device in DEVICES],
+        "vce_min_transient_v": [min(values[device] for values in visited) for device in DEVICES],
+        "vds_max_v": [max(volts["t"] - volts["s"] for volts in settled + middles)],
         # the stand-in holds its levels whatever D does, so its held swings equal its swings
         "swing_mv": [(Q_LEVELS[1] - Q_LEVELS[0]) * 1e3, (Q_N_LEVELS[1] - Q_N_LEVELS[0]) * 1e3] * 2,
         "delay_ps": [(data_rise - 0.5e-9) * 1e12, (data_fall - 2.5e-9) * 1e12, (clock_rise - 4e-9) * 1e12,
@@ -221,7 +271,7 @@ def test_good_run_prints_every_figure(good_run):
     lambda text: text.replace("supply_ma = ", "supply_ma = \nWarning: ", 1),
     lambda text: text.replace("vds_max_v = 0.9\n", "", 1),
     lambda text: text.replace("delay_ps = ", "delay_ps = 1.2 ", 1),
-    lambda text: text + "vce_min_v = 0.5\n",
+    lambda text: text + "vbc_max_v = 0.3\n",
     lambda text: text + "fmax search: an output swings under 250 mV at 2 GHz\n",
 ], ids=["letter", "cut_by_warning", "missing", "two_values", "extra", "fmax_and_message"])
 def test_garbled_output_is_refused(good_run, garble):
@@ -233,51 +283,67 @@ def test_garbled_output_is_refused(good_run, garble):
         figures(garbled)
 
 
-# LEAST SETTLED VCE
+# LARGEST SETTLED VBC
 
-def lows(*lowest):
-    """Steps that bring each device's VCE to its least at one sample, each on the device's emitter net. The data
-    and hold pairs share one emitter net each, so a step there lowers both devices of the pair. The steps are 16 ps
+# the net that each device's VBC is set on, and the sign of the step that raises it
+RAISED_BY = {"qfa": ("y", 1), "qfb": ("y_n", 1), "qca": ("cs", 1), "qcb": ("cs_n", 1), "qda": ("q_n", -1),
+             "qdb": ("q", -1), "qha": ("q", 1), "qhb": ("q_n", 1)}
+
+
+def highs(*largest):
+    """Steps that bring each device's VBC to its largest at one sample. A lift of CK or CK_N also lifts D or D_N
+    where that is high, and a step on Q or Q_N moves both devices whose base or collector it is. The steps are 16 ps
     wide, so that a sample 9 ps off its time misses them."""
     steps = {}
-    for device, time, least in lowest:
-        assert NET_OF[device] not in steps
-        steps[NET_OF[device]] = (vce(nets_at(time, {}, DELAYS))[device] - least, time, 16e-12)
+    for device, sample, value in largest:
+        net, sign = RAISED_BY[device]
+        assert net not in steps
+        time = SAMPLES[sample]
+        steps[net] = (sign * (value - vbc(nets_at(time, {}, DELAYS))[device]), time, 16e-12)
     return steps
 
 
-VCE_CASES = {
-    "qfa_first_qcb_last": [("qfa", 480e-12, 0.5), ("qcb", 6480e-12, 0.25)],
-    "qcb_first_qfa_last": [("qcb", 480e-12, 0.25), ("qfa", 6480e-12, 0.5)],
-    "qdb_then_qha": [("qdb", 2980e-12, 0.4), ("qha", 5480e-12, 0.45)],
-    "qhb_then_qda": [("qhb", 2980e-12, 0.45), ("qda", 5480e-12, 0.4)],
+# The third figure of each case is the index of the sample. The clock pair takes the first and the last sample in
+# both orders, and the data pair two middle ones in both orders. A lift of CK or CK_N moves the clock pair's bases as
+# well, so it goes with cases of the other pair. Q, Q_N and the drivers' lifts keep off the first sample, which
+# lies in the window of the fmax search's 38 GHz run.
+VBC_CASES = {
+    "qca_first_higher": [("qca", 0, 0.405), ("qcb", 10, 0.33), ("qha", 1, 0.36)],
+    "qca_last_higher": [("qcb", 0, 0.33), ("qca", 10, 0.405), ("qhb", 10, 0.36)],
+    "qda_early_higher": [("qda", 1, 0.39), ("qdb", 4, 0.37), ("qfb", 6, 0.38)],
+    "qda_late_higher": [("qdb", 4, 0.37), ("qda", 7, 0.39), ("qfb", 2, 0.36), ("qfa", 10, 0.38)],
 }
 
 
-@pytest.mark.parametrize("lowest", VCE_CASES.values(), ids=VCE_CASES.keys())
-def test_least_settled_vce_wherever_it_sits(tmp_path, lowest):
-    steps = lows(*lowest)
+@pytest.mark.parametrize("largest", VBC_CASES.values(), ids=VBC_CASES.keys())
+def test_largest_settled_vbc_wherever_it_sits(tmp_path, largest):
+    steps = highs(*largest)
     wanted = expected(steps)
-    samples = sampled(steps)
-    for device, time, least in lowest:
+    samples = [vbc(volts) for volts in sampled(steps)]
+    assert len({value for _, _, value in largest}) == len(largest)
+    for device, sample, value in largest:
         values = [volts[device] for volts in samples]
-        assert values.index(min(values)) == SAMPLES.index(time) and sorted(values)[1] > least + 0.01
-        assert wanted["vce_min_v"][DEVICES.index(device)] == pytest.approx(least)
+        assert values.index(max(values)) == sample and sorted(values)[-2] < value - 0.01, device
+        assert wanted["vbc_max_v"][DEVICES.index(device)] == pytest.approx(value)
 
     found = accepted(run_delay(tmp_path, steps))
-    for device, _, least in lowest:
-        assert found["vce_min_v"][DEVICES.index(device)] == pytest.approx(least, abs=1e-6), device
+    for device, _, value in largest:
+        assert found["vbc_max_v"][DEVICES.index(device)] == pytest.approx(value, abs=1e-6), device
     assert_figures(found, wanted)
 
 
-def test_dips_between_samples_are_not_settled(tmp_path):
-    # the ta dip ends 9 ps before the sample at 3.98 ns
-    steps = {"cs_n": (0.75, 730e-12, 20e-12), "ta": (0.25, 3950e-12, 40e-12), "t": (0.3, 1500e-12, 20e-12)}
+def test_lifts_between_samples_are_not_settled(tmp_path):
+    # The t step and the lift of CK and D end 9 ps before the samples at 3.98 and 4.98 ns.
+    steps = {"cs_n": (0.75, 730e-12, 20e-12), "q_n": (-0.4, 1500e-12, 20e-12), "t": (0.25, 3950e-12, 40e-12),
+             "y": (0.5, 4950e-12, 40e-12)}
     wanted = expected(steps)
-    assert wanted["vce_min_v"] == expected()["vce_min_v"]
-    assert wanted["vce_min_transient_v"][1] == pytest.approx(0.4)
-    assert wanted["vce_min_transient_v"][2] == pytest.approx(0.2)
-    assert wanted["vds_max_v"] == [pytest.approx(1.2)]
+    assert wanted["vbc_max_v"] == expected()["vbc_max_v"]
+    lifted = [max(vbc(nets_at(at, steps, DELAYS))[device] for _, at, _ in steps.values()) for device in DEVICES]
+    for device in ("qfa", "qcb", "qda", "qha"):
+        index = DEVICES.index(device)
+        assert lifted[index] > 0.45 and wanted["vbc_max_v"][index] < 0.35, device
+    assert wanted["vce_min_transient_v"][1:4] == pytest.approx([0.4, 0.25, 0.2])
+    assert wanted["vds_max_v"] == [pytest.approx(1.15)]
 
     assert_figures(accepted(run_delay(tmp_path, steps)), wanted)
 
@@ -340,9 +406,20 @@ def test_missing_probed_net_voids_the_run(tmp_path, net):
     moved, count = re.subn(rf"(?m)^(\w+) {net} VEE", rf"\1 {net}_moved VEE", standin)
     assert count == 1
     done = simulate(tmp_path, moved, delay_params())
-
-    # The loop reuses peak, dip and sample, so a device after the first whose vector is missing is given values
-    # left from the devices before it, and only the errors show the fault.
     assert re.search(rf'(?m)^Error: RHS ".*xdut\.{net}\b.*" invalid$', done.stderr)
     with pytest.raises(AssertionError):
         accepted(done)
+
+    # Every device that reads the missing net prints that figure empty, and every other prints its own.
+    found, wanted = printed(done.stdout), expected()
+    for index, device in enumerate(DEVICES):
+        base, collector, emitter = TERMINALS[device]
+        for name, nets in (("vce_max_v", (collector, emitter)), ("vce_min_transient_v", (collector, emitter)),
+                           ("vbc_max_v", (base, collector))):
+            word = found[name][index]
+            if net in nets:
+                assert word == "", (name, device)
+            else:
+                assert float(word) == pytest.approx(wanted[name][index], abs=1e-6), (name, device)
+    (tail,) = found["vds_max_v"]
+    assert tail == "" if net in ("t", "s") else float(tail) == pytest.approx(wanted["vds_max_v"][0])

@@ -5,15 +5,20 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path(__file__).resolve().parent / "pin_access.tcl"
 LEAST = 2                    # access points that every signal pin needs
-ROWS = {0: "R0", 1: "MX"}    # the floorplan's two rows, one of each orientation
+INSTANCE = "u"               # the cell's instance in the script's netlist
+ORIENTATIONS = {"R0": set(), "MY": {"Y"}, "MX": {"X"}, "R180": {"X", "Y"}}   # the symmetry each one needs
+SYMMETRIES = {"X", "Y", "R90"}
 SIGNAL_USES = {"SIGNAL", "CLOCK", "ANALOG"}
-RUNS_ALLOWED = 1             # OpenROAD runs per pin and row; a failed run is not repeated
+RUNS_ALLOWED = 1             # OpenROAD runs per pin, all its orientations in one; a failed run is not repeated
 STATISTICS = ("stdCellValidViaAp", "stdCellPinCnt", "stdCellPinNoAp")
+
+Macro = namedtuple("Macro", "name pins spacer orientations")
 
 
 class PinAccessError(Exception):
@@ -30,18 +35,23 @@ def tech_lef():
     return path
 
 
-def signal_pins(path):
-    """(macro, [signal pin names], whether it is a spacer) of a LEF file that holds exactly one macro."""
+def read_macro(path):
+    """Name, signal pins, whether it is a spacer and row orientations of a LEF file that holds exactly one macro."""
     path = Path(path)
     if not path.is_file():
         raise PinAccessError(f"the LEF {path} is missing")
-    macros, pins, pin, spacer = [], [], None, False
+    macros, pins, pin, spacer, symmetries = [], [], None, False, []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         if words[:1] == ["MACRO"] and len(words) == 2:
             macros.append(words[1])
         elif words[:1] == ["CLASS"] and not pin:
             spacer = words[1:3] == ["CORE", "SPACER"]
+        elif words[:1] == ["SYMMETRY"] and not pin:
+            axes = words[1:-1]
+            if words[-1:] != [";"] or not axes or len(set(axes)) != len(axes) or not set(axes) <= SYMMETRIES:
+                raise PinAccessError(f"{path}:{number}: cannot read '{line.strip()}'")
+            symmetries.append(set(axes))
         elif words[:1] == ["PIN"] and len(words) == 2:
             pin = words[1]
         elif words[:1] == ["USE"] and pin:
@@ -55,30 +65,52 @@ def signal_pins(path):
         raise PinAccessError(f"{path} holds {len(macros)} macros, where one is expected")
     if not pins:
         raise PinAccessError(f"{path}: {macros[0]} has no signal pin")
-    return macros[0], pins, spacer
+    if len(symmetries) != 1:
+        raise PinAccessError(f"{path}: {macros[0]} has {len(symmetries)} SYMMETRY lines, where one is expected")
+    orientations = [name for name, needs in ORIENTATIONS.items() if needs <= symmetries[0]]
+    return Macro(macros[0], pins, spacer, orientations)
 
 
-def parse(text):
-    """The access points that pin_access found for the one pin on a net, from its log."""
-    errors = [line for line in text.splitlines() if re.match(r"\s*(\[ERROR|Error:|ERROR:)", line)]
-    if errors:
-        raise PinAccessError(f"OpenROAD reports an error: {errors[0].strip()}")
+def points(text, orientation):
+    """The access points that one pin_access call found for the one pin on a net."""
     figures = {}
     for name in STATISTICS:
         found = re.findall(rf"^#{name}\s*=\s*(\d+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
-            raise PinAccessError(f"the pin_access log has {len(found)} lines of #{name}, where one is expected")
+            raise PinAccessError(f"the pin_access log of {orientation} has {len(found)} lines of #{name}, "
+                                 f"where one is expected")
         figures[name] = int(found[0])
     if figures["stdCellPinCnt"] != 1:
-        raise PinAccessError(f"pin_access looked at {figures['stdCellPinCnt']} pins, where one has a net")
+        raise PinAccessError(f"pin_access looked at {figures['stdCellPinCnt']} pins in {orientation}, "
+                             f"where one has a net")
     return 0 if figures["stdCellPinNoAp"] else figures["stdCellValidViaAp"]
 
 
-def count(openroad, lef, site, cell, pin, row):
-    """Via access points of one pin of one cell placed on the given row."""
+def parse(text, orientations):
+    """Access points of each orientation, from the log of a run that placed the cell in each of them in turn."""
+    errors = [line for line in text.splitlines() if re.match(r"\s*(\[ERROR|Error:|ERROR:)", line)]
+    if errors:
+        raise PinAccessError(f"OpenROAD reports an error: {errors[0].strip()}")
+    placed, sections = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PLACED"]:
+            placed.append(" ".join(words[1:]))
+            sections.append([])
+        elif sections:
+            sections[-1].append(line)
+    asked = [f"{INSTANCE} {orientation}" for orientation in orientations]
+    if placed != asked:
+        raise PinAccessError(f"OpenROAD placed {', '.join(placed) or 'nothing'}, where {', '.join(asked)} was asked")
+    return {orientation: points("\n".join(section), orientation)
+            for orientation, section in zip(orientations, sections)}
+
+
+def count(openroad, lef, site, cell, pin, orientations):
+    """Via access points of one pin of one cell in each of the given orientations, from one OpenROAD run."""
     with tempfile.TemporaryDirectory(prefix="pin_access_") as folder:
         environment = dict(os.environ, TECH_LEF=str(tech_lef()), SITE_LEF=str(site), CELL_LEF=str(Path(lef).resolve()),
-                           CELL=cell, PIN=pin, ROW=str(row))
+                           CELL=cell, PIN=pin, ORIENTS=" ".join(orientations))
         try:
             done = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder,
                                   env=environment, capture_output=True, text=True, timeout=300)
@@ -90,7 +122,7 @@ def count(openroad, lef, site, cell, pin, row):
     if done.returncode:
         last = next((line for line in reversed(log.splitlines()) if line.strip()), "no output")
         raise PinAccessError(f"OpenROAD exits with {done.returncode} for {cell}/{pin}: {last.strip()}")
-    return parse(log)
+    return parse(log, orientations)
 
 
 def check(lefs, site, openroad="openroad"):
@@ -102,20 +134,20 @@ def check(lefs, site, openroad="openroad"):
     site = Path(site).resolve()
     rows = []
     for lef in lefs:
-        cell, pins, spacer = signal_pins(lef)
-        if spacer:
+        macro = read_macro(lef)
+        if macro.spacer:
             # a filler is placed after the netlist and never routed to; abutment joins its VBIAS
-            rows += [(cell, pin, "-", None, "") for pin in pins]
+            rows += [(macro.name, pin, "-", None, "") for pin in macro.pins]
             continue
-        for pin in pins:
-            for row, orientation in ROWS.items():
-                try:
-                    found = count(openroad, lef, site, cell, pin, row)
-                except PinAccessError as error:
-                    rows.append((cell, pin, orientation, None, str(error)))
-                    continue
+        for pin in macro.pins:
+            try:
+                counts = count(openroad, lef, site, macro.name, pin, macro.orientations)
+            except PinAccessError as error:
+                rows += [(macro.name, pin, orientation, None, str(error)) for orientation in macro.orientations]
+                continue
+            for orientation, found in counts.items():
                 problem = "" if found >= LEAST else f"{found} access points, where {LEAST} are needed"
-                rows.append((cell, pin, orientation, found, problem))
+                rows.append((macro.name, pin, orientation, found, problem))
     return rows
 
 
@@ -133,7 +165,7 @@ def main(argv=None):
     failed = [row for row in rows if row[4]]
     for cell, pin, orientation, found, problem in rows:
         verdict = problem or ("ok" if found is not None else "not checked: a spacer, joined by abutment")
-        print(f"{cell:14} {pin:6} {orientation:3} {'-' if found is None else found:>4}  {verdict}")
+        print(f"{cell:14} {pin:6} {orientation:4} {'-' if found is None else found:>4}  {verdict}")
     checked = [row for row in rows if row[2] != "-"]
     print(f"pin access: {len(checked) - len(failed)} of {len(checked)} pins and orientations have at least {LEAST} "
           f"points; {len(rows) - len(checked)} spacer pins not checked")

@@ -23,8 +23,8 @@ module osv_div2_1 (
     assign Q_N = IQN;
 
     specify
-        (posedge CK => (Q : IQN)) = (20.14, 18.68);
-        (posedge CK => (Q_N : IQN)) = (17.77, 18.28);
+        (posedge CK => (Q : IQN)) = (18.90, 16.63);
+        (posedge CK => (Q_N : IQN)) = (18.40, 17.03);
     endspecify
 
 endmodule

@@ -24,12 +24,12 @@ module osv_latch_1 (
     assign Q_N = IQN;
 
     specify
-        (D => Q) = (11.82, 10.50);
-        (posedge CK => (Q : D)) = (14.37, 15.95);
-        (D_N => Q_N) = (10.97, 10.47);
-        (posedge CK => (Q_N : D)) = (14.31, 15.27);
-        $setup(D, negedge CK, 7.56);
-        $hold(negedge CK, D, 3.95);
+        (D => Q) = (10.28, 9.01);
+        (posedge CK => (Q : D)) = (12.67, 13.83);
+        (D_N => Q_N) = (9.79, 9.42);
+        (posedge CK => (Q_N : D)) = (12.62, 13.68);
+        $setup(D, negedge CK, 3.44);
+        $hold(negedge CK, D, 2.92);
     endspecify
 
 endmodule

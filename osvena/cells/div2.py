@@ -17,6 +17,10 @@ INSTANCES = {
     "XSLAVE": {"D": "QM", "D_N": "QM_N", "CK": "CK", "CK_N": "CK_N", "Q": "Q", "Q_N": "Q_N"},
 }
 
+# Metal5 track of each net. The four data nets share the band between the latches' T and EA, three tracks apart, in
+# an order that gives each side of a pair the same neighbours. The clocks lie below it.
+TRACKS = {"CK": 3780, "CK_N": 5040, "QM": 7140, "Q": 8400, "Q_N": 9660, "QM_N": 10920}
+
 # pads of Via2 on a pin, Via3 at the foot of a Metal4 drop and Via4 onto a track
 LANDING_ALONG = ({"Metal2": "y", "Metal3": "x"}, {"Metal2": "x", "Metal3": "x"})
 RISE_ALONG = {"Metal3": "x", "Metal4": "y"}
@@ -43,40 +47,47 @@ def assemble(layout, latch, name=NAME):
                              f"{' '.join(sorted(set(nets) | set(RAILS)))}")
     canvas = Canvas(layout, name)
     drawn = DrawnCell(layout, latch.cell)
-    outputs = {pin.name for pin in latch.pins if pin.direction == "OUTPUT"}
 
-    # TWO LATCHES ABUTTED
-    places = {"XMASTER": db.Trans(0, 0), "XSLAVE": db.Trans(latch.width, 0)}
+    # TWO LATCHES ABUTTED, THE MASTER MIRRORED
+    # Mirrored, the master's clock pins lie as far from the slave's as its complements do, and each connection
+    # between the two runs about one latch width.
+    places = {"XMASTER": db.Trans(db.Trans.M90, latch.width, 0), "XSLAVE": db.Trans(latch.width, 0)}
     for instance, place in places.items():
         placed = canvas.cell.insert(db.CellInstArray(latch.cell.cell_index(), place))
         placed.set_property(INSTANCE_NAME, instance)
     width = 2 * latch.width
 
     # ENDS OF EACH NET
-    floor = Floor(canvas)
+    # A connection lands on the latch's pin alone, the Metal2 under the port's label, and not on the rest of the
+    # port's net, which runs under the latch's own Metal4.
+    floor = Floor(canvas, width)
     ends = {}
     for instance, nets in INSTANCES.items():
         for port, net in nets.items():
             metal = drawn.net(port)
             for layer in ROUTED:
                 floor.join(net, layer, metal[layer].transformed(places[instance]))
-            ends.setdefault(net, []).append(End(instance, port, metal["Metal2"].transformed(places[instance])))
+            pin = db.Region()
+            for text, layer, point in drawn.labels:
+                if text == port and layer == "Metal2":
+                    pin += drawn.under("Metal2", point)
+            ends.setdefault(net, []).append(End(instance, port, pin.transformed(places[instance])))
 
-    # CONNECTIONS, THE LONGEST FIRST
-    for net, pair in sorted(ends.items(), key=lambda item: -span(item[1])):
+    # CONNECTIONS, ON THE TRACKS OF THE PLAN
+    for net, pair in sorted(ends.items(), key=lambda item: TRACKS[item[0]]):
         if len(pair) != 2:
             raise ValueError(f"{name}: net {net} joins {len(pair)} latch pins, where the router takes two")
-        connect(floor, net, *pair, name)
+        connect(floor, net, *pair, name, TRACKS[net])
 
     # LABELS
-    # A net's label goes on the input pin that it drives, the master's where both ends are inputs. The ports are
-    # pins only there, on short stubs: the whole of a latch's output bus as a pin made OpenROAD's pin access in the
-    # routed block take 11 minutes instead of half a minute.
+    # Every port is labelled on the slave's own pin, where each true pin lies left of its complement. The ports are
+    # pins only there: the whole of a latch's output bus as a pin made OpenROAD's pin access in the routed block
+    # take 11 minutes instead of half a minute.
     points = {}
     for text, metal, point in drawn.labels:
         points.setdefault(text, (metal, point))
     for net, pair in ends.items():
-        end = next((end for end in pair if end.port not in outputs), pair[0])
+        end = next(end for end in pair if end.instance == "XSLAVE")
         metal, point = points[end.port]
         moved = places[end.instance] * point
         canvas.text(f"{metal}.text", net, moved.x, moved.y)
@@ -85,7 +96,7 @@ def assemble(layout, latch, name=NAME):
             canvas.text(f"{metal}.text", text, point.x, point.y)
     canvas.box("prBoundary", 0, 0, width, ROW_HEIGHT)
 
-    stacks = sorted({x + place.disp.x for place in places.values() for x in latch.stacks})
+    stacks = sorted({(place * db.Point(x, 0)).x for place in places.values() for x in latch.stacks})
     pins = [Pin(port, direction, "SIGNAL", ("Metal2",), at_label=True)
             for port, direction in (("CK", "INPUT"), ("CK_N", "INPUT"), ("Q", "OUTPUT"), ("Q_N", "OUTPUT"))]
     return Cell(name, canvas.cell, width, pins + rail_pins(), stacks)
@@ -108,18 +119,22 @@ class Floor:
     """The divider's metal and cuts, flattened, with the part of each metal that lies on each net, so that new shapes
     keep the rule table's spacings to every other net and to the cuts already drawn."""
 
-    def __init__(self, canvas):
+    def __init__(self, canvas, width):
         self.canvas = canvas
         self.metal = {layer: canvas.shapes_of(layer).merged() for layer in ROUTED}
         self.cuts = {cut: canvas.shapes_of(cut) for cut in ("Via2", "Via3", "Via4")}
         self.nets = {}
-        # Every gap to another net takes the wide-metal space and every cut the array space, so that no width or
-        # parallel run needs measuring.
+        # A gap to another net's wide metal takes the wide-metal space whatever the parallel run, and every cut the
+        # array space. Every shape that the router draws is narrow, so two of them need only the least space.
         self.space = max(rule("Mn.b"), rule("Mn.e"))
+        self.wide = {layer: wide_part(self.metal[layer]) for layer in ROUTED}
         self.cut_space = rule("Vn.b1")
         keep = rail_keepout()
-        # inner metal stays out of the rails' keep-out, where a flipped row's rail stacks stand
-        self.inner = db.Box(-FAR, keep, FAR, ROW_HEIGHT - keep)
+        # inner metal stays out of the rails' keep-out, where a flipped row's rail stacks stand, and every shape
+        # keeps half a space from the cell's sides, where its neighbour's begin
+        side = self.space // 2
+        self.inner = db.Box(side, keep, width - side, ROW_HEIGHT - keep)
+        self.within = db.Box(side, -FAR, width - side, FAR)
 
     def join(self, net, layer, region):
         own = self.nets.setdefault(net, {name: db.Region() for name in ROUTED})
@@ -128,14 +143,21 @@ class Floor:
     def others(self, net, layer):
         return self.metal[layer] - self.nets[net][layer]
 
+    def keepout(self, net, layer, x_half=0, y_half=0):
+        """Where the centre of a narrow shape reaching x_half and y_half from it would come too near another net."""
+        others = self.others(net, layer)
+        wide = self.wide[layer] & others
+        return ((others - wide).sized(x_half + rule("Mn.b") - 1, y_half + rule("Mn.b") - 1, 2)
+                + wide.sized(x_half + rule("Mn.e") - 1, y_half + rule("Mn.e") - 1, 2))
+
     def fits(self, net, layer, shape, finished=True):
         """Whether shape (a Region) on layer keeps clear of other nets and leaves its own net free of narrow gaps and
         slivers, and if finished, of islands under the least area."""
         if (shape - self.nets[net][layer]).is_empty():
             return True
-        if layer != "Metal5" and not (shape - db.Region(self.inner)).is_empty():
+        if not (shape - db.Region(self.inner if layer != "Metal5" else self.within)).is_empty():
             return False
-        if not self.others(net, layer).interacting(shape.sized(self.space - 1)).is_empty():
+        if self.keepout(net, layer).interacting(shape).count():
             return False
         near = shape.bbox().enlarged(4 * self.space, 4 * self.space)
         after = ((self.nets[net][layer] & db.Region(near)) + shape).merged()
@@ -162,6 +184,12 @@ class Floor:
             elif layer in ROUTED:
                 self.metal[layer] = (self.metal[layer] + db.Region(box)).merged()
                 self.join(net, layer, db.Region(box))
+
+
+def wide_part(region):
+    """The pieces of a region wider than the 0.39 um of the wide-metal space rule."""
+    reach = 196
+    return region.sized(-reach).sized(reach) & region
 
 
 def merged_by_layer(shapes):
@@ -214,7 +242,7 @@ def allowed(floor, net, plan, layers, cuts):
     region = db.Region(floor.inner)
     for layer in layers:
         x_half, y_half = half(plan, layer)
-        region -= floor.others(net, layer).sized(x_half + floor.space, y_half + floor.space, 2)
+        region -= floor.keepout(net, layer, x_half + 1, y_half + 1)
         region &= db.Region(floor.inner.enlarged(0, -y_half))
     for cut in cuts:
         x_half, y_half = half(plan, cut)
@@ -287,8 +315,9 @@ def track(xs, height):
     return [("Metal5", db.Box(min(xs) + pad.left, height + pad.bottom, max(xs) + pad.right, height + pad.top))]
 
 
-def connect(floor, net, first, second, cell_name):
-    """Join two latch pins: a stack on each pin, a Metal4 drop from each stack to one Metal5 track, and the track."""
+def connect(floor, net, first, second, cell_name, preferred=None):
+    """Join two latch pins: a stack on each pin, a Metal4 drop from each stack to one Metal5 track, and the track.
+    The track lies as near the preferred height as the drops allow, or where the route is shortest."""
     found = []
     for end, other in ((first, second), (second, first)):
         target = db.Point(other.centre.x, end.metal.bbox().top)
@@ -297,9 +326,10 @@ def connect(floor, net, first, second, cell_name):
             raise ValueError(f"{cell_name}: no via stack fits on {end} for net {net}")
 
     heights = range(ACROSS_PITCH, ROW_HEIGHT, ACROSS_PITCH)
-    options = sorted((a[0] + b[0] + abs(a[2] - height) + abs(b[2] - height), n, m, height)
+    options = sorted((abs(height - preferred) if preferred else 0,
+                      a[0] + b[0] + abs(a[2] - height) + abs(b[2] - height), n, m, height)
                      for n, a in enumerate(found[0]) for m, b in enumerate(found[1]) for height in heights)
-    for _, n, m, height in options:
+    for _, _, n, m, height in options:
         (_, x_a, y_a, stack_a), (_, x_b, y_b, stack_b) = found[0][n], found[1][m]
         route = stack_a + stack_b + drop(x_a, y_a, height) + drop(x_b, y_b, height) + track((x_a, x_b), height)
         if floor.shapes_fit(net, route):

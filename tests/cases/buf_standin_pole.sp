@@ -5,7 +5,10 @@ cpole late VEE 1f
 
 * COLLECTOR STEPS
 * Each output takes a step of its own at mid-bit (200 ps * bit + 100 ps), away from the edges and the
-* bench's samples, so every sample of vce_qr and vce_ql can be set apart from the other.
+* bench's samples, so that each collector can be set apart at every sample. Only a cell fed by another
+* stand-in takes the steps: the source's common level lies 50 mV or more above the outputs', so the driver
+* keeps its plain levels on the DUT's bases.
+bstepped stepped VEE v = v(A, VEE) + v(A_N, VEE) < 2 * v(VCC, VEE) - 0.35 ? 1 : 0
 vshift shift VEE pwl(0 {shift_y0} 290p {shift_y0} 310p {shift_y1} 490p {shift_y1} 510p {shift_y2}
 + 690p {shift_y2} 710p {shift_y3} 890p {shift_y3} 910p {shift_y4} 1090p {shift_y4} 1110p {shift_y5}
 + 1290p {shift_y5} 1310p {shift_y6} 1490p {shift_y6} 1510p {shift_y7} 1690p {shift_y7} 1710p {shift_y8}
@@ -16,8 +19,8 @@ vshift_n shift_n VEE pwl(0 {shift_y_n0} 290p {shift_y_n0} 310p {shift_y_n1} 490p
 + 1890p {shift_y_n8} 1910p {shift_y_n9} 2090p {shift_y_n9} 2110p {shift_y_n10})
 
 * OUTPUTS
-by Y VEE v = v(VCC, VEE) - 0.05 - {swing} * (1 - v(late, VEE)) + v(shift, VEE)
-by_n Y_N VEE v = v(VCC, VEE) - 0.05 - {swing} * v(late, VEE) + v(shift_n, VEE)
+by Y VEE v = v(VCC, VEE) - 0.05 - {swing} * (1 - v(late, VEE)) + v(stepped, VEE) * v(shift, VEE)
+by_n Y_N VEE v = v(VCC, VEE) - 0.05 - {swing} * v(late, VEE) + v(stepped, VEE) * v(shift_n, VEE)
 
 * PROBED NETS
 itail VCC VEE 1m

@@ -44,35 +44,33 @@ rfall fall VEE 100
 .model rise_line ltra r=0 g=0 l={100 * rise_delay} c={rise_delay / 100} len=1 lininterp
 .model fall_line ltra r=0 g=0 l={100 * fall_delay} c={fall_delay / 100} len=1 lininterp
 bout out VEE v = {rise_delay} < {fall_delay} ? max(v(rise, VEE), v(fall, VEE)) : min(v(rise, VEE), v(fall, VEE))
-bq Q VEE v = v(VCC, VEE) - 0.05 - {swing} * (1 - v(out, VEE))
-bq_n Q_N VEE v = v(VCC, VEE) - 0.06 - {swing_n} * v(out, VEE)
+bq Q VEE v = v(VCC, VEE) - 0.05 - {swing} * (1 - v(out, VEE)) + v(q_step, VEE)
+bq_n Q_N VEE v = v(VCC, VEE) - 0.06 - {swing_n} * v(out, VEE) + v(q_n_step, VEE)
 
 * MASTER OUTPUTS
 * High on odd counts of the master, which is the next state of Q.
 bmaster_turn master_turn VEE v = v(copy, VEE) - 2 * floor(v(copy, VEE) / 2)
 bmaster_state master_state VEE v = min(v(master_turn, VEE), 2 - v(master_turn, VEE))
-bqm QM VEE v = v(VCC, VEE) - 0.04 - 0.32 * (1 - v(master_state, VEE))
-bqm_n QM_N VEE v = v(VCC, VEE) - 0.07 - 0.26 * v(master_state, VEE)
+bqm QM VEE v = v(VCC, VEE) - 0.04 - 0.32 * (1 - v(master_state, VEE)) + v(qm_step, VEE)
+bqm_n QM_N VEE v = v(VCC, VEE) - 0.07 - 0.26 * v(master_state, VEE) + v(qm_n_step, VEE)
 
 * LATCHES
-xmaster CK_N CK VCC VEE master_cs_step master_cs_n_step master_ta_step master_tb_step master_ea_step
-+ master_eb_step master_t_step div2_standin_latch lift=0
-xslave CK CK_N VCC VEE slave_cs_step slave_cs_n_step slave_ta_step slave_tb_step slave_ea_step
-+ slave_eb_step slave_t_step div2_standin_latch lift=0.02
+xmaster CK_N CK VCC VEE master_cs_step master_cs_n_step master_ea_step master_eb_step master_t_step div2_standin_latch lift=0
+xslave CK CK_N VCC VEE slave_cs_step slave_cs_n_step slave_ea_step slave_eb_step slave_t_step div2_standin_latch lift=0.02
 
 * STEPS
 * Each step lasts {net}_width around {net}_at, with 1 ps ramps.
+vq_step q_step VEE pulse(0 {q_step} {q_at - q_width / 2 - 1p} 1p 1p {q_width} 10n)
+vq_n_step q_n_step VEE pulse(0 {q_n_step} {q_n_at - q_n_width / 2 - 1p} 1p 1p {q_n_width} 10n)
+vqm_step qm_step VEE pulse(0 {qm_step} {qm_at - qm_width / 2 - 1p} 1p 1p {qm_width} 10n)
+vqm_n_step qm_n_step VEE pulse(0 {qm_n_step} {qm_n_at - qm_n_width / 2 - 1p} 1p 1p {qm_n_width} 10n)
 vmaster_cs_step master_cs_step VEE pulse(0 {master_cs_step} {master_cs_at - master_cs_width / 2 - 1p} 1p 1p {master_cs_width} 10n)
 vmaster_cs_n_step master_cs_n_step VEE pulse(0 {master_cs_n_step} {master_cs_n_at - master_cs_n_width / 2 - 1p} 1p 1p {master_cs_n_width} 10n)
-vmaster_ta_step master_ta_step VEE pulse(0 {master_ta_step} {master_ta_at - master_ta_width / 2 - 1p} 1p 1p {master_ta_width} 10n)
-vmaster_tb_step master_tb_step VEE pulse(0 {master_tb_step} {master_tb_at - master_tb_width / 2 - 1p} 1p 1p {master_tb_width} 10n)
 vmaster_ea_step master_ea_step VEE pulse(0 {master_ea_step} {master_ea_at - master_ea_width / 2 - 1p} 1p 1p {master_ea_width} 10n)
 vmaster_eb_step master_eb_step VEE pulse(0 {master_eb_step} {master_eb_at - master_eb_width / 2 - 1p} 1p 1p {master_eb_width} 10n)
 vmaster_t_step master_t_step VEE pulse(0 {master_t_step} {master_t_at - master_t_width / 2 - 1p} 1p 1p {master_t_width} 10n)
 vslave_cs_step slave_cs_step VEE pulse(0 {slave_cs_step} {slave_cs_at - slave_cs_width / 2 - 1p} 1p 1p {slave_cs_width} 10n)
 vslave_cs_n_step slave_cs_n_step VEE pulse(0 {slave_cs_n_step} {slave_cs_n_at - slave_cs_n_width / 2 - 1p} 1p 1p {slave_cs_n_width} 10n)
-vslave_ta_step slave_ta_step VEE pulse(0 {slave_ta_step} {slave_ta_at - slave_ta_width / 2 - 1p} 1p 1p {slave_ta_width} 10n)
-vslave_tb_step slave_tb_step VEE pulse(0 {slave_tb_step} {slave_tb_at - slave_tb_width / 2 - 1p} 1p 1p {slave_tb_width} 10n)
 vslave_ea_step slave_ea_step VEE pulse(0 {slave_ea_step} {slave_ea_at - slave_ea_width / 2 - 1p} 1p 1p {slave_ea_width} 10n)
 vslave_eb_step slave_eb_step VEE pulse(0 {slave_eb_step} {slave_eb_at - slave_eb_width / 2 - 1p} 1p 1p {slave_eb_width} 10n)
 vslave_t_step slave_t_step VEE pulse(0 {slave_t_step} {slave_t_at - slave_t_width / 2 - 1p} 1p 1p {slave_t_width} 10n)

@@ -23,7 +23,7 @@ bqm QM VEE v = v(VCC, VEE) - 0.05 - 0.3 * v(master, VEE)
 bqm_n QM_N VEE v = v(VCC, VEE) - 0.35 + 0.3 * v(master, VEE)
 
 * LATCHES
-xmaster CK_N CK VCC VEE VEE VEE VEE VEE VEE VEE VEE div2_standin_latch lift=0
-xslave CK CK_N VCC VEE VEE VEE VEE VEE VEE VEE VEE div2_standin_latch lift=0.02
+xmaster CK_N CK VCC VEE VEE VEE VEE VEE VEE div2_standin_latch lift=0
+xslave CK CK_N VCC VEE VEE VEE VEE VEE VEE div2_standin_latch lift=0.02
 isupply VCC VEE 1m
 .ends

@@ -16,8 +16,6 @@ bq_n Q_N VEE v = v(VCC, VEE) - 0.05 - {swing_n} * v(slow, VEE)
 * PROBED NETS
 bcs cs VEE v = v(CK, VEE) - 0.9
 bcs_n cs_n VEE v = v(CK_N, VEE) - 0.9
-vta ta VEE 1
-vtb tb VEE 1
 vea ea VEE 1.45
 veb eb VEE 1.45
 vt t VEE 0.95

@@ -20,7 +20,8 @@ Every cell and view that is not built yet is listed in `signoff/pending`.
 |---|---|
 | `make` | draws every cell into build/gds and writes its LEF into build/lef |
 | `make test` | builds, characterises, routes the block, runs the tests (pytest) and the sign-off, and prints the pending list |
-| `make lib` | extracts the buffer, the bias cell, the latch and the divider with `signoff extract`, characterises them into build/lib (one Liberty file per corner) and writes the Verilog delays into build/verilog |
+| `make balance` | extracts the buffer, the bias cell, the latch and the divider with `signoff extract`, and checks that the two sides of every differential pair of the latch and the divider carry wiring capacitance within 10% of each other |
+| `make lib` | runs `make balance`, characterises the extracted cells into build/lib (one Liberty file per corner) and writes the Verilog delays into build/verilog |
 | `make block` | places and routes the block flow/block/osv_block.v with OpenROAD, streams its GDS and runs the rail-current check on it |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, the committed views |
 | `make datasheets` | writes doc/datasheets from the last sign-off run's figures, on a tree equal to its commit |
@@ -56,4 +57,4 @@ The project needs these tools on the PATH. The CI machine comes with all of them
 | tests | pytest, with cases (among them the decks behind figures in doc/), fixtures and planted faults |
 | doc | template, rule table, characterisation, design review, CI budget, each cell's notes (doc/notes) and datasheets (doc/datasheets) |
 | flow/block | the routed block: its netlist, our OpenROAD script and the KLayout script that streams its GDS |
-| tools | the stage timer of `make test`, the pin-access check (tools/pin_access.py) and the rail-current check (tools/rail_current.py) |
+| tools | the stage timer of `make test`, the pin-access check (tools/pin_access.py), the rail-current check (tools/rail_current.py) and the differential-pair balance check (tools/pair_balance.py) |
