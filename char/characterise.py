@@ -225,9 +225,10 @@ def run_corner(corner, kit_root, folder, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for future in [pool.submit(simulate, folder, name, text) for name, text in jobs.items()]:
             future.result()
+    # Setup and hold are found at the lightest load, where a held output moves furthest, as sign-off's arcs check
+    # simulates them.
     allowed = held_allowance("osv_latch_1", "Q", corner["vdd"])
-    bounds = latch.constraints(corner, netlists, vbias, folder, SLEWS_NS, full_ramp, LOADS_PF[len(LOADS_PF) // 2],
-                               allowed, workers)
+    bounds = latch.constraints(corner, netlists, vbias, folder, SLEWS_NS, full_ramp, LOADS_PF[0], allowed, workers)
 
     grid, latch_grid, divider_grid = {}, {}, {}
     for row in range(len(SLEWS_NS)):

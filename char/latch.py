@@ -11,7 +11,9 @@ THRESHOLDS = (50, 50, 20, 80)
 STEP = 0.2e-12                   # largest time step of the delay runs
 TRIAL_STEP = 0.5e-12             # and of the setup and hold trials
 SEARCH_STEPS = 7                 # bisections of each setup and hold search, after its two bracket runs
-SEARCH_RANGE = (-25e-12, 35e-12)
+# A slow D edge must not begin before the falling clock's own disturbance of a held output has passed, so a hold
+# can run longer than a setup.
+SEARCH_RANGES = {"setup": (-25e-12, 35e-12), "hold": (-25e-12, 75e-12)}
 MARGIN = 0.1                     # a stated setup or hold lies this share of its size beyond the boundary found
 CLOCK_FALL = 150e-12             # CK's fall in a setup or hold trial
 QUIET = 50e-12                   # before any edge of a trial, as the search range and the slowest ramp allow
@@ -159,12 +161,13 @@ def run_still(corner, netlists, vbias, folder, name, rising, data_ramp, clock_ra
 def boundary(corner, netlists, vbias, folder, name, kind, rising, data_ramp, clock_ramp, load, allowed):
     """The least offset at which the latch still works, by bisection over a fixed count of runs.
 
-    A hold trial is judged against a run in which D stays, because the falling clock itself moves a held output:
-    the hold pair's emitters must be pulled down before it takes the tail over from the data pair."""
+    The falling clock itself moves a held output, because the hold pair's emitters must be pulled down before it
+    takes the tail over from the data pair. A hold trial is therefore judged against a run in which D stays, as
+    sign-off's arcs check judges it, and only what D adds counts."""
     still = None
     if kind == "hold":
         still = run_still(corner, netlists, vbias, folder, f"{name}_still", rising, data_ramp, clock_ramp, load)
-    low, high = SEARCH_RANGE
+    low, high = SEARCH_RANGES[kind]
     if works(corner, netlists, vbias, folder, f"{name}_low", kind, rising, low, data_ramp, clock_ramp, load, allowed,
              still):
         raise LatchError(f"{name}: the latch still works with {kind} {low * 1e12:g} ps, below the search range")

@@ -50,25 +50,31 @@ event, as in sign-off's own runs, because the emitters of the pair that is off s
 Each clocked output edge runs from the level it held before CK rose to the level it settles at, since a held output
 stands a little off the transparent level.
 
-Setup and hold are taken against CK's fall for both D edges, over D slew by CK slew, each by bisection over a fixed
-count of runs (two bracket runs at -25 and 35 ps, then 7 halvings). Setup holds if the new D is stored 250 ps after
-CK falls. Hold holds if, with D leaving the stored value, neither output moves by more than half the gap between
-the configuration's output levels (75 mV), the allowance that sign-off's arcs check uses. The library states each
-boundary moved outward by 10% of its size.
+Setup and hold are taken against CK's fall for both D edges, over D slew by CK slew, at the lightest load of the
+tables (5 fF, as sign-off's arcs check simulates constraints), each by bisection over a fixed count of runs (two
+bracket runs at -25 ps and at 35 ps for setup or 75 ps for hold, then 7 halvings). Setup holds if the new D is
+stored 250 ps after CK falls. Hold holds if, with D leaving the stored value, neither output moves by more than half
+the gap between the configuration's output levels (75 mV), the allowance that sign-off's arcs check uses, from where
+a run with the same clock edge and D standing puts it. The falling clock alone moves a held 0 of the latch by up to
+97 mV at typ at that load (the latch's notes), which D is not to blame for. The library states each boundary moved
+outward by 10% of its size.
 
 The divider's runs start from its power-up state (Q low) and raise CK twice, 4 ns apart, for CK to Q of both
 edges. Its Liberty cell is a flip-flop group `ff (IQ, IQN)` with `next_state : "IQN"` clocked on CK, and
 char/verilog.py writes a model that starts IQ at 0 and toggles it at each rising CK.
 
+The table gives the middle point of each table (15 ps, and 20 fF for delays) of lib/osvena_typ.lib and
+lib/osvena_slow.lib as committed with the latch without R_G. Setup and hold are the larger of the two D edges'.
+
 =========================  ==========================  ==========================
 figure (15 ps, 20 fF)      typ                         slow
 =========================  ==========================  ==========================
-latch D to Q (rise, fall)  11.82, 10.50 ps             14.24, 12.54 ps
-latch CK to Q              14.37, 15.95 ps             18.33, 20.14 ps
-latch setup, hold          7.56, 3.95 ps               7.05, 6.02 ps
-divider CK to Q            20.14, 18.68 ps             24.75, 23.89 ps
-latch static power         3.81 mW                     3.20 mW
-divider static power       7.62 mW                     6.41 mW
+latch D to Q (rise, fall)  10.28, 9.01 ps              12.20, 10.62 ps
+latch CK to Q              12.67, 13.83 ps             16.52, 17.93 ps
+latch setup, hold          -1.41, 6.02 ps              -2.25, 8.59 ps
+divider CK to Q            18.90, 16.63 ps             23.15, 22.35 ps
+latch static power         3.89 mW                     3.26 mW
+divider static power       7.79 mW                     6.54 mW
 =========================  ==========================  ==========================
 
 Against the kit's buffer
@@ -101,13 +107,13 @@ smallest slew (18.6 ps) and its load nearest 20 fF (23.4 fF).
 ==================================  ===============  ===============  ================  ================
 figure                              ours, typ        ours, slow       kit, typ          kit, slow
 ==================================  ===============  ===============  ================  ================
-latch area                          834.6 um2        834.6 um2        30.84 um2         30.84 um2
-latch D to Q, rising                11.82 ps         14.24 ps         243 ps            376 ps
-latch clock to Q, rising            14.37 ps         18.33 ps         217 ps            336 ps
-divider or flip-flop area           1669.2 um2       1669.2 um2       52.62 um2         52.62 um2
-divider or flip-flop CK to Q, rise  20.14 ps         24.75 ps         249 ps            385 ps
+latch area                          856.4 um2        856.4 um2        30.84 um2         30.84 um2
+latch D to Q, rising                10.28 ps         12.20 ps         243 ps            376 ps
+latch clock to Q, rising            12.67 ps         16.52 ps         217 ps            336 ps
+divider or flip-flop area           1712.8 um2       1712.8 um2       52.62 um2         52.62 um2
+divider or flip-flop CK to Q, rise  18.90 ps         23.15 ps         249 ps            385 ps
 ==================================  ===============  ===============  ================  ================
 
-Our figures are at 15 ps and 20 fF from lib/osvena_typ.lib and lib/osvena_slow.lib. The CML latch is 15 to 26
-times faster than the kit's and 27 times larger, and the divider 12 to 16 times faster than the kit's flip-flop
-and 32 times larger. The fmax of both dividers, by one rule, is in the divider's datasheet.
+Our figures are at 15 ps and 20 fF from lib/osvena_typ.lib and lib/osvena_slow.lib. The CML latch is 17 to 31
+times faster than the kit's and 28 times larger, and the divider 13 to 17 times faster than the kit's flip-flop
+and 33 times larger. The fmax of both dividers, by one rule, is in the divider's datasheet.

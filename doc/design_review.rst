@@ -5,7 +5,8 @@ The review of the architecture before any work gave R1 to R12, and R16 and R18 f
 with the bias cell. The cases S1 to S4 came from a second reading of the plan and the specification, D1 to D5 from
 the work on the first cells, D6 to D10 from a measurement of the first two drawn cells with klayout.db, OpenROAD and
 ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, D17 from the routed block,
-D18 to D21 from the latch, and D22 from the divide-by-2.
+D18 to D21 from the latch, D22 from the divide-by-2, R19 from the architecture's third review, and D23 and D24
+from the latch redrawn without R_G.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Not built yet" names what will cover the row once the part exists, and every such part stands in signoff/pending.
 
@@ -23,9 +24,9 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
        at 60 GHz.
      - blocks the latch, divider, flip-flop, slice
      - Latch, divider and flip-flop are two-level cells with two clock followers inside and no R_D.
-     - the logic check of osv_latch_1 and osv_div2_1 at typ and slow on the extracted cells; latch_vce_min and
-       div2_vce_min over every HBT, met at typ and missed at slow (D22); div2_divides and div2_fmax on the extracted
-       divider (figures in its notes and datasheet); the dff bench is not built yet
+     - the logic check of osv_latch_1 and osv_div2_1 at typ and slow on the extracted cells; latch_vbc_max and
+       div2_vbc_max over every HBT, met at typ and slow (R19); div2_divides and div2_fmax on the extracted divider
+       (figures in its notes and datasheet); the dff bench is not built yet
    * - R2
      - Follower sinks and a buffer tail see more than 1.32 V of VDS at 2.625 V and 125 C.
      - blocks vds_max_v
@@ -41,9 +42,10 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
    * - R4
      - A 0.4 V floor on the transient VCE fails a correct latch at its clock edges.
      - blocks the first specification
-     - vce_min_v is judged on settled samples; vce_min_transient_v is printed and gates nothing.
-     - buf_vce_min and latch_vce_min (benches/buf.sp and benches/latch.sp print both figures); the datasheets of
-       osv_buf_1 and osv_latch_1 give each HBT's settled VCE. The latch's lowest transient VCE is 0.464 V (typ) and
+     - Saturation is judged on settled samples, since R19 by the forward base-collector voltage (vbc_max_v);
+       vce_min_transient_v is printed and gates nothing.
+     - buf_vbc_max and latch_vbc_max (benches/buf.sp and benches/latch.sp print both figures); the datasheets of
+       osv_buf_1 and osv_latch_1 give each HBT's largest settled VBC. The latch's lowest transient VCE is 0.464 V (typ) and
        0.388 V (slow), under the floor that its settled samples meet.
    * - R5
      - Shared rails carry more than their rating; the slice had no straps.
@@ -160,7 +162,7 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - blocks routing
      - The pair is centred between the two input tracks, each input takes a Metal3 track of its own and the emitter
        tap runs on Metal4. Every signal pin must show two via access points to OpenROAD's pin_access.
-     - tests/test_pin_access.py: 6 points on A and 3 on A_N in both orientations; the old LEF gives 0
+     - tests/test_pin_access.py: 6 points on A and 3 on A_N in each of the four orientations; the old LEF gives 0
    * - D7
      - The emitter bar was tapped at one end, so one emitter saw 5.8 um more of it, and the inputs ran 5.9 um side
        by side on two metals, each over the other's pin.
@@ -198,7 +200,8 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - minor
      - No replica half circuit with an R_D remains. The replica tails hang from the core's emitters and the
        amplifier's, two VBE below VCC.
-     - bias_vds_max (1.01 V typ, 1.20 V slow at 2.625 V) and bias_vce_min (0.66 V lowest, slow)
+     - bias_vds_max (1.01 V typ, 1.20 V slow at 2.625 V) and bias_vbc_max (0.044 V highest, slow, `make test`
+       at commit 1530ff7)
    * - D11
      - A bias cell that holds one VBE on its replica makes the swing follow VBE: 321 mV at typ and 286 mV at slow.
      - degrades: the swing over temperature
@@ -252,9 +255,9 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
        small-current VBE, and the settled VCE of its conducting side falls under 0.4 V. On the schematic with a
        clock pair that switched fully it settled at 0.43 V at slow only with a share of the tail left in that pair.
      - blocks latch_vce_min
-     - Each clock emitter has R_G, so the clock pair leaves a few percent of the tail in the upper pair that is
-       off. D22 gives the size and its cost.
-     - latch_vce_min at typ and slow, and the latch's notes
+     - Each clock emitter had R_G, so that the clock pair left a few percent of the tail in the upper pair that is
+       off. Withdrawn under R19, which judges saturation by the forward VBC that this device meets with no share.
+     - latch_vbc_max at typ and slow, and the latch's notes
    * - D19
      - The characteriser measured a clock-to-Q edge between the levels of other phases, while sign-off measures it
        from where the output stood. A held 1 stands 40 mV low (D18), so the falling CK to Q delay came out 11.98 ps
@@ -281,7 +284,37 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
        swung 240 mV at typ, under its own 250 mV rule at every frequency. With R_G of 237 ohm the latch's held
        swing was still 236 mV at slow.
      - blocks div2_swing and div2_fmax
-     - R_G is 1.8 um long (about 199 ohm), and the latch bench samples both held states with D against them. No
-       R_G meets both rows at slow: the held swing is 258 mV and the settled VCE of the pair that is off 0.371 V.
-     - latch_swing and latch_vce_min at typ and slow, three attempts in the latch's notes; latch_vce_min and
-       div2_vce_min stay pending at slow
+     - The latch bench samples both held states with D against them. R_G is removed under R19: the held swing is
+       331.4 mV at typ and 319.2 mV at slow, and the divider swings 320.6 mV at slow (`make test` at commit 1530ff7).
+     - latch_swing and div2_swing at typ and slow
+   * - R19
+     - The settled-VCE row judged a device that carries no current. In the upper pair that is off, the side with its
+       base high and collector low sits at its small-current VBE less the swing, 0.37 V at slow. R_G kept 4.7 to
+       8.4% of the tail in that pair to meet the row and cut the held swing to 258 mV at slow.
+     - blocks the latch's held swing
+     - The rows bound the largest settled forward VBC at the terminals to 0.4 V on every HBT in every state that
+       the bench drives, and R_G is removed. The conducting devices sit at VBC equal to the swing.
+     - latch_vbc_max, div2_vbc_max, buf_vbc_max and bias_vbc_max at typ and slow: at most 0.333 V (latch), 0.334 V
+       (divider), 0.304 V (buffer) and 0.044 V (bias cell); held swing 331.4 and 319.2 mV; tail share in the pair
+       that is off 0.012% and 0.12% (tests/cases/latch_tail_share.sp), `make test` at commit 1530ff7
+   * - D23
+     - Q carried 10.4 fF of wiring and Q_N 9.0 fF, because Q_N's collectors lay at both ends of the row. In the
+       divider CK carried 3.2 fF against 11.4 fF on CK_N, Q 21.1 against 15.7 fF and QM 14.0 against 20.8 fF. Q and
+       Q_N, and the divider's clock and output pins, lay out of template order.
+     - degrades: duty-cycle error and offset
+     - The latch is redrawn with its loads on the axis, each output's collectors beside its own load, the data
+       inputs and the hold pair's bases crossing under the row in a mirrored channel, and its ports as pins on
+       their risers and stubs only. The divider mirrors its master, routes on Metal5 tracks of a fixed plan, and
+       keeps the wide-metal space to wide metal only.
+     - `make balance` (tools/pair_balance.py, tests/test_pair_balance.py): every pair of the latch and the divider
+       within 10% but the latch's EA and EB (13.5%, listed in signoff/pending); tests/test_pin_access.py in four
+       orientations; the routed block
+   * - D24
+     - Without R_G the falling clock moves a held output by up to 97 mV at typ with 5 fF of load before the hold
+       pair takes the tail, more than the 75 mV that a hold trial allows, so the hold search judged from where the
+       output stood failed at every offset. Judged against a run in which D stays at 20 fF, the hold table at slow
+       came out 2 ps short of where sign-off, which simulates constraints at 5 fF, finds the latch still disturbed.
+     - blocks arcs
+     - A hold trial is judged against the run in which D stays, and setup and hold are found at the lightest load
+       of the tables. The hold search runs to 75 ps.
+     - arcs: hold of both D edges at typ and slow; tests/test_char.py

@@ -340,14 +340,15 @@ def test_vbias_capacitance_against_a_hand_figure():
 def test_boundary_bisects_to_where_the_latch_starts_to_work(monkeypatch, threshold):
     monkeypatch.setattr(latch, "works", lambda *args: args[7] >= threshold)
     found = latch.boundary(None, "", 0.6, None, "setup", "setup", True, 8e-12, 8e-12, 0.02, 0.075)
-    step = (latch.SEARCH_RANGE[1] - latch.SEARCH_RANGE[0]) / 2 ** latch.SEARCH_STEPS
+    low, high = latch.SEARCH_RANGES["setup"]
+    step = (high - low) / 2 ** latch.SEARCH_STEPS
     assert threshold <= found < threshold + step
 
 
-@pytest.mark.parametrize("threshold, complaint", [(-30e-12, "still works"), (40e-12, "fails with")])
+@pytest.mark.parametrize("threshold, complaint", [(-30e-12, "still works"), (80e-12, "fails with")])
 def test_boundary_outside_the_search_range_fails(monkeypatch, threshold, complaint):
     monkeypatch.setattr(latch, "works", lambda *args: args[7] >= threshold)
-    monkeypatch.setattr(latch, "run_still", lambda *args: None)
+    monkeypatch.setattr(latch, "run_still", lambda *args: glitched(numpy.arange(0, 400e-12, 1e-12), 0.0))
     with pytest.raises(latch.LatchError, match=complaint):
         latch.boundary(None, "", 0.6, None, "hold", "hold", False, 8e-12, 8e-12, 0.02, 0.075)
 

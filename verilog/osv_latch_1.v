@@ -28,8 +28,8 @@ module osv_latch_1 (
         (posedge CK => (Q : D)) = (12.67, 13.83);
         (D_N => Q_N) = (9.79, 9.42);
         (posedge CK => (Q_N : D)) = (12.62, 13.68);
-        $setup(D, negedge CK, 3.44);
-        $hold(negedge CK, D, 2.92);
+        $setup(D, negedge CK, -1.41);
+        $hold(negedge CK, D, 6.02);
     endspecify
 
 endmodule

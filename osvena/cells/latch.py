@@ -140,29 +140,24 @@ def draw(layout):
         via_stack(canvas, x_strap, strap_y, "Metal2", "Metal4", current=current, along="x", wired=("Metal4",))
         path(canvas, "Metal4", [(x, y), (x, strap_y), (x_strap, strap_y)], wide4)
 
-    # EA: QCA'S COLLECTOR, THEN DOWN TO THE DATA EMITTERS
-    x_ea, _, pad = collector_tap("QCA", "Metal4", toward_axis("QCA"))
-    wire(canvas, "Metal4", (x_ea, pad.center().y), (x_ea, ea_height), wide4)
-    drops = []
-    for hbt in ("QDB", "QDA"):
-        emitter = hbts[hbt]["E"][0]
-        x, y = snap(emitter.center().x), snap(emitter.center().y)
-        via_stack(canvas, x, y, "Metal2", "Metal4", current=current, **TAP)
-        wire(canvas, "Metal4", (x, y), (x, ea_height), wide4)
-        drops.append(x)
-    wire(canvas, "Metal4", (min(x_ea, *drops), ea_height), (max(x_ea, *drops), ea_height), wide4)
-
-    # EB: QCB'S COLLECTOR, THEN DOWN TO THE HOLD EMITTERS
-    x_eb, _, pad = collector_tap("QCB", "Metal3", toward_axis("QCB"))
-    wire(canvas, "Metal3", (x_eb, pad.center().y), (x_eb, eb_height), wide3)
-    drops = []
-    for hbt in ("QHB", "QHA"):
-        emitter = hbts[hbt]["E"][0]
-        x, y = snap(emitter.center().x), snap(emitter.center().y)
-        via_stack(canvas, x, y, "Metal2", "Metal3", current=current, along="x", wired=("Metal3",))
-        wire(canvas, "Metal3", (x, y), (x, eb_height), wide3)
-        drops.append(x)
-    wire(canvas, "Metal3", (min(x_eb, *drops), eb_height), (max(x_eb, *drops), eb_height), wide3)
+    # EA AND EB: EACH CLOCK COLLECTOR, THEN DOWN TO ITS PAIR'S EMITTERS
+    emitter_nets = {}
+    for net, clock, metal, pair, height in (("EA", "QCA", "Metal4", ("QDB", "QDA"), ea_height),
+                                            ("EB", "QCB", "Metal3", ("QHB", "QHA"), eb_height)):
+        across = width_for(current, metal)
+        x_tap, _, pad = collector_tap(clock, metal, toward_axis(clock))
+        wire(canvas, metal, (x_tap, pad.center().y), (x_tap, height), across)
+        drops = [x_tap]
+        for hbt in pair:
+            emitter = hbts[hbt]["E"][0]
+            x, y = snap(emitter.center().x), snap(emitter.center().y)
+            via_stack(canvas, x, y, "Metal2", metal, current=current, along={"Metal2": "x", "Metal3": "x", "Metal4": "y"},
+                      wired=(metal,))
+            wire(canvas, metal, (x, y), (x, height), across)
+            drops.append(x)
+        wire(canvas, metal, (min(drops), height), (max(drops), height), across)
+        emitter_nets[net] = (metal, db.Box(x_tap - across // 2, height - across // 2, x_tap + across // 2,
+                                           height + across // 2))
 
     # Q AND Q_N: EACH LOAD'S LOWER HEAD UP TO A BUS OVER ITS DATA AND HOLD COLLECTORS
     # The riser from the head is the output pin, and a narrow piece below the head carries the hold pair's base
@@ -270,10 +265,8 @@ def draw(layout):
     # LABELS
     for pin_name, (x, y) in pins.items():
         canvas.text("Metal2.text", pin_name, x, y)
-    label(canvas, "Metal4", "EA", db.Box(x_ea - wide4 // 2, ea_height - wide4 // 2, x_ea + wide4 // 2,
-                                         ea_height + wide4 // 2))
-    label(canvas, "Metal3", "EB", db.Box(x_eb - wide3 // 2, eb_height - wide3 // 2, x_eb + wide3 // 2,
-                                         eb_height + wide3 // 2))
+    for net, (metal, box) in emitter_nets.items():
+        label(canvas, metal, net, box)
     label(canvas, "Metal2", "T", strap)
     label(canvas, "Metal1", "S", tail_ports["S"][0])
     for net, built in strings.items():

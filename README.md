@@ -7,8 +7,8 @@ Osvena is a library of SiGe HBT current-mode logic (CML) cells for the IHP SG13G
 | cell | function | state |
 |---|---|---|
 | osv_buf_1 | differential buffer, one switching pair on a unit tail | drawn, extracted, characterised (Liberty, datasheet); swing, headroom, delay and supply rows met, fmax not |
-| osv_latch_1 | D-latch, transparent while CK is high, with two clock followers inside | drawn, extracted, characterised (Liberty, datasheet); swing, delay, supply and largest-VCE and VDS rows met; fmax, and the settled VCE at slow, not |
-| osv_div2_1 | divide-by-2: two osv_latch_1 in a loop, Q toggles at each rising CK, no reset | drawn, extracted, characterised (Liberty, datasheet), compared with a toggle flop of the kit's sg13g2_dfrbp_1; swing, delay, supply and largest-VCE and VDS rows met; fmax, division at 20 GHz, and at slow at 10 GHz and the settled VCE, not |
+| osv_latch_1 | D-latch, transparent while CK is high, with two clock followers inside | drawn, extracted, characterised (Liberty, datasheet); swing, delay, supply, saturation (forward VBC) and largest-VCE and VDS rows met; fmax not |
+| osv_div2_1 | divide-by-2: two osv_latch_1 in a loop, Q toggles at each rising CK, no reset | drawn, extracted, characterised (Liberty, datasheet), compared with a toggle flop of the kit's sg13g2_dfrbp_1; swing, delay, supply, saturation and largest-VCE and VDS rows met, and fmax and division at 20 GHz at typ; fmax and division at 20 GHz at slow not |
 | osv_bias_1 | bandgap-held bias reference, drives VBIAS for a row segment | drawn, extracted; start-up, settling, tail current, supply, headroom and loop rows met |
 | osv_fill_1, osv_fill_2, osv_fill_4 | fillers carrying the rails and VBIAS (the wider two with a substrate tie) | drawn |
 
