@@ -15,7 +15,6 @@ INSTANCE = "u"               # the cell's instance in the script's netlist
 ORIENTATIONS = {"R0": set(), "MY": {"Y"}, "MX": {"X"}, "R180": {"X", "Y"}}   # the symmetry each one needs
 SYMMETRIES = {"X", "Y", "R90"}
 SIGNAL_USES = {"SIGNAL", "CLOCK", "ANALOG"}
-RUNS_ALLOWED = 1             # OpenROAD runs per pin, all its orientations in one; a failed run is not repeated
 STATISTICS = ("stdCellValidViaAp", "stdCellPinCnt", "stdCellPinNoAp")
 
 Macro = namedtuple("Macro", "name pins spacer orientations")
