@@ -324,7 +324,8 @@ DIV2_FIGURES = [
     ("our fmax over the kit toggle flop's", "kit_toggle_ratio", "", 1, 0, "{:.1f}"),
     *[(f"largest VCE of {name} at 2.625 V (V)", "div2_vce_max", " vdd=2.625", 16, index, "{:.3f}")
       for index, name in enumerate(DIV2_DEVICES)],
-    *[(f"largest settled VBC of {name} (V)", "div2_vbc_max", "", 16, index, "{:.3f}") for index, name in enumerate(DIV2_DEVICES)],
+    *[(f"largest settled VBC of {name} (V)", "div2_vbc_max", "", 16, index, "{:.3f}")
+      for index, name in enumerate(DIV2_DEVICES)],
     *[(f"largest VDS of the tail of {half} at 2.625 V (V)", "div2_vds_max", " vdd=2.625", 2, index, "{:.3f}")
       for index, half in enumerate(("XMASTER", "XSLAVE"))],
 ]

@@ -21,7 +21,7 @@ start-up time (VBIAS within 1% of final)   798 us     905 us
 settling after a 10 ns ramp                5.55 ns    9.28 ns
 tails' largest VDS on the ramp to 2.625 V  1.03 V     1.10 V
 largest VCE of an HBT at 2.625 V           1.20 V     0.98 V
-smallest settled VCE of an HBT             0.76 V     0.66 V
+largest settled VBC of an HBT (*)          0.001 V    0.044 V
 largest VDS of a replica tail at 2.625 V   1.01 V     1.20 V
 loop phase margin, VBIAS unloaded          95.1 deg   108.4 deg
 unity-gain frequency, VBIAS unloaded       638 MHz    317 MHz
@@ -29,6 +29,10 @@ loop phase margin, 32 buffers' tails       119.7 deg  124.1 deg
 step response overshoot (predicted)        0 (0)      0 (0)
 step response bandwidth from rise time     667 MHz    289 MHz
 =========================================  =========  =========
+
+(*) The settled-VCE row that this line held was replaced by the forward base-collector row. Its figures come from
+`make test` at commit 21a1642, on Q5 (typ) and Q6 (slow). That run gave the same supply current and tail-current
+error as the table.
 
 The start-up time is the time from the start of the 1 ms ramp until VBIAS stays within 1% of its final value. The
 reference regulates once VCC passes about 2 V, and VBIAS follows VCC up to that point.

@@ -3,7 +3,8 @@ import dataclasses
 import klayout.db as db
 
 from .. import template
-from ..devices import hbt_row, head_contacts, moved, resistor, resistor_head, resistor_margin, resistor_string, string_gap, tail
+from ..devices import (hbt_row, head_contacts, moved, resistor, resistor_head, resistor_margin, resistor_string,
+                       string_gap, tail)
 from ..geometry import Canvas, snap, snap_up
 from ..npn import npn13g2
 from ..template import ACROSS_PITCH, RING_WIDTH, TRACK, least_width, rule, via_reach, via_stack, width_for
@@ -151,8 +152,8 @@ def draw(layout):
         for hbt in pair:
             emitter = hbts[hbt]["E"][0]
             x, y = snap(emitter.center().x), snap(emitter.center().y)
-            via_stack(canvas, x, y, "Metal2", metal, current=current, along={"Metal2": "x", "Metal3": "x", "Metal4": "y"},
-                      wired=(metal,))
+            via_stack(canvas, x, y, "Metal2", metal, current=current,
+                      along={"Metal2": "x", "Metal3": "x", "Metal4": "y"}, wired=(metal,))
             wire(canvas, metal, (x, y), (x, height), across)
             drops.append(x)
         wire(canvas, metal, (min(drops), height), (max(drops), height), across)
