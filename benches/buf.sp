@@ -79,7 +79,7 @@ meas tran dut_current avg i(vccdut) from=0.4n to=2.0n
 * FIGURES
 let swing_y = (y_high - y_low) * 1e3
 let swing_y_n = (y_n_high - y_n_low) * 1e3
-let supply = -dut_current * 1e3
+let supply_current = -dut_current * 1e3
 let rise_ps = rise_delay * 1e12
 let fall_ps = fall_delay * 1e12
 echo swing_mv = $&swing_y
@@ -91,7 +91,7 @@ echo vbc_max_v = $&ql_settled
 echo vce_min_transient_v = $&qr_dip
 echo vce_min_transient_v = $&ql_dip
 echo vds_max_v = $&tail_peak
-echo supply_ma = $&supply
+echo supply_ma = $&supply_current
 echo delay_ps = $&rise_ps
 echo delay_ps = $&fall_ps
 

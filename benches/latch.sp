@@ -123,8 +123,8 @@ echo delay_ps = $&ck_fall_ps
 
 * SUPPLY: the mean over three whole clock periods
 meas tran dut_current avg i(vccdut) from=0.3n to=6.3n
-let supply = -dut_current * 1e3
-echo supply_ma = $&supply
+let supply_current = -dut_current * 1e3
+echo supply_ma = $&supply_current
 
 * FMAX
 * CK stays high and D is a square wave. The first run checks that 2 GHz passes, and eight halvings of 2 to 50 GHz

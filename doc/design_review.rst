@@ -285,7 +285,7 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
        swing was still 236 mV at slow.
      - blocks div2_swing and div2_fmax
      - The latch bench samples both held states with D against them. R_G is removed under R19: the held swing is
-       331.4 mV at typ and 319.2 mV at slow, and the divider swings 320.6 mV at slow (`make test` at commit 1530ff7).
+       331.4 mV at typ and 319.2 mV at slow, and the divider 320.6 mV or more at slow (`make test` at commit 1530ff7).
      - latch_swing and div2_swing at typ and slow
    * - R19
      - The settled-VCE row judged a device that carries no current. In the upper pair that is off, the side with its

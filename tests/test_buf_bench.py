@@ -43,8 +43,8 @@ def bench_lines():
     return decks.lines(BENCH)
 
 
-def run(folder, standin, **params):
-    deck = ["osv_buf_1 bench on stand-in cells", ".param vdd=2.5"]
+def run(folder, standin, vdd=2.5, **params):
+    deck = ["osv_buf_1 bench on stand-in cells", f".param vdd={vdd}"]
     deck += [f".param {name}={value}" for name, value in params.items()]
     deck += [(CASES / "buf_standin_bias.sp").read_text(), (CASES / standin).read_text(), *bench_lines()]
     (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
@@ -57,12 +57,12 @@ def run(folder, standin, **params):
     return done.stdout, done.stderr
 
 
-def run_pole(folder, swing, pole, y=None, y_n=None):
+def run_pole(folder, swing, pole, y=None, y_n=None, vdd=2.5):
     params = {"swing": swing, "pole": pole}
     for bit in range(BITS):
         params[f"shift_y{bit}"] = (y or {}).get(bit, 0)
         params[f"shift_y_n{bit}"] = (y_n or {}).get(bit, 0)
-    return run(folder, "buf_standin_pole.sp", **params)
+    return run(folder, "buf_standin_pole.sp", vdd, **params)
 
 
 def assert_clean(stdout, stderr):
@@ -305,3 +305,15 @@ def test_samples_past_a_stopped_run_void_it(tmp_path):
         assert len(re.findall(rf"(?m)^Error: measure\s+{name}\s+find\(AT\) : out of interval$", stderr)) == 6
     with pytest.raises(AssertionError):
         assert_clean(stdout, stderr)
+
+
+# THE HIGHEST SUPPLY
+
+def test_highest_supply_leaves_the_fmax_search_out(tmp_path):
+    # The runs at 2.625 V judge headroom only. The supply current must not take the name that the search's test
+    # reads the supply from, or those runs search again.
+    stdout, stderr = run_pole(tmp_path, 0.3, 5e-12, vdd=2.625)
+    assert_clean(stdout, stderr)
+    found = printed(stdout)
+    assert "fmax_ghz" not in found and found["supply_ma"]
+    assert stdout.splitlines().count(bench_message()) == 0

@@ -62,8 +62,8 @@ def bench_lines():
     return decks.lines(BENCH)
 
 
-def simulate(folder, latch, params):
-    deck = ["osv_latch_1 bench on stand-in cells", f".param vdd={VDD}"]
+def simulate(folder, latch, params, vdd=VDD):
+    deck = ["osv_latch_1 bench on stand-in cells", f".param vdd={vdd}"]
     deck += [f".param {name}={value!r}" for name, value in (step_params(LIFTED) | params).items()]
     deck += [(CASES / "buf_standin_bias.sp").read_text(), (CASES / "latch_standin_driver.sp").read_text(), latch,
              *bench_lines()]
@@ -423,3 +423,17 @@ def test_missing_probed_net_voids_the_run(tmp_path, net):
                 assert float(word) == pytest.approx(wanted[name][index], abs=1e-6), (name, device)
     (tail,) = found["vds_max_v"]
     assert tail == "" if net in ("t", "s") else float(tail) == pytest.approx(wanted["vds_max_v"][0])
+
+
+# THE HIGHEST SUPPLY
+
+def test_highest_supply_leaves_the_fmax_search_out(tmp_path):
+    # The runs at 2.625 V judge headroom only. The supply current must not take the name that the search's test
+    # reads the supply from, or those runs search again.
+    done = simulate(tmp_path, (CASES / "latch_standin_pole.sp").read_text(),
+                    {"pole": pole_for(grid(4.5), 0.3), "swing": 0.3, "swing_n": 0.32}, vdd=2.625)
+    assert done.returncode == 0 and "Doing analysis" in done.stdout
+    assert_clean(done.stdout, done.stderr)
+    found = printed(done.stdout)
+    assert "fmax_ghz" not in found and found["supply_ma"]
+    assert done.stdout.splitlines().count(bench_message()) == 0

@@ -37,7 +37,7 @@ overlaps every other.
 
 The slave always holds against its data: while CK is low the master passes the next state to the slave's data
 pair. Since the latch lost R_G that pair carries almost none of the tail (0.012% at typ and 0.12% at slow, the
-latch's notes), and the divider swings 332.3 and 320.6 mV on Q at typ and slow (`make test` at commit 1530ff7).
+latch's notes), and the divider swings 332.3 and 320.7 mV on Q at typ and slow (`make test` at commit 1530ff7).
 
 Division rule
 -------------
