@@ -12,12 +12,13 @@ all: gds
 gds:
 	$(PYTHON) -m osvena.build
 
-# extracted netlists of the cells with a bench or timing, for characterisation
+# extracted netlists of the cells with a bench or timing, and of the fillers, for characterisation
 extract: gds
 	$(SIGNOFF) extract $(CONFIG) osv_buf_1
 	$(SIGNOFF) extract $(CONFIG) osv_bias_1
 	$(SIGNOFF) extract $(CONFIG) osv_latch_1
 	$(SIGNOFF) extract $(CONFIG) osv_div2_1
+	$(SIGNOFF) extract $(CONFIG) osv_fill_1 osv_fill_2 osv_fill_4
 
 # the wiring capacitance of the two sides of each differential pair, from the extracted netlists
 balance: extract

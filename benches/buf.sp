@@ -98,8 +98,8 @@ echo delay_ps = $&fall_ps
 * FMAX
 * The first run checks that 10 GHz passes, and eight halvings of 10 to 200 GHz follow. The source's
 * edges shrink to a fifth of the period, because 20 ps edges leave no square wave above 25 GHz.
-* Vectors made before a tran are lost with its plot, so the search state is kept in variables. The runs at the highest
-* supply judge headroom only, so they leave the search out.
+* Vectors made after a tran are lost with its plot at the next one, so the search state is kept in variables. The
+* runs at the highest supply judge headroom only, so they leave the search out.
 if supply > 2.55
   quit
 end

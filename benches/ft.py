@@ -63,6 +63,13 @@ def deck(header, model):
 def point(folder, target):
     """Collector current, fT extrapolated from h21, and fT from gm over the input capacitance, at one bias."""
     current = read_wrdata(folder / f"op_{target}", 1, least=1)[0, 1]
+
+    # A failed measure of the base leaves VB where the previous target set it, so the current is checked here.
+    wanted = float(target.removesuffix("m")) * 1e-3
+    if abs(current / wanted - 1) > CURRENT_TOLERANCE:
+        raise FtError(f"op_{target}: the collector carries {current * 1e3:.4g} mA, more than "
+                      f"{CURRENT_TOLERANCE:.0%} from its target")
+
     data = read_wrdata(folder / f"ac_{target}", 4)
     frequency = data[:, 0]
     collector = data[:, 1] + 1j * data[:, 2]

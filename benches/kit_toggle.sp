@@ -105,8 +105,8 @@ alter @vck_n[pulse] = [ $&vhigh $&vhigh 0 20p 20p 1n 2n ]
 * The first run checks that 1 GHz divides and measures clock-to-Q there, and four halvings of 1 to 8 GHz
 * follow. A toggle flop needs a clock-to-Q delay within every clock period, and no CLK to Q arc of sg13g2_dfrbp_1
 * in the 1.2 V or 1.08 V Liberty is under 170 ps, so 8 GHz (125 ps) is out of reach. Clock edges run from 0 to 100%
-* in a fifth of the period or 50 ps, whichever is shorter. Vectors made before a tran are lost with its plot, so the
-* search state is kept in variables.
+* in a fifth of the period or 50 ps, whichever is shorter. Vectors made after a tran are lost with its plot at the
+* next one, so the search state is kept in variables.
 set frequency = 1
 set low = 1
 set high = 8

@@ -129,8 +129,8 @@ echo supply_ma = $&supply_current
 * FMAX
 * CK stays high and D is a square wave. The first run checks that 2 GHz passes, and eight halvings of 2 to 50 GHz
 * follow. The source's edges shrink to a fifth of the period, because 20 ps edges leave no square wave above
-* 25 GHz. Vectors made before a tran are lost with its plot, so the search state is kept in variables. The runs at
-* the highest supply judge headroom only, so they leave the search out.
+* 25 GHz. Vectors made after a tran are lost with its plot at the next one, so the search state is kept in
+* variables. The runs at the highest supply judge headroom only, so they leave the search out.
 if supply > 2.55
   quit
 end

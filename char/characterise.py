@@ -12,6 +12,9 @@ from . import div2, latch, liberty
 from .measure import MeasureError, charge, edge, settled
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import pair_balance  # noqa: E402
 LIMITS = ROOT / "signoff" / "osvena.limits.toml"
 CONFIG = ROOT / "signoff" / "osvena.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -184,6 +187,18 @@ def buffer_figures(data, vdd, ramp):
 
 # LIBRARY
 
+def wiring(name, net):
+    """The wiring capacitance (F) of one net of a cell, from the netlist that `signoff extract` writes."""
+    path = EXTRACTED / f"{name}.spice"
+    try:
+        total = pair_balance.read(path).totals.get(net.lower())
+    except pair_balance.PairBalanceError as error:
+        raise CharacteriseError(str(error)) from None
+    if not total:
+        raise CharacteriseError(f"{path}: {net} carries no wiring capacitance")
+    return float(total)
+
+
 def cell_area(name):
     path = LEF / f"{name}.lef"
     try:
@@ -256,11 +271,16 @@ def library(corner, grid, latch_grid, divider_grid, bounds, vbias_capacitance, b
                                          for column in range(len(LOADS_PF))] for row in range(len(SLEWS_NS))])
                 for kind in liberty.DELAY_TABLES}
 
-    def constraint(kind):
+    def constraint(kind, complement=False):
+        """A setup or hold check of D, or of D_N, whose rising edge is D's falling one."""
         return {f"{edge}_constraint": (CONSTRAINT_TEMPLATE,
-                                       [[latch.stated(bounds[kind, edge == "rise", row, column]) * 1e9
+                                       [[latch.stated(bounds[kind, (edge == "rise") != complement, row, column]) * 1e9
                                          for column in range(len(SLEWS_NS))] for row in range(len(SLEWS_NS))])
                 for edge in ("rise", "fall")}
+
+    # the tables' ranges, beyond which a timer would extrapolate
+    limits_in = {"max_transition": SLEWS_NS[-1]}
+    limits_out = {"max_transition": SLEWS_NS[-1], "max_capacitance": LOADS_PF[-1]}
 
     centre = grid[middle]
     buffer = {
@@ -268,19 +288,23 @@ def library(corner, grid, latch_grid, divider_grid, bounds, vbias_capacitance, b
         "area": cell_area("osv_buf_1"),
         "leakage": {"A & !A_N": centre["supply", "A"] * vdd * 1e9, "!A & A_N": centre["supply", "!A"] * vdd * 1e9},
         "pins": [
-            {"name": "A", "direction": "input", "capacitance": centre["A", "capacitance"] * 1e12},
-            {"name": "A_N", "direction": "input", "capacitance": centre["A_N", "capacitance"] * 1e12},
+            {"name": "A", "direction": "input", "capacitance": centre["A", "capacitance"] * 1e12} | limits_in,
+            {"name": "A_N", "direction": "input", "capacitance": centre["A_N", "capacitance"] * 1e12} | limits_in,
             {"name": "VBIAS", "direction": "input", "capacitance": vbias_capacitance * 1e12},
             {"name": "Y", "direction": "output", "function": "A",
-             "timing": [{"related_pin": "A", "sense": "positive_unate", "tables": tables(grid, "Y")}]},
+             "timing": [{"related_pin": "A", "sense": "positive_unate", "tables": tables(grid, "Y")}]} | limits_out,
             {"name": "Y_N", "direction": "output", "function": "A_N",
-             "timing": [{"related_pin": "A_N", "sense": "positive_unate", "tables": tables(grid, "Y_N")}]},
+             "timing": [{"related_pin": "A_N", "sense": "positive_unate", "tables": tables(grid, "Y_N")}]}
+            | limits_out,
         ],
     }
     latch_centre = latch_grid[middle]
     states = {"CK & D & !D_N": ("supply", "CK & D"), "CK & !D & D_N": ("supply", "CK & !D"),
               "!CK & D & !D_N": ("supply", "clock_!CK & D"), "!CK & !D & D_N": ("supply", "clock_!CK & !D")}
     checks = [{"related_pin": "CK", "type": f"{kind}_falling", "tables": constraint(kind)} for kind in ("setup", "hold")]
+    # D_N moves with D, so a timer that sees it as a pin of its own gets D's checks with the edges exchanged
+    checks_n = [{"related_pin": "CK", "type": f"{kind}_falling", "tables": constraint(kind, complement=True)}
+                for kind in ("setup", "hold")]
     latch_cell = {
         "name": "osv_latch_1",
         "area": cell_area("osv_latch_1"),
@@ -288,20 +312,22 @@ def library(corner, grid, latch_grid, divider_grid, bounds, vbias_capacitance, b
         "groups": [{"head": "latch (IQ, IQN)", "attributes": {"data_in": "D", "enable": "CK"}}],
         "pins": [
             {"name": "D", "direction": "input", "capacitance": latch_centre["D", "capacitance"] * 1e12,
-             "timing": checks},
-            {"name": "D_N", "direction": "input", "capacitance": latch_centre["D_N", "capacitance"] * 1e12},
+             "timing": checks} | limits_in,
+            {"name": "D_N", "direction": "input", "capacitance": latch_centre["D_N", "capacitance"] * 1e12,
+             "timing": checks_n} | limits_in,
             {"name": "CK", "direction": "input", "clock": True,
-             "capacitance": latch_centre["CK", "clock_capacitance"] * 1e12},
-            {"name": "CK_N", "direction": "input", "capacitance": latch_centre["CK_N", "clock_capacitance"] * 1e12},
+             "capacitance": latch_centre["CK", "clock_capacitance"] * 1e12} | limits_in,
+            {"name": "CK_N", "direction": "input", "capacitance": latch_centre["CK_N", "clock_capacitance"] * 1e12}
+            | limits_in,
             {"name": "VBIAS", "direction": "input", "capacitance": vbias_capacitance * 1e12},
             {"name": "Q", "direction": "output", "function": "IQ", "timing": [
                 {"related_pin": "D", "sense": "positive_unate", "tables": tables(latch_grid, "Q")},
                 {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
-                 "tables": tables(latch_grid, "Q", "clock_")}]},
+                 "tables": tables(latch_grid, "Q", "clock_")}]} | limits_out,
             {"name": "Q_N", "direction": "output", "function": "IQN", "timing": [
                 {"related_pin": "D_N", "sense": "positive_unate", "tables": tables(latch_grid, "Q_N")},
                 {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
-                 "tables": tables(latch_grid, "Q_N", "clock_")}]},
+                 "tables": tables(latch_grid, "Q_N", "clock_")}]} | limits_out,
         ],
     }
     divider_centre = divider_grid[middle]
@@ -313,22 +339,26 @@ def library(corner, grid, latch_grid, divider_grid, bounds, vbias_capacitance, b
         "groups": [{"head": "ff (IQ, IQN)", "attributes": {"clocked_on": "CK", "next_state": "IQN"}}],
         "pins": [
             {"name": "CK", "direction": "input", "clock": True,
-             "capacitance": divider_centre["CK", "capacitance"] * 1e12},
-            {"name": "CK_N", "direction": "input", "capacitance": divider_centre["CK_N", "capacitance"] * 1e12},
+             "capacitance": divider_centre["CK", "capacitance"] * 1e12} | limits_in,
+            {"name": "CK_N", "direction": "input", "capacitance": divider_centre["CK_N", "capacitance"] * 1e12}
+            | limits_in,
             # two unit tails, each with the buffer's gate
             {"name": "VBIAS", "direction": "input", "capacitance": 2 * vbias_capacitance * 1e12},
             {"name": "Q", "direction": "output", "function": "IQ", "timing": [
                 {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
-                 "tables": tables(divider_grid, "Q")}]},
+                 "tables": tables(divider_grid, "Q")}]} | limits_out,
             {"name": "Q_N", "direction": "output", "function": "IQN", "timing": [
                 {"related_pin": "CK", "sense": "non_unate", "type": "rising_edge",
-                 "tables": tables(divider_grid, "Q_N")}]},
+                 "tables": tables(divider_grid, "Q_N")}]} | limits_out,
         ],
     }
     bias = {"name": "osv_bias_1", "area": cell_area("osv_bias_1"), "leakage": {"": bias_supply * vdd * 1e9},
             "pins": [{"name": "VBIAS", "direction": "output"}]}
+    # A filler only carries the rail, so its VBIAS is an input with the rail's own wiring, and the bias cell stays
+    # the net's one driver.
     fillers = [{"name": name, "area": cell_area(name), "attributes": {"dont_touch": "true"},
-                "pins": [{"name": "VBIAS", "direction": "inout"}]} for name in FILLERS]
+                "pins": [{"name": "VBIAS", "direction": "input", "capacitance": wiring(name, "VBIAS") * 1e12}]}
+               for name in FILLERS]
     templates = {DELAY_TEMPLATE: (("input_net_transition", SLEWS_NS), ("total_output_net_capacitance", LOADS_PF)),
                  CONSTRAINT_TEMPLATE: (("constrained_pin_transition", SLEWS_NS), ("related_pin_transition", SLEWS_NS))}
     return {"name": f"osvena_{corner['name']}", "corner": corner, "thresholds": THRESHOLDS, "templates": templates,

@@ -242,7 +242,7 @@ def clocked_figures(data, vdd):
                    for start in (fall, rise)]
         figures[pin, "capacitance"] = sum(charges) / len(charges) / INPUT_SWING
     figures["supply", "!CK & D"] = settled(time, data[I_VCC], rise - 5e-12)
-    figures["supply", "!CK & !D"] = settled(time, data[I_VCC], fall - 5e-12)
+    figures["supply", "!CK & !D"] = settled(time, data[I_VCC], next_rise - 5e-12)
     return figures
 
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -99,6 +100,25 @@ def parse(text):
     if index != len(stream):
         raise LibertyError("text follows the library group")
     return top
+
+
+def middle_point(template):
+    """(row, column) of the middle of a template's index_1 and index_2, each one quoted list of numbers."""
+    name = " ".join(template.args)
+    point = []
+    for key in ("index_1", "index_2"):
+        value = template.attributes.get(key)
+        if value is None:
+            raise LibertyError(f"lu_table_template {name} has no {key}")
+        texts = value[0].split(",") if isinstance(value, list) and len(value) == 1 else []
+        try:
+            numbers = [float(text) for text in texts]
+        except ValueError:
+            numbers = []
+        if not numbers or not all(math.isfinite(number) for number in numbers):
+            raise LibertyError(f"lu_table_template {name}: {key} {value!r} is not one quoted list of numbers")
+        point.append(len(numbers) // 2)
+    return tuple(point)
 
 
 def table_value(group, row, column):
@@ -234,8 +254,14 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         library = parse(options.liberty.read_text())
-        index = next(group for group in library.groups if group.kind == "lu_table_template")
-        middle = [len(index.attributes.get(key, [""])[0].split(",")) // 2 for key in ("index_1", "index_2")]
+        templates = library.children("lu_table_template")
+        if not templates:
+            raise LibertyError("no lu_table_template")
+        # Every table is read at one point, which must be the middle of each template.
+        points = {middle_point(template) for template in templates}
+        if len(points) > 1:
+            raise LibertyError(f"the templates have different middle points {sorted(points)}")
+        middle = points.pop()
         options.out.mkdir(parents=True, exist_ok=True)
         written = 0
         for cell in library.children("cell"):
@@ -246,8 +272,8 @@ def main(argv=None):
                 written += 1
         if not written:
             raise LibertyError(f"{options.liberty} has no cell with timing arcs")
-    except (OSError, LibertyError, StopIteration) as error:
-        print(f"verilog: {options.liberty}: {error or 'no lu_table_template'}", file=sys.stderr)
+    except (OSError, LibertyError) as error:
+        print(f"verilog: {options.liberty}: {error}", file=sys.stderr)
         return 1
     return 0
 

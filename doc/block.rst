@@ -36,10 +36,10 @@ were left off the net. The net is therefore special, and the strap in the column
 no rail stack, so the strap crosses the VCC and VEE rails without touching them. An osv_fill_4 there shorted VCC to
 VEE through its stacks' Metal4, which LVS found.
 
-The run of `make block` on the divider's change (commit 7cec606 and its datasheets) placed 79 fillers besides the
-four column cells, routed 1642 um of wire with 92 vias and left no violation of the router's rules. Sign-off's routed
-check in `make test` at commit 7cec606 found every row cell used as now drawn, no DRC violation in the kit's deck
-and 161 devices matched by LVS.
+The run of `make block` in `make test` at commit 21a1642 placed 68 fillers (the DEF's FILLER_ components) besides
+the four column cells, routed 1453 um of wire with 95 vias and left no violation of the router's rules. Sign-off's
+routed check in the same run found every row cell used as now drawn, no DRC violation in the kit's deck and 123
+devices matched by LVS.
 
 Rail current
 ------------

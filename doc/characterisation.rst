@@ -12,7 +12,7 @@ Runs
 
 Each corner takes nine transients of the buffer, one for each pair of input slew and load, and one AC run of its
 VBIAS pin. Every run drives the buffer from the extracted bias cell at the same corner. The runs go side by side, one
-ngspice process per core and one thread each. Nothing is searched, so no run count is needed.
+ngspice process per core that the run may use, and one thread each. The buffer's runs search nothing.
 
 =====================  =========================================================================================
 item                   value
@@ -30,11 +30,16 @@ VBIAS capacitance      imaginary part of the VBIAS pin's admittance at 1 MHz, VB
 The arcs are A to Y and A_N to Y_N, each positive unate, with Y = A and Y_N = A_N as the functions. Sign-off's arcs
 check drives each pair together, as `legal = "A ^ A_N"` asks, and simulates every table again at one grid point and
 at its bends. VBIAS is an input pin of the buffer with a capacitance and no timing. The bias cell has an output pin
-VBIAS, its supply as leakage and no arcs, and the fillers carry VBIAS as an inout pin.
+VBIAS, its supply as leakage and no arcs. The fillers carry VBIAS as an input pin whose capacitance is the rail's
+own wiring in the netlist that `signoff extract` writes, so that the bias cell is the one driver of the net that a
+timer sees (tests/test_sta.py reads the routed block's netlist with OpenSTA). Every signal pin states the tables'
+ranges as its max_transition (40 ps), and every output its max_capacitance (50 fF), beyond which a timer would
+extrapolate. The operating conditions name the MOS corner as a process index, 1 for tt and 2 for ss, which no
+k-factor uses.
 
 The VBIAS capacitance is the only Liberty figure that sign-off does not simulate again. tests/test_char.py holds it
-against a hand figure for the tail's gate in saturation (two thirds of W L Cox and both overlaps, about 153 fF). The
-characterised value is 158.5 fF at typ.
+against a hand figure for the tail's gate in saturation (two thirds of W L Cox and both overlaps, about 153 fF), and
+the divider's against two such tails. The characterised value is 158.5 fF at typ for one tail.
 
 The fixture that sign-off places beside the buffer runs its bias cell from a controlled copy of VCC. Sign-off's
 leakage check reads the power of every voltage source in the run, and the bias cell on VCC itself would add its
@@ -57,7 +62,8 @@ stored 250 ps after CK falls. Hold holds if, with D leaving the stored value, ne
 the gap between the configuration's output levels (75 mV), the allowance that sign-off's arcs check uses, from where
 a run with the same clock edge and D standing puts it. The falling clock alone moves a held 0 of the latch by up to
 97 mV at typ at that load (the latch's notes), which D is not to blame for. The library states each boundary moved
-outward by 10% of its size.
+outward by 10% of its size. D_N carries D's checks with the rising and falling tables exchanged, because it moves
+with D and a timer reads it as a pin of its own.
 
 The divider's runs start from its power-up state (Q low) and raise CK twice, 4 ns apart, for CK to Q of both
 edges. Its Liberty cell is a flip-flop group `ff (IQ, IQN)` with `next_state : "IQN"` clocked on CK, and

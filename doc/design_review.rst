@@ -6,7 +6,7 @@ with the bias cell. The cases S1 to S4 came from a second reading of the plan an
 the work on the first cells, D6 to D10 from a measurement of the first two drawn cells with klayout.db, OpenROAD and
 ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, D17 from the routed block,
 D18 to D21 from the latch, D22 from the divide-by-2, R19 from the architecture's third review, and D23 and D24
-from the latch redrawn without R_G.
+from the latch redrawn without R_G, D25 and D26 from a reading of the views and measures with planted defects.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Not built yet" names what will cover the row once the part exists, and every such part stands in signoff/pending.
 
@@ -318,3 +318,20 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
      - A hold trial is judged against the run in which D stays, and setup and hold are found at the lightest load
        of the tables. The hold search runs to 75 ps.
      - arcs: hold of both D edges at typ and slow; tests/test_char.py
+   * - D25
+     - The fillers' VBIAS was an inout pin in Liberty and Verilog, so OpenSTA counted every filler as a driver of
+       VBIAS (75 on the routed block). D_N had no setup or hold, and no pin stated the tables' ranges.
+     - degrades a user's timing
+     - A filler's VBIAS is an input with the rail's own extracted capacitance. D_N takes D's checks with the rising
+       and falling tables exchanged. Every signal pin states max_transition and every output max_capacitance.
+     - tests/test_sta.py (one driver of VBIAS at both corners); tests/test_char.py; arcs, 198 items at typ and slow
+   * - D26
+     - Seven planted defects passed every test (a datasheet's corners exchanged, a held swing read while
+       transparent, a wide period tolerance, a doubled bandwidth factor, a transposed constraint table, the
+       divider's and the latch's leakage states mixed), the latch's "!CK & !D" leakage was read while CK was
+       high, an ngspice error on standard error passed, and a missing Liberty index read as the first point.
+     - degrades: wrong figures pass
+     - Each defect gets a test that fails on it, the three faults are repaired, and a test that only repeated
+       sign-off's rebuilt check is gone.
+     - tests/test_planted.py (each planted patch of tests/cases applied to a copy fails its named tests);
+       tests/test_char.py, tests/test_spice.py, tests/test_ft.py

@@ -1,9 +1,11 @@
+import re
 import subprocess
 from pathlib import Path
 
 import numpy
 
 OSDI = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "osdi"
+FAILED_MEASURE = re.compile(r"\s*meas\w*\s.*failed!\s*", re.I)
 
 
 class SpiceError(Exception):
@@ -28,7 +30,8 @@ def osdi_beside(header):
 
 
 def simulate(folder, name, text):
-    """Run one deck in batch mode in folder, which holds its .spiceinit; any error of ngspice fails."""
+    """Run one deck in batch mode in folder, which holds its .spiceinit. An error line on either stream fails, and so
+    does a failed measure, after which the deck would run on with an earlier value."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -37,7 +40,9 @@ def simulate(folder, name, text):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SpiceError(f"ngspice failed on {path} (exit {done.returncode})")
-    errors = [line for line in done.stdout.splitlines() if line.lower().startswith("error")]
+    errors = [line.strip() for stream in (done.stdout, done.stderr) for line in stream.splitlines()
+              if line.strip().lower().startswith("error")]
+    errors += [line.strip() for line in done.stdout.splitlines() if FAILED_MEASURE.fullmatch(line)]
     if errors:
         raise SpiceError(f"ngspice reported {errors[0]!r} on {path}")
 

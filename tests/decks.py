@@ -1,4 +1,8 @@
+import os
 import re
+from pathlib import Path
+
+from osvena.spice import OSDI
 
 FIGURE = re.compile(r"(\w+) =(?: (.*))?")
 
@@ -33,3 +37,15 @@ def printed(stdout, names):
         if match and match[1] in names:
             found.setdefault(match[1], []).append(match[2] or "")
     return found
+
+
+def stand_in_models(folder, case):
+    """The kit's compiled models linked into folder, and the stand-in model library of case copied beside them, as a
+    Python bench finds its models."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / OSDI
+    assert kit.is_dir(), f"no compiled models in {kit}"
+    (folder / "osdi").symlink_to(kit)
+    (folder / "models").mkdir()
+    library = folder / "models" / "standin.lib"
+    library.write_text(Path(case).read_text())
+    return library

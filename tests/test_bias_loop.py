@@ -6,10 +6,12 @@ import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bias_loop  # noqa: E402
 from bias_loop import LoopError  # noqa: E402
+import decks  # noqa: E402
 
 NETLIST = """* extracted
 .subckt osv_bias_1 VCC VEE VBIAS
@@ -197,3 +199,74 @@ def test_netlist_without_the_break_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert bias_loop.main() == 1
     assert "0 rppd" in capsys.readouterr().err
+
+
+# BANDWIDTH FROM THE STEP
+
+GAIN, POLE = 1000, 100e3        # one-pole loop gain and its pole, Hz
+
+
+def bench_environment(monkeypatch, tmp_path, library, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* stand-in\n.lib {library} typ\n.param vdd=2.5\n")
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / "run").mkdir()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def one_pole_run(folder, name, text):
+    """Stands in for ngspice: the loop gain GAIN / (1 + s / POLE), and the falling step of its closed loop, whose
+    pole lies at POLE * (1 + GAIN)."""
+    folder = Path(folder)
+    if name.startswith("ac_"):
+        frequency = numpy.logspace(3, 10, 281)
+        loop = GAIN / (1 + 1j * frequency / POLE)
+        rows = [f"{at:.9e} {value.real:.9e} {at:.9e} {value.imag:.9e}" for at, value in zip(frequency, loop)]
+    else:
+        tau = 1 / (2 * math.pi * POLE * (1 + GAIN))
+        time = numpy.concatenate([numpy.linspace(0, bias_loop.STEP_AT, 21),
+                                  bias_loop.STEP_AT + numpy.arange(1, 20001) * 1e-12])
+        after = numpy.clip(time - bias_loop.STEP_AT, 0, None)
+        value = 1.2 - GAIN / (1 + GAIN) * bias_loop.STEP_V * (1 - numpy.exp(-after / tau))
+        rows = [f"{at:.12e} {level:.12e}" for at, level in zip(time, value)]
+    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_bandwidth_of_a_one_pole_step(tmp_path, monkeypatch, capsys):
+    """The step rises from 10% to 90% in tau ln 9 (3.49 ns), and the bandwidth of the closed loop is 1 / (2 pi tau),
+    100.1 MHz. The bench takes 0.35 for ln 9 / (2 pi), which is 0.1% high."""
+    (tmp_path / "osdi").mkdir()
+    (tmp_path / "osdi" / "psp103.osdi").write_text("")
+    bench_environment(monkeypatch, tmp_path, tmp_path / "models" / "cornerMOSlv.lib",
+                      NETLIST.format(first="f", second="fm"))
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(bias_loop, "simulate", one_pole_run)
+    assert bias_loop.main() == 0
+    found = figures(capsys.readouterr().out)
+    tau = 1 / (2 * math.pi * POLE * (1 + GAIN))
+    assert found["ugf_step_mhz"] == pytest.approx(1 / (2 * math.pi * tau) / 1e6, rel=0.003)
+    assert found["ugf_mhz"] == pytest.approx(POLE * math.sqrt(GAIN ** 2 - 1) / 1e6, rel=0.001)
+    assert found["ugf_gap_pct"] < 0.3
+
+
+def test_unity_gain_frequency_of_a_stand_in_loop(tmp_path, monkeypatch, capsys):
+    """The stand-in cell's loop gain is 1000 / (1 + s / (2 pi 100 kHz)), run by ngspice through the bench. Its
+    unity-gain frequency is 100 kHz * sqrt(1000^2 - 1) and its phase margin 180 - atan(1000) in degrees."""
+    library = decks.stand_in_models(tmp_path, CASES / "bias_loop_standin_models.lib")
+    (tmp_path / "cdl").mkdir()
+    (tmp_path / "cdl" / "osv_buf_1.cdl").write_text((CASES / "bias_loop_standin_buffer.sp").read_text())
+    bench_environment(monkeypatch, tmp_path, library, (CASES / "bias_loop_standin_cell.sp").read_text())
+    monkeypatch.chdir(tmp_path)
+    assert bias_loop.main() == 0
+    found = figures(capsys.readouterr().out)
+    ugf = 100e3 * math.sqrt(1000 ** 2 - 1) / 1e6
+    assert ugf == pytest.approx(100.0, abs=0.05)
+    assert found["ugf_step_mhz"] == pytest.approx(ugf, rel=0.01)
+    assert found["ugf_mhz"] == found["ugf_32_mhz"] == pytest.approx(ugf, rel=0.002)
+    assert found["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(1000)), abs=0.05)

@@ -1,4 +1,6 @@
+import collections
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -8,11 +10,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from char import characterise, latch, liberty, verilog  # noqa: E402
+from char import characterise, div2, latch, liberty, verilog  # noqa: E402
 from char.measure import MeasureError, charge, crossing, edge, settled  # noqa: E402
 from char.verilog import LibertyError  # noqa: E402
 
 LIB = ROOT / "lib"
+CASES = ROOT / "tests" / "cases"
 
 
 # WAVEFORMS
@@ -88,7 +91,7 @@ def test_charge_window_without_samples_fails():
 # LIBERTY
 
 def small_library():
-    corner = {"name": "typ", "vdd": 2.5, "temp": 25}
+    corner = {"name": "typ", "process": "tt", "vdd": 2.5, "temp": 25}
     tables = {kind: ("delay_2x2", [[base + row * 0.001 + column * 0.002 for column in range(2)] for row in range(2)])
               for kind, base in (("cell_rise", 0.005), ("rise_transition", 0.01), ("cell_fall", 0.006),
                                  ("fall_transition", 0.011))}
@@ -137,6 +140,14 @@ def one_cell(cell):
     library = small_library()
     library["cells"] = [cell]
     return verilog.parse(liberty.write(library)).children("cell")[0]
+
+
+def cell_of(library, name):
+    return next(cell for cell in library.children("cell") if cell.args == [name])
+
+
+def pin_of(cell, name):
+    return next(pin for pin in cell.children("pin") if pin.args == [name])
 
 
 def test_written_library_reads_back():
@@ -244,12 +255,6 @@ def test_unknown_timing_type_fails():
         verilog.delays(one_cell(latch), 1, 1)
 
 
-def test_committed_verilog_is_the_one_generated(tmp_path):
-    assert verilog.main([str(LIB / "osvena_typ.lib"), "--out", str(tmp_path)]) == 0
-    for cell in ("osv_buf_1", "osv_latch_1"):
-        assert (tmp_path / f"{cell}.v").read_text() == (ROOT / "verilog" / f"{cell}.v").read_text(), cell
-
-
 @pytest.mark.parametrize("text, complaint", [
     ("library (x) { cell (a) { area : 1; }", "expected '}'"),
     ("library (x) { cell (a) { area 1; } }", "expected '\\('"),
@@ -282,6 +287,57 @@ def test_garbled_liberty_file_fails_the_generator(tmp_path, capsys):
 
 def test_missing_liberty_file_fails_the_generator(tmp_path):
     assert verilog.main([str(tmp_path / "none.lib"), "--out", str(tmp_path / "out")]) == 1
+
+
+def wide_library():
+    """A buffer whose delay tables have three slews by five loads, every entry different."""
+    library = small_library()
+    slews, loads = (0.005, 0.015, 0.04), (0.005, 0.01, 0.02, 0.035, 0.05)
+    library["templates"] = {"delay_3x5": (("input_net_transition", slews), ("total_output_net_capacitance", loads))}
+    tables = {kind: ("delay_3x5", [[base + row * 0.001 + column * 0.0002 for column in range(len(loads))]
+                                   for row in range(len(slews))])
+              for kind, base in (("cell_rise", 0.005), ("rise_transition", 0.01), ("cell_fall", 0.006),
+                                 ("fall_transition", 0.011))}
+    library["cells"][0]["pins"][2]["timing"][0]["tables"] = tables
+    return library
+
+
+def generate(tmp_path, text):
+    path = tmp_path / "osvena_typ.lib"
+    path.write_text(text)
+    return verilog.main([str(path), "--out", str(tmp_path / "out")])
+
+
+def test_generator_reads_the_middle_slew_and_load(tmp_path):
+    assert generate(tmp_path, liberty.write(wide_library())) == 0
+    assert "(A => Y) = (6.40, 7.40);" in (tmp_path / "out" / "osv_buf_1.v").read_text()
+
+
+@pytest.mark.parametrize("old, new, complaint", [
+    ('index_1 ("0.005, 0.015, 0.04");', "", "delay_3x5 has no index_1"),
+    ('index_2 ("0.005, 0.01, 0.02, 0.035, 0.05");', "", "delay_3x5 has no index_2"),
+    ('index_1 ("0.005, 0.015, 0.04")', 'index_1 ("0.005, 0.015 0.04")', "index_1 .* is not one quoted list"),
+    ('index_1 ("0.005, 0.015, 0.04")', 'index_1 ("0.005, nan, 0.04")', "index_1 .* is not one quoted list"),
+    ('index_1 ("0.005, 0.015, 0.04")', "index_1 (0.005, 0.015, 0.04)", "index_1 .* is not one quoted list"),
+    ('index_2 ("0.005, 0.01, 0.02, 0.035, 0.05")', 'index_2 ("")', "index_2 .* is not one quoted list"),
+    ('index_2 ("0.005, 0.01, 0.02, 0.035, 0.05");', "index_2 : 0.02;", "index_2 .* is not one quoted list"),
+])
+def test_missing_or_garbled_index_fails_the_generator(tmp_path, capsys, old, new, complaint):
+    text = liberty.write(wide_library())
+    assert old in text
+    assert generate(tmp_path, text.replace(old, new)) == 1
+    assert re.search(complaint, capsys.readouterr().err)
+    assert not (tmp_path / "out" / "osv_buf_1.v").exists()
+
+
+@pytest.mark.parametrize("loads, status", [(5, 0), (3, 1)])
+def test_templates_with_another_middle_fail_the_generator(tmp_path, capsys, loads, status):
+    # Every table is read at one point, so a second template must share the first one's middle.
+    library = wide_library()
+    library["templates"]["constraint_3x3"] = (("constrained_pin_transition", (0.005, 0.015, 0.04)),
+                                              ("related_pin_transition", (0.005, 0.01, 0.02, 0.035, 0.05)[:loads]))
+    assert generate(tmp_path, liberty.write(library)) == status
+    assert ("different middle points" in capsys.readouterr().err) == bool(status)
 
 
 # CHARACTERISATION
@@ -322,16 +378,170 @@ def test_vbias_capacitance_against_a_hand_figure():
     """Sign-off does not simulate the VBIAS pin's capacitance, so it is held against the tail's gate in saturation:
     two thirds of W L Cox plus the two overlaps W lov Cox, with the kit's oxide (toxo 2.2404 nm, relative
     permittivity 3.9) and overlap (lov 29.4 nm less 9 nm after layout) for 26.5 by 0.5 um. That is about 153 fF.
-    The buffer and the latch have the same unit tail."""
+    The buffer and the latch have the same unit tail, and the divider's VBIAS drives the tails of its two latches,
+    about 306 fF. The 30% tolerance keeps half or twice a figure out."""
     cox = 3.9 * 8.854e-12 / 2.2404e-9                       # F per m2
     width, length, overlap = 26.5e-6, 0.5e-6, 29.423e-9 - 9e-9
     hand = (2 / 3 * width * length + 2 * width * overlap) * cox * 1e12   # pF
     assert hand == pytest.approx(0.153, abs=0.002)
+    tails = {"osv_buf_1": 1, "osv_latch_1": 1, "osv_div2_1": 2}
     for name in ("typ", "slow"):
-        for cell in verilog.parse((LIB / f"osvena_{name}.lib").read_text()).children("cell"):
-            if cell.args[0] in ("osv_buf_1", "osv_latch_1"):
-                pin = next(pin for pin in cell.children("pin") if pin.args == ["VBIAS"])
-                assert float(pin.attributes["capacitance"]) == pytest.approx(hand, rel=0.3), (name, cell.args[0])
+        library = verilog.parse((LIB / f"osvena_{name}.lib").read_text())
+        for cell, count in tails.items():
+            pin = pin_of(cell_of(library, cell), "VBIAS")
+            assert float(pin.attributes["capacitance"]) == pytest.approx(count * hand, rel=0.3), (name, cell)
+
+
+# CHARACTERISED LIBRARY
+
+SUPPLIES = {"osv_buf_1": {("supply", "A"): 1.0501e-3, ("supply", "!A"): 1.0507e-3},
+            "osv_latch_1": {("supply", "CK & D"): 1.5563e-3, ("supply", "CK & !D"): 1.5561e-3,
+                            ("supply", "clock_!CK & D"): 1.5569e-3, ("supply", "clock_!CK & !D"): 1.5566e-3},
+            "osv_div2_1": {("supply", "CK"): 3.1172e-3, ("supply", "!CK"): 3.1165e-3}}
+LEAKAGE = {"osv_buf_1": {"A & !A_N": ("supply", "A"), "!A & A_N": ("supply", "!A")},
+           "osv_latch_1": {"CK & D & !D_N": ("supply", "CK & D"), "CK & !D & D_N": ("supply", "CK & !D"),
+                           "!CK & D & !D_N": ("supply", "clock_!CK & D"),
+                           "!CK & !D & D_N": ("supply", "clock_!CK & !D")},
+           "osv_div2_1": {"CK & !CK_N": ("supply", "CK"), "!CK & CK_N": ("supply", "!CK")}}
+BOUND_BASES = {("setup", True): 4e-12, ("setup", False): 14e-12, ("hold", True): 24e-12, ("hold", False): 34e-12}
+VBIAS_CAPACITANCE = 0.1585e-12
+
+
+def grid(cell):
+    """Figures at each slew and load in which every delay, transition and capacitance is 10 + row + 3 column (ps or
+    fF) and the supply currents are the cell's own."""
+    points = {}
+    for row in range(len(characterise.SLEWS_NS)):
+        for column in range(len(characterise.LOADS_PF)):
+            figures = collections.defaultdict(lambda value=(10 + row + 3 * column) * 1e-12: value)
+            figures.update(SUPPLIES[cell])
+            points[row, column] = figures
+    return points
+
+
+def bound(kind, rising, row, column):
+    """A setup or hold boundary that differs at every point of every table."""
+    return BOUND_BASES[kind, rising] + (row + 3 * column) * 1e-12
+
+
+@pytest.fixture
+def characterised(monkeypatch):
+    monkeypatch.setattr(characterise, "cell_area", lambda name: 100.0)
+    monkeypatch.setattr(characterise, "EXTRACTED", CASES / "fillers")
+    corner = {"name": "typ", "process": "tt", "vdd": 2.5, "temp": 25}
+    size = range(len(characterise.SLEWS_NS))
+    bounds = {(kind, rising, row, column): bound(kind, rising, row, column)
+              for kind, rising in BOUND_BASES for row in size for column in size}
+    library = characterise.library(corner, grid("osv_buf_1"), grid("osv_latch_1"), grid("osv_div2_1"), bounds,
+                                   VBIAS_CAPACITANCE, 0.75e-3)
+    return verilog.parse(liberty.write(library))
+
+
+def test_constraint_tables_place_the_d_slew_in_rows(characterised):
+    template = next(group for group in characterised.children("lu_table_template")
+                    if group.args == [characterise.CONSTRAINT_TEMPLATE])
+    assert template.attributes["variable_1"] == "constrained_pin_transition"
+    timings = {timing.attributes["timing_type"]: timing
+               for timing in pin_of(cell_of(characterised, "osv_latch_1"), "D").children("timing")}
+    size = range(len(characterise.SLEWS_NS))
+    for kind, rising in BOUND_BASES:
+        table = next(group for group in timings[f"{kind}_falling"].groups
+                     if group.kind == ("rise" if rising else "fall") + "_constraint")
+        assert table.args == [characterise.CONSTRAINT_TEMPLATE]
+        for row in size:
+            for column in size:
+                expected = latch.stated(bound(kind, rising, row, column)) * 1e9
+                assert verilog.table_value(table, row, column) == pytest.approx(expected, rel=1e-5), \
+                    (kind, rising, row, column)
+
+
+def test_delay_tables_place_the_input_slew_in_rows(characterised):
+    timing = pin_of(cell_of(characterised, "osv_buf_1"), "Y").children("timing")[0]
+    table = next(group for group in timing.groups if group.kind == "cell_rise")
+    for row in range(len(characterise.SLEWS_NS)):
+        for column in range(len(characterise.LOADS_PF)):
+            assert verilog.table_value(table, row, column) == pytest.approx((10 + row + 3 * column) * 1e-3)
+
+
+def test_leakage_states_keep_their_labels(characterised):
+    for name, states in LEAKAGE.items():
+        written = {group.attributes["when"]: float(group.attributes["value"])
+                   for group in cell_of(characterised, name).groups if group.kind == "leakage_power"}
+        expected = {when: SUPPLIES[name][key] * 2.5 * 1e9 for when, key in states.items()}
+        assert written == pytest.approx(expected, rel=1e-6), name
+
+
+def test_divider_vbias_is_two_tails(characterised):
+    for name, tails in (("osv_buf_1", 1), ("osv_latch_1", 1), ("osv_div2_1", 2)):
+        capacitance = float(pin_of(cell_of(characterised, name), "VBIAS").attributes["capacitance"])
+        assert capacitance == pytest.approx(tails * VBIAS_CAPACITANCE * 1e12, rel=1e-5), name
+
+
+def test_constraints_are_searched_with_the_d_slew_in_rows(monkeypatch):
+    monkeypatch.setattr(latch, "boundary", lambda corner, netlists, vbias, folder, name, kind, rising, data_ramp,
+                        clock_ramp, load, allowed: (kind, rising, data_ramp, clock_ramp))
+    slews = characterise.SLEWS_NS
+    found = latch.constraints(None, "", 0.6, None, slews, lambda slew: slew * 1e-9, 0.005, 0.075, 1)
+    assert len(found) == 4 * len(slews) ** 2
+    for (kind, rising, row, column), value in found.items():
+        assert value == (kind, rising, slews[row] * 1e-9, slews[column] * 1e-9)
+
+
+# SUPPLY READINGS
+
+def levels(time, points):
+    return numpy.interp(time, [moment for moment, _ in points], [level for _, level in points])
+
+
+def settling(time, target, constant=100e-12):
+    """target approached with one time constant, as the supply current settles after each change of state."""
+    value = numpy.empty_like(target)
+    value[0] = target[0]
+    for index in range(1, len(time)):
+        share = 1 - math.exp(-(time[index] - time[index - 1]) / constant)
+        value[index] = value[index - 1] + (target[index] - value[index - 1]) * share
+    return value
+
+
+@pytest.mark.parametrize("high, low", [(3.1172e-3, 3.1165e-3), (3.1165e-3, 3.1172e-3)])
+def test_divider_supply_is_read_in_each_clock_state(high, low):
+    vdd, ramp = 2.5, 25e-12
+    first, _, second = div2.EDGES
+    time = numpy.arange(0, div2.STOP + 0.5e-12, 1e-12)
+    clock = latch.steps(vdd, False, [(start, ramp) for start in div2.EDGES])
+    output = latch.steps(vdd, False, [(first + 15e-12, 20e-12), (second + 15e-12, 20e-12)])
+    data = numpy.zeros((8, len(time)))
+    data[div2.TIME] = time
+    data[div2.CK], data[div2.CK_N] = levels(time, clock), levels(time, latch.complement(clock, vdd))
+    data[div2.Q], data[div2.Q_N] = levels(time, output), levels(time, latch.complement(output, vdd))
+    data[div2.I_VCC] = settling(time, numpy.where(data[div2.CK] > vdd - 0.15, high, low))
+    found = div2.figures(data, vdd)
+    assert found["supply", "CK"] == pytest.approx(high, abs=1e-10)
+    assert found["supply", "!CK"] == pytest.approx(low, abs=1e-10)
+
+
+@pytest.mark.parametrize("order", [(1.5563e-3, 1.5561e-3, 1.5569e-3, 1.5566e-3),
+                                   (1.5566e-3, 1.5569e-3, 1.5561e-3, 1.5563e-3)])
+def test_latch_supply_is_read_while_it_holds_each_value(order):
+    # The four states draw different currents, each reached with a 100 ps time constant, so a reading in the wrong
+    # state or too soon after an edge is off.
+    vdd, ramp = 2.5, 25e-12
+    fall, data_rise, rise, second_fall, data_fall, next_rise = latch.CLOCKED
+    supplies = dict(zip(((True, True), (True, False), (False, True), (False, False)), order))
+    time = numpy.arange(0, latch.CLOCKED_STOP + 0.5e-12, 1e-12)
+    clock = latch.steps(vdd, True, [(fall, ramp), (rise, ramp), (second_fall, ramp), (next_rise, ramp)])
+    stimulus = latch.steps(vdd, False, [(data_rise, ramp), (data_fall, ramp)])
+    output = latch.steps(vdd, False, [(rise + 15e-12, 20e-12), (next_rise + 15e-12, 20e-12)])
+    data = numpy.zeros((12, len(time)))
+    data[latch.TIME] = time
+    for index, complement, points in ((latch.CK, latch.CK_N, clock), (latch.D, latch.D_N, stimulus),
+                                      (latch.Q, latch.Q_N, output)):
+        data[index], data[complement] = levels(time, points), levels(time, latch.complement(points, vdd))
+    states = zip(data[latch.CK] > vdd - 0.15, data[latch.D] > vdd - 0.15)
+    data[latch.I_VCC] = settling(time, numpy.array([supplies[state] for state in states]))
+    found = latch.clocked_figures(data, vdd)
+    assert found["supply", "!CK & D"] == pytest.approx(supplies[False, True], abs=1e-10)
+    assert found["supply", "!CK & !D"] == pytest.approx(supplies[False, False], abs=1e-10)
 
 
 # LATCH SEARCHES
@@ -420,3 +630,78 @@ def test_held_allowance_is_half_the_gap_of_the_output_levels(tmp_path):
         characterise.held_allowance("osv_latch_1", "Q", 2.5, path)
     with pytest.raises(characterise.CharacteriseError, match="gives no levels"):
         characterise.held_allowance("osv_latch_1", "Q_N", 2.5, path)
+
+
+def test_d_n_checks_are_those_of_d_with_the_edges_exchanged(characterised):
+    latch_cell = cell_of(characterised, "osv_latch_1")
+    checks = {pin: {timing.attributes["timing_type"]: timing for timing in pin_of(latch_cell, pin).children("timing")}
+              for pin in ("D", "D_N")}
+    assert set(checks["D_N"]) == {"setup_falling", "hold_falling"}
+    for kind in checks["D_N"]:
+        assert checks["D_N"][kind].attributes["related_pin"] == "CK"
+        tables = {pin: {group.kind: group for group in checks[pin][kind].groups} for pin in ("D", "D_N")}
+        for edge, other in (("rise", "fall"), ("fall", "rise")):
+            for row in range(len(characterise.SLEWS_NS)):
+                for column in range(len(characterise.SLEWS_NS)):
+                    assert verilog.table_value(tables["D_N"][f"{edge}_constraint"], row, column) == pytest.approx(
+                        verilog.table_value(tables["D"][f"{other}_constraint"], row, column)), (kind, edge)
+        assert verilog.table_value(tables["D_N"]["rise_constraint"], 0, 0) != pytest.approx(
+            verilog.table_value(tables["D_N"]["fall_constraint"], 0, 0))
+
+
+def test_signal_pins_carry_the_tables_ranges(characterised):
+    for cell in characterised.children("cell"):
+        for pin in cell.children("pin"):
+            attributes = pin.attributes
+            if pin.args == ["VBIAS"]:
+                assert "max_transition" not in attributes
+                continue
+            assert float(attributes["max_transition"]) == characterise.SLEWS_NS[-1], (cell.args, pin.args)
+            if attributes["direction"] == "output":
+                assert float(attributes["max_capacitance"]) == characterise.LOADS_PF[-1], (cell.args, pin.args)
+            else:
+                assert "max_capacitance" not in attributes
+
+
+def test_filler_vbias_is_an_input_with_the_rail_wiring(characterised):
+    # the case netlists hold these sums of their wiring capacitors on VBIAS
+    for name, femto in (("osv_fill_1", 0.07201), ("osv_fill_2", 0.11), ("osv_fill_4", 0.19329)):
+        pin = pin_of(cell_of(characterised, name), "VBIAS")
+        assert pin.attributes["direction"] == "input"
+        assert float(pin.attributes["capacitance"]) == pytest.approx(femto * 1e-3, rel=1e-4), name
+    drivers = [cell.args[0] for cell in characterised.children("cell") for pin in cell.children("pin")
+               if pin.args == ["VBIAS"] and pin.attributes["direction"] != "input"]
+    assert drivers == ["osv_bias_1"]
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("", "is empty"),
+    (".subckt osv_fill_1 VCC VEE VBIAS\nCw0 VCC VEE 1e-16\n.ends\n", "carries no wiring capacitance"),
+])
+def test_filler_without_vbias_wiring_fails(tmp_path, monkeypatch, text, complaint):
+    monkeypatch.setattr(characterise, "EXTRACTED", tmp_path)
+    (tmp_path / "osv_fill_1.spice").write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=complaint):
+        characterise.wiring("osv_fill_1", "VBIAS")
+
+
+def test_missing_filler_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "EXTRACTED", tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="missing"):
+        characterise.wiring("osv_fill_1", "VBIAS")
+
+
+@pytest.mark.parametrize("process, index", [("tt", "1"), ("ss", "2")])
+def test_operating_conditions_name_the_process_corner(process, index):
+    library = small_library()
+    library["corner"] = library["corner"] | {"process": process}
+    parsed = verilog.parse(liberty.write(library))
+    conditions = next(iter(parsed.children("operating_conditions")))
+    assert conditions.attributes["process"] == index and parsed.attributes["nom_process"] == index
+
+
+def test_corner_without_a_process_index_fails():
+    library = small_library()
+    library["corner"] = library["corner"] | {"process": "nokit"}
+    with pytest.raises(ValueError, match="no process index"):
+        liberty.write(library)

@@ -1,6 +1,8 @@
 import os
+import re
 import shutil
 import sys
+import tomllib
 from decimal import Decimal
 from pathlib import Path
 
@@ -14,6 +16,7 @@ from osvena.datasheet import DatasheetError  # noqa: E402
 from osvena.spice import OSDI, read_wrdata, simulate, spiceinit  # noqa: E402
 
 SHEETS = ROOT / "doc" / "datasheets"
+LIMITS = ROOT / "signoff" / "osvena.limits.toml"
 
 
 def copied(tmp_path, cell, old=None, new=None):
@@ -156,6 +159,48 @@ def test_written_sheet_reads_back(tmp_path):
               for where in (f"typ{suffix}", f"slow{suffix}")}
     (tmp_path / "osv_buf_1.rst").write_text(datasheet.write("osv_buf_1", values, "a test run"))
     assert datasheet.check("osv_buf_1", tmp_path) == []
+
+
+def test_figure_rows_keep_each_corner_and_position():
+    entries = [entry for entry in datasheet.BUFFER_FIGURES if entry[1] in ("buf_swing", "buf_fmax", "buf_vce_max")]
+    values = {("buf_swing", "typ"): [301.04, 297.57], ("buf_swing", "slow"): [288.21, 290.66],
+              ("buf_fmax", "typ"): [41.23], ("buf_fmax", "slow"): [44.61],
+              ("buf_vce_max", "typ vdd=2.625"): [1.2014, 1.1871], ("buf_vce_max", "slow vdd=2.625"): [1.1762, 1.2153]}
+    assert datasheet.figure_rows(values, entries) == [
+        ("figure", "typ", "slow"),
+        ("swing of Y (mV)", "301.0", "288.2"),
+        ("swing of Y_N (mV)", "297.6", "290.7"),
+        ("fmax (GHz)", "41.2", "44.6"),
+        ("largest VCE of QR at 2.625 V (V)", "1.201", "1.176"),
+        ("largest VCE of QL at 2.625 V (V)", "1.187", "1.215"),
+    ]
+
+
+# VCC is 2.5 V at typ and 2.375 V at slow.
+@pytest.mark.parametrize("typ, slow, text", [
+    (0.5, 0.8, "The power, that current times VCC, is 1.25 mW (typ) and 1.90 mW (slow)."),
+    (1.2, 0.4, "The power, that current times VCC, is 3.00 mW (typ) and 0.95 mW (slow)."),
+])
+def test_power_is_the_supply_current_times_each_corners_vcc(typ, slow, text):
+    values = {("bias_supply", "typ"): [typ], ("bias_supply", "slow"): [slow]}
+    assert datasheet.power_text(values, datasheet.BIAS_FIGURES) == [text, ""]
+
+
+@pytest.mark.parametrize("cell", datasheet.CELLS)
+def test_committed_power_against_the_supply_current(cell):
+    """The committed power line, against the committed supply current times each corner's VCC in the limits. The
+    current is stated to 1 uA and the power to 10 uW, so the two agree within 0.5 uA times VCC plus 5 uW."""
+    with open(LIMITS, "rb") as handle:
+        supplies = {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
+    text = (SHEETS / f"{cell}.rst").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("supply current"))
+    currents = dict(zip(("typ", "slow"), (float(word) for word in line.split()[-2:])))
+    powers = re.findall(r"The power, that current times VCC, is (\d+\.\d\d) mW \(typ\) and (\d+\.\d\d) mW \(slow\)\.",
+                        text)
+    assert len(powers) == 1, f"the datasheet of {cell} gives {len(powers)} power lines"
+    for corner, power in zip(("typ", "slow"), powers[0]):
+        assert float(power) == pytest.approx(currents[corner] * supplies[corner],
+                                             abs=0.5e-3 * supplies[corner] + 0.005), corner
 
 
 # SECOND COMPUTATION

@@ -95,9 +95,9 @@ def step_params(keys, steps=None):
     return params
 
 
-def count_params(steps=None, delays=None, swings=SWINGS, skip=NEVER, late_from=NEVER, late_modulus=2):
+def count_params(steps=None, delays=None, swings=SWINGS, skip=NEVER, late_from=NEVER, late_modulus=2, wobble=0):
     params = {"swing": swings[0], "swing_n": swings[1], **(delays or DELAYS), "skip": skip, "late_from": late_from,
-              "late_modulus": late_modulus}
+              "late_modulus": late_modulus, "wobble": wobble}
     keys = [(half, net) for half in HALVES for net in STEPPED] + list(CELL_STEPPED) + list(LIFTED)
     return params | step_params(keys, steps)
 
@@ -106,8 +106,12 @@ def run_count(folder, vdd=VDD, **options):
     return simulate(folder, standin("count"), count_params(**options), vdd)
 
 
-def run_pole(folder, pole, vdd=VDD):
-    return simulate(folder, standin("pole"), {"pole": pole}, vdd)
+def run_pole(folder, pole, vdd=VDD, swings=(0.3, 0.3)):
+    return simulate(folder, standin("pole"), pole_params(pole, swings), vdd)
+
+
+def pole_params(pole, swings=(0.3, 0.3)):
+    return {"pole": pole, "swing": swings[0], "swing_n": swings[1]}
 
 
 # PRINTED FIGURES
@@ -291,10 +295,10 @@ def grid(index):
     return SEARCH_FLOOR + index * SEARCH_STEP
 
 
-def pole_for(fmax):
-    """A square wave through one pole swings 300 mV * tanh(T / (2 pole)) at a clock period T, so 250 mV while T
-    exceeds 2.398 poles."""
-    return 1 / (2 * fmax * 1e9 * math.atanh(250 / 300))
+def pole_for(fmax, swing=0.3):
+    """A square wave through one pole swings swing * tanh(T / (2 pole)) at a clock period T, so 300 mV swings
+    250 mV while T exceeds 2.398 poles."""
+    return 1 / (2 * fmax * 1e9 * math.atanh(0.25 / swing))
 
 
 # The bench steps at a fiftieth of the period and misses the sharp peaks of the stand-in's output, so its swing
@@ -310,6 +314,38 @@ def test_fmax_of_one_pole(tmp_path, index, divides):
     (fmax,) = found["fmax_ghz"]
     assert hand - SEARCH_STEP < fmax <= hand
     assert fmax == pytest.approx(grid(index), abs=1e-3)
+
+
+# At 5 GHz the smaller swing is 252.2 mV by hand for a hand fmax of 5.1 GHz and 247.7 mV for 4.9 GHz. The bench
+# reads each about 1.2 mV low.
+@pytest.mark.parametrize("swings,hand,search", [
+    ((0.3, 0.32), 5.1, "fmax"),
+    ((0.3, 0.32), 4.9, "refused"),
+    ((0.32, 0.3), 4.9, "refused"),
+], ids=["just_inside", "q_short", "q_n_short"])
+def test_fmax_floor_at_5_ghz(tmp_path, swings, hand, search):
+    pole = pole_for(hand, min(swings))
+    swing = min(swings) * math.tanh(1 / (2 * SEARCH_FLOOR * 1e9 * pole))
+    assert (swing > 0.25) == (search == "fmax") and abs(swing - 0.25) < 0.003
+
+    found = accepted(run_pole(tmp_path, pole, swings=swings), search=search)
+    assert found["divides"] == [0, 0]
+    if search == "fmax":
+        assert found["fmax_ghz"] == [pytest.approx(SEARCH_FLOOR, abs=1e-3)]
+
+
+# From the count of 8 on, Q's rising edges cross alternately wobble counts later and earlier. The division runs'
+# clock edges take a fifth of the period and the count ramps through the middle half of each, so a crossing moves
+# by wobble * T / 10, and the output periods come out short and long in turn by wobble / 10 of their 2 T. The first
+# period judged is the short one and the second the long one, so a rule that judged one side alone would still
+# refuse 2.1%.
+@pytest.mark.parametrize("wobble,divides", [(0.21, 0), (0.19, 1)], ids=["just_past", "just_inside"])
+def test_period_limit_at_2_percent(tmp_path, wobble, divides):
+    found = accepted(run_count(tmp_path, wobble=wobble), search="fmax" if divides else "refused")
+    assert found["divides"] == [divides, divides]
+    if divides:
+        assert found["fmax_ghz"] == [pytest.approx(SEARCH_CEILING - SEARCH_STEP, abs=1e-3)]
+    assert_figures(found, expected())
 
 
 @pytest.mark.parametrize("skip", [9, 16], ids=["first_period", "last_period"])
@@ -511,6 +547,6 @@ def test_missing_probed_net_voids_the_run(tmp_path, half, net):
 
 def test_missing_tail_net_leaves_no_figure_from_the_other_half(tmp_path):
     divider, _ = without("xslave", "t", standin("pole"))
-    done = simulate(tmp_path, divider, {"pole": pole_for(20)}, vdd=HEADROOM_VDD)
+    done = simulate(tmp_path, divider, pole_params(pole_for(20)), vdd=HEADROOM_VDD)
     assert "Error: measure  tail_peak" in done.stderr
     assert printed(done.stdout)["vds_max_v"] == ["0.9", ""]

@@ -5,10 +5,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ft  # noqa: E402
 from ft import FtError  # noqa: E402
+import decks  # noqa: E402
 from osvena.spice import SpiceError  # noqa: E402
 
 
@@ -43,6 +45,26 @@ def test_point_with_a_negative_capacitance_fails(tmp_path):
     write_point(tmp_path, "1m", 1e-3, 14.6, 0.0385, -20.9e-15)
     with pytest.raises(FtError, match="not positive"):
         ft.point(tmp_path, "1m")
+
+
+@pytest.mark.parametrize("current", [1.0099e-3, 0.9901e-3])
+def test_point_just_inside_its_target_passes(tmp_path, current):
+    write_point(tmp_path, "1m", current, 14.6, 0.0385, 20.9e-15)
+    assert ft.point(tmp_path, "1m")[0] == current
+
+
+@pytest.mark.parametrize("current", [1.0101e-3, 0.9899e-3])
+def test_point_just_past_its_target_fails(tmp_path, current):
+    write_point(tmp_path, "1m", current, 14.6, 0.0385, 20.9e-15)
+    with pytest.raises(FtError, match="1% from its target"):
+        ft.point(tmp_path, "1m")
+
+
+def test_point_left_at_the_previous_base_fails(tmp_path):
+    """A failed measure of the base at 4 mA leaves VB where 3 mA set it, and the run goes on."""
+    write_point(tmp_path, "4m", 3e-3, 13.1, 0.115, 60e-15)
+    with pytest.raises(FtError, match="op_4m: the collector carries 3 mA"):
+        ft.point(tmp_path, "4m")
 
 
 def test_missing_or_garbled_point_fails(tmp_path):
@@ -91,3 +113,34 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert ft.main() == 2
+
+
+def stand_in(tmp_path, monkeypatch, targets):
+    """Runs of the bench on the stand-in npn, under the kit's compiled models."""
+    library = decks.stand_in_models(tmp_path, CASES / "ft_standin_models.lib")
+    (tmp_path / "header.spice").write_text(f"* stand-in npn\n.lib {library} typ\n")
+    (tmp_path / "cells.spice").write_text(".subckt osv_buf_1 A A_N Y Y_N VCC VEE VBIAS\n"
+                                          "XQR Y_N A e VEE standin_npn\n.ends\n")
+    (tmp_path / "run").mkdir()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(ft, "TARGETS_MA", targets)
+
+
+def test_stand_in_npn_against_its_gm_and_capacitance(tmp_path, monkeypatch, capsys):
+    stand_in(tmp_path, monkeypatch, (1, 2.5))
+    assert ft.main() == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    by_hand = 10e-3 / (2 * math.pi * 20e-15) / 1e9
+    assert float(found["ft_1ma_gm_ghz"]) == pytest.approx(by_hand, rel=1e-3)
+    assert float(found["ft_1ma_ghz"]) == pytest.approx(by_hand, rel=0.01)
+
+
+# The sweep of the base stops at 1.1 V, where the stand-in carries 3 mA.
+def test_target_past_the_sweep_fails(tmp_path, monkeypatch, capsys):
+    stand_in(tmp_path, monkeypatch, (1, 2, 4))
+    assert ft.main() == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith("ft: ")

@@ -34,6 +34,7 @@ FIGURE = re.compile(r"(\w+) =(?: (.*))?")
 DELAYS = {"data_delay": 15e-12, "clock_delay": 40e-12, "rise_delay": 10e-12, "fall_delay": 22e-12}
 Q_LEVELS = (2.15, 2.45)      # V, low and high
 Q_N_LEVELS = (2.16, 2.44)
+DROOP = 0.1                  # of the swing, toward D while Q is held against it
 LEVELS = {"ea": 1.45, "eb": 1.4, "t": 0.95, "s": 0.05}
 FOLLOWER_SHIFT = {"cs": 0.9, "cs_n": 0.85}
 SUPPLY_MA = 1.1
@@ -84,7 +85,7 @@ def step_params(nets, steps=None):
 
 
 def delay_params(steps=None, delays=None):
-    return dict(delays or DELAYS) | step_params(STEPPED + LIFTED, steps)
+    return dict(delays or DELAYS) | {"droop": DROOP} | step_params(STEPPED + LIFTED, steps)
 
 
 def run_delay(folder, steps=None, delays=None):
@@ -143,12 +144,22 @@ def q_edges(delays):
     return 0.5e-9 + data + rise, 2.5e-9 + data + fall, 4e-9 + clock + rise, 6e-9 + clock + fall
 
 
+def droop_edges(delays):
+    """Where a held Q moves toward D, which rises at 3.5 ns and falls at 5.5 ns while CK is low."""
+    data = delays["data_delay"]
+    return 3.5e-9 + data + delays["rise_delay"], 5.5e-9 + data + delays["fall_delay"]
+
+
 def nets_at(time, steps, delays):
     clock_high = sum(time > edge for edge in CLOCK_EDGES) % 2 == 0
     data_high = sum(time > edge for edge in DATA_EDGES) % 2 == 1
     q_high = sum(time > edge for edge in q_edges(delays)) % 2 == 1
     moved = {net: step for net, (step, at, width) in steps.items() if abs(time - at) <= width / 2}
-    volts = {"vcc": VDD, "q": Q_LEVELS[q_high], "q_n": Q_N_LEVELS[not q_high], **LEVELS}
+    state = float(q_high)
+    if not clock_high and data_high != q_high:
+        state += DROOP if data_high else -DROOP
+    volts = {"vcc": VDD, "q": Q_LEVELS[0] + (Q_LEVELS[1] - Q_LEVELS[0]) * state,
+             "q_n": Q_N_LEVELS[1] - (Q_N_LEVELS[1] - Q_N_LEVELS[0]) * state, **LEVELS}
     for net, high in (("ck", clock_high), ("d", data_high)):
         volts[net], volts[f"{net}_n"] = (VDD, VDD - 0.3) if high else (VDD - 0.3, VDD)
         volts[net if high else f"{net}_n"] += moved.get("y" if high else "y_n", 0)
@@ -198,7 +209,8 @@ def assert_steps_clear(steps, delays):
     that can reach Q, and a lift of D (which would sharpen D's edges), keeps out of the search's windows. A step on
     Q or Q_N also keeps the sign of Q - Q_N and misses the times at which the bench reads the swing."""
     edges = {"cs": CLOCK_EDGES, "cs_n": CLOCK_EDGES, "y": CLOCK_EDGES + DATA_EDGES, "y_n": CLOCK_EDGES + DATA_EDGES,
-             "ea": q_edges(delays), "eb": q_edges(delays), "q": q_edges(delays), "q_n": q_edges(delays)}
+             "ea": q_edges(delays), "eb": q_edges(delays), "q": q_edges(delays) + droop_edges(delays),
+             "q_n": q_edges(delays) + droop_edges(delays)}
     spans = {net: (at - width / 2 - 1e-12, at + width / 2 + 1e-12) for net, (_, at, width) in steps.items()}
     for net, (start, end) in spans.items():
         for edge in edges.get(net, ()):
@@ -226,13 +238,14 @@ def expected(steps=None, delays=None):
     middles = [nets_at(at, steps, delays) for _, at, _ in steps.values()]
     visited = [vce(volts) for volts in settled + middles]
     data_rise, data_fall, clock_rise, clock_fall = q_edges(delays)
+    high, low, held_low, held_high = [nets_at(time, steps, delays) for time in SWING_TIMES]
     return {
         "vce_max_v": [max(values[device] for values in visited) for device in DEVICES],
         "vbc_max_v": [max(vbc(volts)[device] for volts in settled) for device in DEVICES],
         "vce_min_transient_v": [min(values[device] for values in visited) for device in DEVICES],
         "vds_max_v": [max(volts["t"] - volts["s"] for volts in settled + middles)],
-        # the stand-in holds its levels whatever D does, so its held swings equal its swings
-        "swing_mv": [(Q_LEVELS[1] - Q_LEVELS[0]) * 1e3, (Q_N_LEVELS[1] - Q_N_LEVELS[0]) * 1e3] * 2,
+        "swing_mv": [(high["q"] - low["q"]) * 1e3, (low["q_n"] - high["q_n"]) * 1e3,
+                     (held_high["q"] - held_low["q"]) * 1e3, (held_low["q_n"] - held_high["q_n"]) * 1e3],
         "delay_ps": [(data_rise - 0.5e-9) * 1e12, (data_fall - 2.5e-9) * 1e12, (clock_rise - 4e-9) * 1e12,
                      (clock_fall - 6e-9) * 1e12],
         "supply_ma": [SUPPLY_MA],
@@ -281,6 +294,22 @@ def test_garbled_output_is_refused(good_run, garble):
     assert garbled != stdout
     with pytest.raises(AssertionError):
         figures(garbled)
+
+
+# SWING
+
+def test_held_swings_are_read_while_held(good_run):
+    # Q is held low with D high at 3.98 ns and held high with D low at 5.98 ns, so the stand-in's droop of a tenth
+    # takes 60 mV off Q's 300 mV and 56 mV off Q_N's 280 mV.
+    assert DROOP == 0.1 and Q_LEVELS == (2.15, 2.45) and Q_N_LEVELS == (2.16, 2.44)
+    wanted = [300, 280, 240, 224]
+    assert expected()["swing_mv"] == pytest.approx(wanted)
+    assert accepted(good_run)["swing_mv"] == pytest.approx(wanted, abs=1e-6)
+
+    # read at 5.48 ns, where nothing is held, the held high levels would give 270 and 252 mV
+    free, held_low = nets_at(5.48e-9, {}, DELAYS), nets_at(3.98e-9, {}, DELAYS)
+    misread = [(free["q"] - held_low["q"]) * 1e3, (held_low["q_n"] - free["q_n"]) * 1e3]
+    assert misread == pytest.approx([270, 252])
 
 
 # LARGEST SETTLED VBC

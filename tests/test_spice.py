@@ -1,9 +1,12 @@
+import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from osvena import spice  # noqa: E402
@@ -64,3 +67,42 @@ def test_failing_deck_fails(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     with pytest.raises(SpiceError):
         spice.simulate(tmp_path, "broken", "broken deck\nxnothing a b nosuchmodel\n.end\n")
+
+
+def measure_deck(tmp_path, target):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    return (CASES / "spice_measure.sp").read_text().replace("{target}", target)
+
+
+def test_measure_within_the_sweep_passes(tmp_path):
+    spice.simulate(tmp_path, "reached", measure_deck(tmp_path, "0.9m"))
+    assert "level" in (tmp_path / "reached.log").read_text()
+
+
+# ngspice prints a measure's failure on standard error and goes on with the deck
+def test_measure_past_the_sweep_fails(tmp_path):
+    with pytest.raises(SpiceError, match="out of interval"):
+        spice.simulate(tmp_path, "missed", measure_deck(tmp_path, "1.1m"))
+
+
+def ngspice_printing(monkeypatch, stdout, stderr):
+    def run(command, **options):
+        return subprocess.CompletedProcess(command, 0, stdout, stderr)
+    monkeypatch.setattr(spice, "subprocess", SimpleNamespace(run=run))
+
+
+@pytest.mark.parametrize("stdout, stderr", [
+    ("Circuit: ft\n", "\nError: no such vector collector\n"),
+    ("Circuit: ft\n  ERROR: unknown subckt standin_npn\n", ""),
+    ("No. of Data Rows : 801\n meas dc base when collector=4m failed!\n", ""),
+])
+def test_error_on_either_stream_fails(tmp_path, monkeypatch, stdout, stderr):
+    ngspice_printing(monkeypatch, stdout, stderr)
+    with pytest.raises(SpiceError, match="ngspice reported"):
+        spice.simulate(tmp_path, "ft", "ft\n.end\n")
+
+
+def test_warnings_and_figures_pass(tmp_path, monkeypatch):
+    ngspice_printing(monkeypatch, "base                =  9.000000e-01\nmeasured_error = 0.1\n",
+                     "Warning: vb: no DC value, transient time 0 value used\n")
+    spice.simulate(tmp_path, "ft", "ft\n.end\n")

@@ -17,7 +17,9 @@ SIGNALS = {"osv_buf_1": {"A": "input", "A_N": "input", "Y": "output", "Y_N": "ou
            "osv_latch_1": {"D": "input", "D_N": "input", "CK": "input", "CK_N": "input", "Q": "output",
                            "Q_N": "output", "VBIAS": "input"},
            "osv_div2_1": {"CK": "input", "CK_N": "input", "Q": "output", "Q_N": "output", "VBIAS": "input"},
-           "osv_bias_1": {"VBIAS": "output"}}
+           "osv_bias_1": {"VBIAS": "output"},
+           # a filler only carries the VBIAS rail, so the bias cell stays its one driver
+           **{f"osv_fill_{sites}": {"VBIAS": "input"} for sites in (1, 2, 4)}}
 
 
 class ModelError(Exception):

@@ -4,6 +4,6 @@
 module osv_fill_1 (
     inout wire VCC,
     inout wire VEE,
-    inout wire VBIAS
+    input wire VBIAS
 );
 endmodule

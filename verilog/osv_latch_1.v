@@ -30,6 +30,8 @@ module osv_latch_1 (
         (posedge CK => (Q_N : D)) = (12.62, 13.68);
         $setup(D, negedge CK, -1.41);
         $hold(negedge CK, D, 6.02);
+        $setup(D_N, negedge CK, -1.41);
+        $hold(negedge CK, D_N, 6.02);
     endspecify
 
 endmodule

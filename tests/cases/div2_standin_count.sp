@@ -30,7 +30,14 @@ bkept kept VEE v = v(count, VEE) - min(max(v(count, VEE) - {skip}, 0), 1)
 bmodulus modulus VEE v = v(kept, VEE) < {late_from} ? 2 : {late_modulus}
 bphase phase VEE v = v(kept, VEE) < {late_from} ? v(kept, VEE) : v(kept, VEE) - {late_from}
 bturn turn VEE v = v(phase, VEE) - v(modulus, VEE) * floor(v(phase, VEE) / v(modulus, VEE))
-bstate state VEE v = max(min(min(v(turn, VEE), 1), v(modulus, VEE) - v(turn, VEE)), 0)
+bstate state VEE v = max(min(v(rising, VEE), v(modulus, VEE) - v(turn, VEE)), 0)
+
+* RISING EDGES MOVED
+* From the count of 8 on, the rising edge out of every other even count crosses wobble counts later and the rest
+* wobble counts earlier. The edge steepens so that it stays within the count's own step, and Q still swings fully.
+bpair pair VEE v = floor(v(kept, VEE) / 2) - 2 * floor(v(kept, VEE) / 4)
+bshift shift VEE v = v(kept, VEE) < 8 ? 0 : {wobble} * (1 - 2 * v(pair, VEE))
+brising rising VEE v = min(max(0.5 + (v(turn, VEE) - 0.5 - v(shift, VEE)) / (1 - 2 * abs(v(shift, VEE))), 0), 1)
 
 * OUTPUTS
 * Q takes the larger of two delayed copies of the state where rising edges are the quicker, and the smaller where

@@ -17,8 +17,8 @@ rstart slave VEE 1e10 $ starts the state at 0
 bstate state VEE v = 0.5 * (1 + tanh((v(slave, VEE) - 0.5) / 1m))
 rpole state late {pole / 1p}
 cpole late VEE 1p
-bq Q VEE v = v(VCC, VEE) - 0.05 - 0.3 * (1 - v(late, VEE))
-bq_n Q_N VEE v = v(VCC, VEE) - 0.05 - 0.3 * v(late, VEE)
+bq Q VEE v = v(VCC, VEE) - 0.05 - {swing} * (1 - v(late, VEE))
+bq_n Q_N VEE v = v(VCC, VEE) - 0.05 - {swing_n} * v(late, VEE)
 bqm QM VEE v = v(VCC, VEE) - 0.05 - 0.3 * v(master, VEE)
 bqm_n QM_N VEE v = v(VCC, VEE) - 0.35 + 0.3 * v(master, VEE)
 

@@ -15,7 +15,12 @@ bsource source VEE v = v(data_late, VEE)
 shold source held clock_late VEE hold
 chold held VEE 10f
 .model hold sw vt=0.75 vh=0 ron=1k roff=1e15
-bstate state VEE v = v(clock_late, VEE) * v(data_late, VEE) + (1 - v(clock_late, VEE)) * v(held, VEE)
+bstate state VEE v = v(clock_late, VEE) * v(data_late, VEE) + (1 - v(clock_late, VEE)) * v(held, VEE) + v(droop, VEE)
+
+* HELD AGAINST D
+* While CK is low, D against the held state pulls it by droop of the swing, so a held output sits apart from the
+* transparent levels. The pull is gone by the middle of the clock's rise, to keep the CK to Q crossing where it was.
+bdroop droop VEE v = {droop} * max(1 - 2 * v(clock_late, VEE), 0) * (v(data_late, VEE) - v(held, VEE))
 
 * OUTPUTS
 * The output takes the larger of two delayed copies of the state where rising edges are the quicker, and the
