@@ -370,8 +370,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "char")
-    # one ngspice run per core that this process may use: eight runs at once on two cores took about twice the core
-    # time of two at once
+    # one ngspice run per core that this process may use, since more at once than cores only slows each run
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(argv)
     kit_root = os.environ.get("PDK_ROOT")
