@@ -1,10 +1,13 @@
 import os
 import re
+import subprocess
 from pathlib import Path
 
 from osvena.spice import OSDI
 
 FIGURE = re.compile(r"(\w+) =(?: (.*))?")
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def lines(bench):
@@ -49,3 +52,22 @@ def stand_in_models(folder, case):
     library = folder / "models" / "standin.lib"
     library.write_text(Path(case).read_text())
     return library
+
+
+def ngspice(folder, name, deck):
+    """Run a deck, given as lines, in batch mode in folder with one thread, and keep its log beside it."""
+    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    return done
+
+
+def edited(folder, case, old, new):
+    """A copy in folder of a case of tests/cases with one text replaced."""
+    text = (CASES / case).read_text()
+    assert old in text
+    path = folder / case
+    path.write_text(text.replace(old, new))
+    return path

@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -11,7 +9,6 @@ import decks
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bias.sp"
 CASES = ROOT / "tests" / "cases"
-INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 VDD = 2.5
 DEVICES = ("qd", "qn", "q1", "q4", "q5", "qc", "q6")
@@ -37,11 +34,7 @@ def simulate(folder, levels, cell=None):
     deck += [f".param {net}_level={levels[net]!r} {net}_lift={LIFTS.get(net, 0)!r}" for net in SET]
     deck += [cell or (CASES / "bias_standin_cell.sp").read_text(), (CASES / "bias_standin_loads.sp").read_text(),
              *decks.lines(BENCH)]
-    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    (folder / "bias.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "bias.log").write_text(done.stdout + done.stderr)
+    done = decks.ngspice(folder, "bias", deck)
     return done
 
 

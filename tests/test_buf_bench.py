@@ -1,8 +1,6 @@
 import math
 import operator
-import os
 import re
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -13,7 +11,6 @@ import decks
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "buf.sp"
 CASES = ROOT / "tests" / "cases"
-INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 BITS = 11
 HIGH = 2.45                  # V, stand-in output with its side off
@@ -47,11 +44,7 @@ def run(folder, standin, vdd=2.5, **params):
     deck = ["osv_buf_1 bench on stand-in cells", f".param vdd={vdd}"]
     deck += [f".param {name}={value}" for name, value in params.items()]
     deck += [(CASES / "buf_standin_bias.sp").read_text(), (CASES / standin).read_text(), *bench_lines()]
-    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    (folder / "buf.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "buf.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "buf.log").write_text(done.stdout + done.stderr)
+    done = decks.ngspice(folder, "buf", deck)
     assert done.returncode == 0, f"ngspice exit {done.returncode}, see {folder / 'buf.log'}"
     assert "Doing analysis" in done.stdout, f"no analysis ran, see {folder / 'buf.log'}"
     return done.stdout, done.stderr

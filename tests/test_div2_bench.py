@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -12,7 +10,6 @@ import decks
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "div2.sp"
 CASES = ROOT / "tests" / "cases"
-INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 VDD = 2.5
 HEADROOM_VDD = 2.625         # V, where the bench leaves the division out
@@ -76,11 +73,7 @@ def simulate(folder, divider, params, vdd=VDD, lines=None):
     deck = ["osv_div2_1 bench on stand-in cells", f".param vdd={vdd}"]
     deck += [f".param {name}={value!r}" for name, value in (step_params(LIFTED) | params).items()]
     deck += [standin("driver"), standin("latch"), divider, *(lines or bench_lines())]
-    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    (folder / "div2.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "div2.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "div2.log").write_text(done.stdout + done.stderr)
+    done = decks.ngspice(folder, "div2", deck)
     return done
 
 

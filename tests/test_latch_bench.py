@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -12,7 +10,6 @@ import decks
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "latch.sp"
 CASES = ROOT / "tests" / "cases"
-INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 VDD = 2.5
 DEVICES = ("qfa", "qfb", "qca", "qcb", "qda", "qdb", "qha", "qhb")
@@ -68,11 +65,7 @@ def simulate(folder, latch, params, vdd=VDD):
     deck += [f".param {name}={value!r}" for name, value in (step_params(LIFTED) | params).items()]
     deck += [(CASES / "buf_standin_bias.sp").read_text(), (CASES / "latch_standin_driver.sp").read_text(), latch,
              *bench_lines()]
-    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    (folder / "latch.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "latch.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "latch.log").write_text(done.stdout + done.stderr)
+    done = decks.ngspice(folder, "latch", deck)
     return done
 
 

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import pair_balance  # noqa: E402
 from pair_balance import PairBalanceError  # noqa: E402
+import decks  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TOOL = ROOT / "tools" / "pair_balance.py"
@@ -24,12 +25,6 @@ def results(case, *pairs, limit=pair_balance.DEFAULT_LIMIT):
     return pair_balance.check(pair_balance.read(CASES / case), pairs, limit)
 
 
-def edited(tmp_path, case, old, new):
-    text = (CASES / case).read_text()
-    assert old in text
-    path = tmp_path / case
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def run(capsys, *argv):
@@ -66,7 +61,7 @@ def test_continuation_line_is_joined():
 
 
 def test_scale_suffix_is_read(tmp_path):
-    path = edited(tmp_path, "pair_balance_even.spice", "Cw2 Q VCC 0.35e-15", "Cw2 Q VCC 350a")
+    path = decks.edited(tmp_path, "pair_balance_even.spice", "Cw2 Q VCC 0.35e-15", "Cw2 Q VCC 350a")
     assert pair_balance.read(path).totals["q"] == femto("1.1")
 
 
@@ -195,7 +190,7 @@ def test_empty_file_fails(tmp_path, capsys):
 ], ids=["three fields", "five fields", "negative", "nan", "unit", "one net", "twice", "name", "outside",
         "no ends", "two subcircuits", "nested"])
 def test_garbled_netlist_fails(tmp_path, old, new, complaint):
-    path = edited(tmp_path, "pair_balance_even.spice", old, new)
+    path = decks.edited(tmp_path, "pair_balance_even.spice", old, new)
     with pytest.raises(PairBalanceError, match=re.escape(complaint)):
         pair_balance.read(path)
 

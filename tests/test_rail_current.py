@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import rail_current  # noqa: E402
 from rail_current import RailCurrentError  # noqa: E402
+import decks  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SHEETS = ROOT / "doc" / "datasheets"
@@ -32,12 +33,6 @@ def segments(case, folder, lefs=LEFS):
             for net, y, start, end, kind, current, carried, over in rail_current.check(case, folder, lefs)}
 
 
-def edited(tmp_path, case, old, new):
-    text = (CASES / case).read_text()
-    assert old in text
-    path = tmp_path / case
-    path.write_text(text.replace(old, new))
-    return path
 
 
 # SHARES AND RATINGS
@@ -193,13 +188,13 @@ def test_block_without_straps_fails():
 
 
 def test_rail_without_strap_fails(tmp_path):
-    path = edited(tmp_path, "rail_shared_below.def", "( 22560 0 ) ( 22560 30240 )", "( 22560 0 ) ( 22560 30239 )")
+    path = decks.edited(tmp_path, "rail_shared_below.def", "( 22560 0 ) ( 22560 30240 )", "( 22560 0 ) ( 22560 30239 )")
     with pytest.raises(RailCurrentError, match="VEE rail at y 30.24 um from x 0 to 22.56 um has no strap"):
         rail_current.check(path, SHEETS, LEFS)
 
 
 def test_strap_beside_a_rail_does_not_serve_it(tmp_path):
-    path = edited(tmp_path, "rail_shared_below.def", "( 22560 0 ) ( 22560 30240 )", "( 22570 0 ) ( 22570 30240 )")
+    path = decks.edited(tmp_path, "rail_shared_below.def", "( 22560 0 ) ( 22560 30240 )", "( 22570 0 ) ( 22570 30240 )")
     with pytest.raises(RailCurrentError, match="VEE rail at y 30.24 um"):
         rail_current.check(path, SHEETS, LEFS)
 
@@ -211,13 +206,13 @@ def test_missing_lef_fails(tmp_path):
 
 
 def test_rows_that_disagree_on_a_rail_fail(tmp_path):
-    path = edited(tmp_path, "rail_shared_below.def", "0 15120 FS DO", "0 15120 N DO")
+    path = decks.edited(tmp_path, "rail_shared_below.def", "0 15120 FS DO", "0 15120 N DO")
     with pytest.raises(RailCurrentError, match="rows row_0 and row_1 put VCC and VEE on the rail at y 15.12 um"):
         rail_current.check(path, SHEETS, LEFS)
 
 
 def test_cell_flipped_against_its_row_fails(tmp_path):
-    path = edited(tmp_path, "rail_limit.def", "PLACED ( 1920 0 ) N", "PLACED ( 1920 0 ) FS")
+    path = decks.edited(tmp_path, "rail_limit.def", "PLACED ( 1920 0 ) N", "PLACED ( 1920 0 ) FS")
     with pytest.raises(RailCurrentError, match="u1 is in orientation FS on row row_0"):
         rail_current.check(path, SHEETS, LEFS)
 
@@ -241,11 +236,11 @@ def test_cell_flipped_against_its_row_fails(tmp_path):
 ])
 def test_garbled_def_fails(tmp_path, old, new, complaint):
     with pytest.raises(RailCurrentError, match=complaint):
-        rail_current.check(edited(tmp_path, "rail_limit.def", old, new), SHEETS, LEFS)
+        rail_current.check(decks.edited(tmp_path, "rail_limit.def", old, new), SHEETS, LEFS)
 
 
 def test_rectangles_and_vias_are_not_straps(tmp_path):
-    path = edited(tmp_path, "rail_limit.def", "NEW Metal1 1200 + SHAPE FOLLOWPIN ( 0 15120 ) ( 24480 15120 ) ;",
+    path = decks.edited(tmp_path, "rail_limit.def", "NEW Metal1 1200 + SHAPE FOLLOWPIN ( 0 15120 ) ( 24480 15120 ) ;",
                   "NEW Metal1 1200 + SHAPE FOLLOWPIN ( 0 15120 ) ( 24480 15120 )\n"
                   "    NEW + RECT TopMetal1 ( 4000 0 ) ( 5800 15120 )\n"
                   "    NEW TopMetal1 0 + SHAPE STRIPE ( 12000 15120 ) via_M5_TM1 DO 2 BY 1 STEP 900 0 ;")
@@ -253,6 +248,6 @@ def test_rectangles_and_vias_are_not_straps(tmp_path):
 
 
 def test_row_off_the_grid_fails(tmp_path):
-    path = edited(tmp_path, "rail_shared_below.def", "0 15120 FS DO", "0 15600 FS DO")
+    path = decks.edited(tmp_path, "rail_shared_below.def", "0 15120 FS DO", "0 15600 FS DO")
     with pytest.raises(RailCurrentError, match="row row_1 is off the grid"):
         rail_current.check(path, SHEETS, LEFS)
