@@ -111,10 +111,6 @@ class End:
         return f"{self.instance}/{self.port}"
 
 
-def span(pair):
-    return max(end.centre.x for end in pair) - min(end.centre.x for end in pair)
-
-
 class Floor:
     """The divider's metal and cuts, flattened, with the part of each metal that lies on each net, so that new shapes
     keep the rule table's spacings to every other net and to the cuts already drawn."""
