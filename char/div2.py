@@ -6,18 +6,19 @@ from .measure import charge, settled
 VECTORS = "v(ck) v(ck_n) v(q) v(q_n) i(vck) i(vckn) i(vccdut)"
 TIME, CK, CK_N, Q, Q_N, I_CK, I_CK_N, I_VCC = range(8)
 
-# CK rises (Q rises from the power-up state), falls, and rises again (Q falls). The internal nodes of the latch that
+# CK rises (Q rises from the start state), falls, and rises again (Q falls). The internal nodes of the latch that
 # holds settle slowly on its small current, so each edge comes 2 ns after the last, as sign-off's own runs place them.
 EDGES = (300e-12, 2300e-12, 4300e-12)
 STOP = 6300e-12
 STEP = 1e-12
 
-# the power-up state: Q low. CK starts low, so the master is transparent and takes Q_N from the slave that holds.
+# the state that sign-off forces with start: Q low. CK starts low, so the master is transparent and takes Q_N from
+# the slave that holds.
 START = {"q": "low", "q_n": "high"}
 
 
 def deck(corner, netlists, vbias, clock_ramp, load, output):
-    """A transient of the divider from its power-up state, with VBIAS held at the bias cell's own value."""
+    """A transient of the divider from Q low, with VBIAS held at the bias cell's own value."""
     vdd = corner["vdd"]
     clock = steps(vdd, False, [(start, clock_ramp) for start in EDGES])
     levels = {"low": vdd - INPUT_SWING, "high": vdd}

@@ -195,7 +195,7 @@ def stored(cell):
 
 def storage(cell):
     """The lines of a cell's state. A latch's IQ follows data_in while enable is 1. A flip-flop's IQ takes
-    next_state at each rising edge of clocked_on and starts at 0, the state that sign-off gives it at power-up.
+    next_state at each rising edge of clocked_on and starts at 0, the state that sign-off forces with start.
     IQN is the complement of IQ."""
     group = state_group(cell)
     if group is None:

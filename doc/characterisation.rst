@@ -39,7 +39,8 @@ k-factor uses.
 
 The VBIAS capacitance is the only Liberty figure that sign-off does not simulate again. tests/test_char.py holds it
 against a hand figure for the tail's gate in saturation (two thirds of W L Cox and both overlaps, about 153 fF), and
-the divider's against two such tails. The characterised value is 158.5 fF at typ for one tail.
+the divider's against two such tails. The characterised value is 158.5 fF at typ for one tail. The latch and the
+divider state the buffer's figure per tail, which is not measured on them and overstates their own.
 
 The fixture that sign-off places beside the buffer runs its bias cell from a controlled copy of VCC. Sign-off's
 leakage check reads the power of every voltage source in the run, and the bias cell on VCC itself would add its
@@ -65,9 +66,9 @@ a run with the same clock edge and D standing puts it. The falling clock alone m
 outward by 10% of its size. D_N carries D's checks with the rising and falling tables exchanged, because it moves
 with D and a timer reads it as a pin of its own.
 
-The divider's runs start from its power-up state (Q low) and raise CK twice, 4 ns apart, for CK to Q of both
-edges. Its Liberty cell is a flip-flop group `ff (IQ, IQN)` with `next_state : "IQN"` clocked on CK, and
-char/verilog.py writes a model that starts IQ at 0 and toggles it at each rising CK.
+The divider's runs start from Q low, the state that sign-off forces with `start`. They raise CK twice, 4 ns apart,
+for CK to Q of both edges. Its Liberty cell is a flip-flop group `ff (IQ, IQN)` with `next_state : "IQN"` clocked
+on CK, and char/verilog.py writes a model that starts IQ at 0 and toggles it at each rising CK.
 
 The table gives the middle point of each table (15 ps, and 20 fF for delays) of lib/osvena_typ.lib and
 lib/osvena_slow.lib as committed with the latch without R_G. Setup and hold are the larger of the two D edges'.

@@ -6,7 +6,8 @@ with the bias cell. The cases S1 to S4 came from a second reading of the plan an
 the work on the first cells, D6 to D10 from a measurement of the first two drawn cells with klayout.db, OpenROAD and
 ngspice, D11 to D14 from the bandgap bias cell, D15 and D16 from characterisation, D17 from the routed block,
 D18 to D21 from the latch, D22 from the divide-by-2, R19 from the architecture's third review, and D23 and D24
-from the latch redrawn without R_G, D25 and D26 from a reading of the views and measures with planted defects.
+from the latch redrawn without R_G, D25 and D26 from a reading of the views and measures with planted defects,
+and D27 from a reading of the documents.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Not built yet" names what will cover the row once the part exists, and every such part stands in signoff/pending.
 
@@ -335,3 +336,8 @@ Each row gives the failing case, its severity, the fix or the reason for none, a
        sign-off's rebuilt check is gone.
      - tests/test_planted.py (each planted patch of tests/cases applied to a copy fails its named tests);
        tests/test_char.py, tests/test_spice.py, tests/test_ft.py
+   * - D27
+     - With CK and CK_N standing at one level the divider oscillates on its own.
+     - degrades: a stopped clock
+     - None in the circuit. Its datasheet asks for a stopped clock at full CML levels.
+     - no run of the project

@@ -143,11 +143,15 @@ Three choices keep every HBT under 1.2 V while VCC rises, when the core is starv
 
 The bench benches/bias.sp runs the start-up (VCC over 1 ms from the dead state to the highest supply, with 1 nA from
 each reference node to VEE and a buffer and a two-level tail on the rail) and the settling (VCC in 10 ns). Both take
-VBIAS's final value from an operating point of the started cell at the same corner and supply. benches/bias_loop.py
-breaks the loop between F and R_A on the extracted netlist and reports the loop's phase margin and unity-gain
-frequency with VBIAS unloaded and with the unit tails of 32 buffers on it. The step response of the same broken loop
-checks both: its overshoot against the one that the phase margin predicts for a two-pole loop, and the bandwidth of
-its 10% to 90% rise time against the unity-gain frequency.
+VBIAS's final value from an operating point of the started cell at the same corner and supply. The VDS figures hold
+for VCC ramped over 1 ms from the dead state, as the start-up bench ramps it. On the 10 ns ramp of the settling row a
+buffer's tail and the amplifier's tail M3 pass 1.32 V while VBIAS rises, so the cells are rated for the slower ramp.
+
+benches/bias_loop.py breaks the loop between F and R_A on the extracted netlist and reports the loop's phase margin
+and unity-gain frequency with VBIAS unloaded and with the unit tails of 32 buffers on it. The step response of the
+same broken loop checks both: its overshoot against the one that the phase margin predicts for a two-pole loop, and
+the bandwidth of its 10% to 90% rise time against the unity-gain frequency. One osv_bias_1 serves at most 32 unit
+tails, the load of its loop-margin rows. Its settling time grows with the load on VBIAS.
 
 Pins and inner nets
 -------------------

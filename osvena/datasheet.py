@@ -281,7 +281,7 @@ BIAS_FIGURES = [
     ("supply current (mA)", "bias_supply", "", 1, 0, "{:.3f}"),
     ("unit tail current against 1 mA (%)", "bias_tail_error", "", 1, 0, "{:+.2f}"),
     ("starts from the dead state", "bias_starts", "", 1, 0, "{:.0f}"),
-    ("settling after a 10 ns ramp (ns)", "bias_settle", "", 1, 0, "{:.2f}"),
+    ("settling after a 10 ns ramp, a buffer and a two-level tail on VBIAS (ns)", "bias_settle", "", 1, 0, "{:.2f}"),
     ("phase margin, VBIAS unloaded (deg)", "bias_phase_margin", "", 1, 0, "{:.1f}"),
     ("phase margin, 32 buffers' tails (deg)", "bias_phase_margin_loaded", "", 1, 0, "{:.1f}"),
     *[(f"largest VCE of {name} at 2.625 V (V)", "bias_vce_max", " vdd=2.625", 7, index, "{:.3f}")
@@ -342,8 +342,20 @@ ABOUT = {
                     "loads of Q and Q_N.", LATCH_FIGURES),
     "osv_div2_1": ("Divide-by-2", "A CML divide-by-2 of two osv_latch_1 cells. The master XMASTER is transparent while "
                    "CK is low and the slave XSLAVE while CK is high, and the slave's outputs return crossed to the "
-                   "master's data inputs, so Q toggles at each rising edge of CK. The cell has no reset.",
+                   "master's data inputs, so Q toggles at each rising edge of CK. The cell has no reset, and its "
+                   "state after power-up is not defined: mismatch and the level at which the clock stands set it, so "
+                   "the phase of a divider chain's outputs is not known. The Verilog model starts at Q low, the state "
+                   "that sign-off forces. With CK and CK_N at one level the divider oscillates on its own, so a "
+                   "stopped clock must stand at full CML levels, such as CK low.",
                    DIV2_FIGURES),
+}
+# paragraphs that follow a cell's figures
+REMARKS = {
+    "osv_bias_1": ["The VDS figures hold for VCC ramped over 1 ms from the dead state, as the start-up bench ramps it. "
+                   "On the 10 ns ramp of the settling row a buffer's tail and the amplifier's tail M3 pass 1.32 V "
+                   "while VBIAS rises, so the cells are rated for the slower ramp.",
+                   "One osv_bias_1 serves at most 32 unit tails, the load of its loop-margin rows. Its settling time "
+                   "grows with the load on VBIAS."],
 }
 # the sections of a cell's notes that its datasheet repeats: attempts on unmet rows, and the kit comparison
 NOTES_SECTIONS = {"osv_latch_1": ("latch_fmax",), "osv_div2_1": ("div2_fmax", "Kit comparison")}
@@ -365,6 +377,7 @@ def write(cell, values, run, table=None):
         f"On the extracted cell, from {run}. The slow corner runs at 125 C. {size_text(cell)}", "",
         table_text(figure_rows(values, entries)), "",
         *power_text(values, entries),
+        *[line for remark in REMARKS.get(cell, ()) for line in (remark, "")],
     ]
     for heading in NOTES_SECTIONS.get(cell, ()):
         parts += [notes_section(cell, heading), ""]

@@ -6,7 +6,8 @@ Figures
 
 The bias cell is 63.36 by 15.12 um (958.0 um2). Its figures below are on the extracted cell, from
 `signoff run signoff/osvena.toml` on the tree of commit a94c4e5, which added the bandgap reference. Start-up figures are from the
-1 ms ramp to the nominal supply of the corner, and the tails' VDS from the ramp to 2.625 V.
+1 ms ramp to the nominal supply of the corner, and the tails' VDS from the ramp to 2.625 V. The start-up and
+settling runs carry a buffer and a two-level tail on VBIAS.
 
 =========================================  =========  =========
 figure                                     typ        slow
